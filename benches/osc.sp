@@ -28,7 +28,8 @@ cpp outp 0 50f
 cpn outn 0 50f
 
 * tank thermal noise for start-up, seeded by the run
-inoise 0 xdut.tank_p dc 0 trrandom(2 10p 0 1.7u 0)
+.param noise_scale=1
+inoise 0 xdut.tank_p dc 0 trrandom(2 10p 0 {1.7u*noise_scale} 0)
 
 .options method=gear reltol=1e-4
 .control
@@ -36,6 +37,9 @@ save v(xdut.tank_p) v(xdut.tank_n) v(outp) v(outn) i(vdd) i(vrefsup) v(xdut.x)
 tran 0.4p 60n 0 0.4p
 set filetype=binary
 write osc.raw
+
+* the noise current would swamp the disabled supply current
+alterparam noise_scale=0
 reset
 alter ven pwl=[ 0 0 1 0 ]
 tran 10p 4n

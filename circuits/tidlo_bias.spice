@@ -5,19 +5,19 @@ XMenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * reference diode, one tail unit; long L for matching and low flicker noise
-XMref iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMref iref iref vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 XMoff iref enb vss vss sg13_lv_nmos w=2u l=0.13u
 
-* gate filter, about 2 ns with the tail gate
-XRf iref vtail vss rppd w=0.5u l=5u
-XCf vtail vss cap_cmim w=18u l=18u
+* gate filter, about 1 kohm into the tail gate
+XRf iref vtail vss rppd w=0.5u l=2u
+XCf vtail vss cap_cmim w=10u l=10u
 XMpdt vtail enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * buffer bias: copy of the reference into a pmos mirror and a 1/24 buffer replica
-XMcopy pd iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMcopy pd iref vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 XMpd pd pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XMpm vbuf pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XMpu pd en vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMrep vbuf vbuf vss vss sg13_lv_nmos w=1u l=0.13u
+XMrep vbuf vbuf vss vss sg13_lv_nmos w=1.25u l=0.13u
 XMpdb vbuf enb vss vss sg13_lv_nmos w=1u l=0.13u
 .ends tidlo_bias

@@ -4,9 +4,34 @@ Design failures
 First cut does not oscillate
 ----------------------------
 
-The first cut at 24 GHz did not start at tt. An AC sweep of the differential tank impedance showed a positive real part at resonance, so the pair gave no net negative conductance. With everything but the pair, tail and fixed capacitance removed, the impedance at resonance was 410 ohm with rfmode=1 on the pair and -315 ohm with rfmode=0 (pair 40 um, 40 fingers, 1.63 mA each). The RF variant of the kit's PSP card adds gate resistance, non-quasi-static charge and a substrate network, and at this size they cancel the pair's gm at 24 GHz. With 20 fingers the net impedance was 882 ohm, with 80 fingers 206 ohm and with 160 fingers 104 ohm, so the loss grows with the finger count. Cause: pair sized from the quasi-static gm alone. Fix: open. The pair needs sizing against its rfmode=1 admittance at 24 GHz rather than its operating-point gm, and the finger dependence of the RF card must be understood first.
+The first cut at 24 GHz did not start at tt. An AC sweep of the differential tank impedance showed a positive real part at resonance, so the pair gave no net negative conductance. With everything but the pair, tail and fixed capacitance removed, the impedance at resonance was 410 ohm with rfmode=1 on the pair and -315 ohm with rfmode=0 (pair 40 um, 40 fingers, 1.63 mA each). The RF variant of the kit's PSP card adds gate resistance, non-quasi-static charge and a substrate network, and at this size they cancel the pair's gm at 24 GHz. With 20 fingers the net impedance was 882 ohm, with 80 fingers 206 ohm and with 160 fingers 104 ohm, so the loss grows with the finger count. Cause: pair sized from the quasi-static gm alone. Fix: the pair was resized against its rfmode=1 admittance at 24 GHz, from an AC bench that drives both tank nodes and reads the differential conductance of the whole core at its operating point. Fingers of 5 to 7 um gave the least loss (the gate resistance falls and the substrate network's loss grows as fingers get shorter), and a 28 um pair with 4 fingers gave -3.3 mS at tt against the 1.9 mS that the 260 pH tank needs.
 
 Tank frequency
 --------------
 
 The first netlist ran near 34 GHz, because the per-side capacitance was about half of the 395 fF that 220 pH needs. A 97 fF differential cap_cmim was added across the tank, which brought the tank resonance to about 24 GHz. Cause: device capacitances estimated too high. Fix: fixed tank capacitor.
+
+No start at slow_hot
+--------------------
+
+With a 20 um pair and a tail of 25 units of 4 um, the circuit oscillated at tt (0.31 V per side) but not at slow_hot. The core's conductance at slow_hot was -2.02 mS against 2.16 mS of tank loss. At 105 C and the ss corner the pair needs about 0.9 V of gate-source voltage, which leaves the tail device 0.24 V and pushes it into triode, so the tail gave 4.5 mA instead of 5.4 mA. Cause: tail headroom at the slow corner. Fix: the reference and tail units were widened to 16 um, which lowers their overdrive, the pair went to 28 um so that its gate-source voltage drops, the bank switches went to 16 um, whose on-resistance was the largest loss left, and the tail gate filter was shortened to about 1 kohm and 150 fF so that the tail reaches its current sooner. The osc bench then started at slow_hot in 15.4 ns.
+
+Loaded Q below budget
+---------------------
+
+The tank bench found a loaded Q of 6.0 to 6.3 with rfmode=1 at a 220 pH tank, against the 8.5 of the plan, and 8.5 to 9.3 with rfmode=0. The gate and substrate networks of the RF device cards take about 30 % of the Q. Cause: the budget did not count the RF losses of the pair, varactors and buffers. Fix: the tank inductance was raised from 220 to 260 pH (230 pH of coil and 30 pH of feed wire), which raises the parallel resistance by 18 % at the same Q, and the fixed tank capacitor was cut to keep the band.
+
+Tank amplitude over corners
+---------------------------
+
+The tank amplitude at code 4 fell from 0.33 V per side at fast_cold to 0.23 V at slow_hot. Beyond about half a threshold voltage of swing the pair's conducting device enters triode every cycle and loads the tank, and the threshold drops when hot. The tail current that gives 0.23 V at slow_hot gives 0.33 V at fast_cold, where 0.34 V is the stress limit. Cause: a fixed tail current against a swing limit that moves with the threshold. Fix: none yet. The tail is set at 25 units so that fast_cold stays inside the stress limit, and slow_hot carries the low amplitude.
+
+Output power at slow_hot
+------------------------
+
+The output power at slow_hot misses the specification's -6 dBm. The buffers see the low slow_hot tank amplitude (see above), and every micrometre of buffer width loads the tank and lowers that amplitude further. Cause: buffer drive against tank loading at the corner of lowest swing. Fix: open. The attempts so far, each at slow_hot:
+
+- Attempt 1: 24 um buffers with 8 um coupling capacitors, 220 pH tank. No oscillation at slow_hot (-6.2 dBm at tt, osc bench).
+- Attempt 2: 12 um coupling capacitors, 28 um pair, 200 um tail. -10.95 dBm, tank amplitude 0.20 V (30 ns transient of the osc bench circuit).
+- Attempt 3: 36 um buffers with a 260 pH tank. -12.3 dBm, tank amplitude 0.14 V (30 ns transient).
+- Attempt 4: 30 um buffers, 16 um tail units, 25 units. -8.55 dBm, tank amplitude 0.23 V (osc bench, slow_hot).

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation against the specification. A second review of the plan added the wire inductance of the core (W1). The table gives each failing case, its severity, the fix, and the test or run that covers it. Runs are named by bench and corner; their figures are in the sections below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - 6 mA of tail current swings the pair about 0.8 V per side, and even 0.45 V puts a drain at 1.71 V against its grounded bulk at fast_cold, above the 1.6 V terminal rating of sg13_lv.
+     - serious
+     - Swing set from the rating (0.30 V per side, at most 0.34 V at 1.26 V), tail current from the swing, a smaller tank inductance.
+     - tune prints stress_v at every corner, held to 1.6 V by the project row stress_v.
+   * - R2
+     - AC sweeps at the quiescent point miss the large-signal capacitance of the pair and the inductor's series resistance, several times the 0.5 % that the model may differ.
+     - serious
+     - Describing-function model from driven sweeps, with the inductor resistance and the harmonic correction.
+     - Comes with the tuning model, which is not built yet (listed in signoff/pending).
+   * - R3
+     - A search with one start-up a code needs 100 to 270 ns, a plateau read too early sees a growing amplitude, and a failed .meas keeps the last code's value.
+     - serious
+     - One start-up, all eight codes at both Vctrl ends in one transient, each plateau accepted only when settled, every measurement checked in Python, vctrl through 100 ohm.
+     - tests/test_trim.py and tests/test_tune.py; tune at slow_cold against a long run at one code.
+   * - R4
+     - The noise model needs the code and Vctrl of 24.125 GHz, which only the tuning model makes, and three codes reach it at Kvco from 0.5 to 2 GHz/V.
+     - serious
+     - The noise model repeats the tuning fit, picks the code by the tune rule, and fails if its transient runs more than 0.5 % off.
+     - tests/test_trim.py for the rule; the rest comes with the noise model, not built yet.
+   * - R5
+     - With vsst open the operating point is singular, f0 moves between the two configurations, and 40 ns runs give 40 MHz bins.
+     - serious
+     - vsst tied to x in the defeated configuration, f0 measured in each, 80 ns runs, least-squares fit over whole 4 ns beats.
+     - tests/test_measure.py and tests/test_sideband.py; sideband at tt prints both f0 values and the DC voltage of x.
+   * - R6
+     - A kick at the enable edge decays long before the tail has gain, so the symmetric circuit starts from round-off.
+     - serious
+     - A seeded trrandom current at tank_p in every oscillator bench for the whole run.
+     - osc at slow_cold with the noise current raised tenfold.
+   * - R7
+     - The phase-noise budget used Q 10 and the average Kvco.
+     - minor
+     - Loaded Q 8.5, steepest Kvco, bias resistors of 2 kohm or less.
+     - Comes with the noise model, not built yet.
+   * - R8
+     - Buffer Miller loading and the pair's output conductance take the loaded Q below 9.
+     - minor
+     - Budget 8.5. The tank bench found 6.0 to 6.3 with rfmode=1, so the tank was raised to 260 pH (see below).
+     - tank at slow_hot prints the loaded Q at each code.
+   * - R9
+     - 3.2 mA of fundamental is exactly -6 dBm, with nothing for the pad and drain capacitance.
+     - minor
+     - Buffers sized for 3.8 mA of fundamental at slow_hot.
+     - osc at slow_hot, pout_min_dbm. Not met (listed in signoff/pending).
+   * - R10
+     - cap_cmim moves 22 % between bcs and wcs, a 4.5 % shift at a fixed code, and code 7 at fast_cold was thin.
+     - minor
+     - Code step 350 MHz, span of one code 900 MHz or more.
+     - tune prints the chosen code and margin at every corner.
+   * - R11
+     - With rfmode=0 the PSP cards have no gate or channel resistance, so the varactors are lossless.
+     - minor
+     - rfmode=1 on the pair, varactors, switches and buffers.
+     - tank at slow_hot with rfmode 0 and 1.
+   * - W1
+     - 30 um of rail per side at 0.5 pH/um adds 30 pH to a 220 pH tank and lowers the frequency by 6 %, and RC extraction adds no inductance, so model and transistors agree while the drawn circuit misses the band.
+     - serious
+     - Series feed inductance (tidlo_lwire) on tank_p, tank_n, s, x and vsst in the top netlist, estimated from the floorplan, and the inductor models chosen with it included.
+     - Every bench simulates the top with the feeds. The tuning model must include them when it is built.

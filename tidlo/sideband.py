@@ -1,0 +1,365 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from tidlo import measure, rawfile
+
+FREE_STOP = 35e-9
+FREE_WINDOW = 10e-9
+TONE_STOP = 80e-9
+FIT_SPAN = 40e-9
+OFFSET = 250e6
+TONE_AMPLITUDE = 20e-6
+SETTLE_LIMIT = 0.02
+MAX_STEP = 0.4e-12
+
+TANK_P = "v(xdut.tank_p)"
+TANK_N = "v(xdut.tank_n)"
+TAIL = "v(xdut.x)"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+OFF_NAME = "tidlo_filter_off"
+
+# sources, loads and start-up noise as in benches/osc.sp
+BENCH = """\
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+iref refsup iref 250u
+rref refsup iref 100k
+ven enin 0 pwl(0 0 2n 0 2.05n {vdd})
+ren enin en 1k
+vb2 b2in 0 {vdd}
+vb1 b1in 0 0
+vb0 b0in 0 0
+rb2 b2in b2 1k
+rb1 b1in b1 1k
+rb0 b0in b0 1k
+vvc vcin 0 0.6
+rvc vcin vctrl 100
+
+xdut vdd 0 en iref vctrl b2 b1 b0 outp outn SUBCKT
+
+rlp vdd outp 50
+rln vdd outn 50
+cpp outp 0 50f
+cpn outn 0 50f
+inoise 0 xdut.tank_p dc 0 trrandom(2 10p 0 1.7u 0)
+"""
+
+FAILURE = re.compile(r"\berror\b|timestep too small|transient op started|aborted", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def subckt_span(lines, name):
+    for first, line in enumerate(lines):
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
+            break
+    else:
+        raise BenchError(f"no subckt {name}")
+
+    for last in range(first + 1, len(lines)):
+        tokens = lines[last].split()
+        if tokens and tokens[0].lower() == ".subckt":
+            raise BenchError(f"subckt {name} holds a nested subckt")
+        if tokens and tokens[0].lower() == ".ends":
+            return first, last
+    raise BenchError(f"subckt {name} has no .ends")
+
+
+def subckt_pins(text, name):
+    lines = logical_lines(text)
+    first, _ = subckt_span(lines, name)
+    return [token.lower() for token in lines[first].split()[2:] if "=" not in token]
+
+
+def instance(line):
+    tokens = line.split()
+    plain = [token for token in tokens if "=" not in token]
+    if len(plain) < 3:
+        raise BenchError(f"cannot read instance line {line!r}")
+    return plain[0], [node.lower() for node in plain[1:-1]], plain[-1].lower()
+
+
+def filter_off(top, core_pins):
+    lines = logical_lines(top)
+    first, last = subckt_span(lines, "tidlo")
+    top_pins = subckt_pins(top, "tidlo")
+    if "vss" not in top_pins:
+        raise BenchError("subckt tidlo has no vss pin")
+    for pin in ("x", "vsst"):
+        if pin not in core_pins:
+            raise BenchError(f"subckt tidlo_core has no {pin} pin")
+
+    body = [line for line in lines[first + 1:last] if line.strip() and not line.lstrip().startswith("*")]
+    parts = {index: instance(line) for index, line in enumerate(body) if line[:1].lower() == "x"}
+
+    cores = [index for index, part in parts.items() if part[2] == "tidlo_core"]
+    if len(cores) != 1:
+        raise BenchError(f"subckt tidlo has {len(cores)} tidlo_core instances, expected one")
+    _, core_nodes, _ = parts[cores[0]]
+    if len(core_nodes) != len(core_pins):
+        raise BenchError(f"tidlo_core instance has {len(core_nodes)} nodes for {len(core_pins)} pins")
+    core = dict(zip(core_pins, core_nodes))
+    tail, plate = core["x"], core["vsst"]
+
+    # filter inductor shorted
+    filters = [index for index, part in parts.items() if part[2] == "tidlo_lfilter"]
+    if len(filters) != 1:
+        raise BenchError(f"subckt tidlo has {len(filters)} tidlo_lfilter instances, expected one")
+    name, nodes, _ = parts[filters[0]]
+    if len(nodes) != 2:
+        raise BenchError(f"filter instance {name} has {len(nodes)} nodes, expected two")
+    body[filters[0]] = f"V{name[1:]} {nodes[0]} {nodes[1]} 0"
+
+    # tail capacitor plate tied to x
+    feeds = [index for index, part in parts.items() if part[0].lower() == "xfeedg"]
+    if len(feeds) != 1:
+        raise BenchError("subckt tidlo has no feed wire Xfeedg")
+    index = feeds[0]
+    name, nodes, _ = parts[index]
+    if sorted(nodes) != sorted([plate, "vss"]):
+        raise BenchError(f"feed wire {name} runs between {' '.join(nodes)}, expected {plate} and vss")
+    tokens = body[index].split()
+    tokens[1 + nodes.index("vss")] = tail
+    body[index] = " ".join(tokens)
+
+    opening = lines[first].split()
+    opening[1] = OFF_NAME
+    return "\n".join([" ".join(opening)] + body + [f".ends {OFF_NAME}"]) + "\n"
+
+
+def fit_window(stop, beat, span=FIT_SPAN):
+    # an even count lets each half of the window hold whole beat periods too
+    count = 2 * round(span * beat / 2)
+    if count < 2:
+        raise BenchError(f"a {span * 1e9:g} ns window holds no two beat periods at {beat / 1e6:g} MHz")
+    return stop - count / beat, stop
+
+
+def check_whole(start, stop, beat, tolerance=0.01):
+    periods = (stop - start) * beat
+    whole = round(periods)
+    if whole < 2 or whole % 2 or abs(periods - whole) > tolerance:
+        raise BenchError(f"fit window of {periods:.4f} beat periods is not an even whole number")
+    return whole
+
+
+def check_settled(first, second, what):
+    change = abs(second / first - 1)
+    if change > SETTLE_LIMIT:
+        raise BenchError(f"{what} did not settle: carrier amplitude changes {change:.1%} across the window")
+
+
+def free_frequency(run):
+    t = run["time"]
+    diff = run[TANK_P] - run[TANK_N]
+    stop = t[-1]
+    start = stop - FREE_WINDOW
+    f0 = measure.frequency(t, diff, start, stop)
+
+    middle = (start + stop) / 2
+    check_settled(abs(measure.fundamental(t, diff, f0, start, middle)),
+                  abs(measure.fundamental(t, diff, f0, middle, stop)), "the run without tone")
+    return f0
+
+
+def tone_result(run, tone_hz):
+    t = run["time"]
+    diff = run[TANK_P] - run[TANK_N]
+    stop = t[-1]
+
+    # carrier from the nominal span first, then again over the chosen window
+    carrier_hz = measure.frequency(t, diff, stop - FIT_SPAN, stop)
+    start, stop = fit_window(stop, tone_hz - 2 * carrier_hz)
+    carrier_hz = measure.frequency(t, diff, start, stop)
+    sideband_hz = tone_hz - carrier_hz
+    if sideband_hz <= carrier_hz:
+        raise BenchError(f"tone at {tone_hz / 1e9:g} GHz puts the sideband below the carrier")
+    check_whole(start, stop, sideband_hz - carrier_hz)
+
+    carrier, sideband = measure.fit_tones(t, diff, (carrier_hz, sideband_hz), start, stop)
+
+    # settling
+    middle = (start + stop) / 2
+    first, _ = measure.fit_tones(t, diff, (carrier_hz, sideband_hz), start, middle)
+    second, _ = measure.fit_tones(t, diff, (carrier_hz, sideband_hz), middle, stop)
+    check_settled(abs(first), abs(second), "the tone run")
+
+    return {
+        "carrier_hz": carrier_hz,
+        "sideband_dbc": measure.sideband_dbc(carrier, sideband),
+        "x_v": measure.average(t, run[TAIL], start, stop),
+    }
+
+
+def summary(f0_on, f0_off, on, off):
+    return {
+        "f0_on_ghz": f0_on / 1e9,
+        "f0_off_ghz": f0_off / 1e9,
+        "sideband_on_dbc": on["sideband_dbc"],
+        "sideband_off_dbc": off["sideband_dbc"],
+        "rejection_db": off["sideband_dbc"] - on["sideband_dbc"],
+        "x_on_v": on["x_v"],
+        "x_off_v": off["x_v"],
+    }
+
+
+def required(variable):
+    value = os.environ.get(variable)
+    if not value:
+        raise BenchError(f"{variable} is not set")
+    return value
+
+
+def existing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} not found")
+    return path
+
+
+def read(path):
+    return existing(path).read_text()
+
+
+def included(text, path):
+    for line in logical_lines(text):
+        tokens = line.split(maxsplit=1)
+        if len(tokens) == 2 and tokens[0].lower() == ".include":
+            if Path(tokens[1].strip().strip("\"'")).resolve() == path.resolve():
+                return True
+    return False
+
+
+def write_spiceinit(folder):
+    osdi = Path(required("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue"]
+    for name in OSDI:
+        if not (osdi / name).is_file():
+            raise BenchError(f"{osdi / name} not found")
+        lines.append(f"osdi {osdi / name}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(title, includes, subckt, stop, raw, tone_hz=None):
+    lines = [title]
+    lines += [f'.include "{path}"' for path in includes]
+    lines += ["", BENCH.replace("SUBCKT", subckt)]
+    if tone_hz is not None:
+        lines.append(f"itone 0 xdut.x sin(0 {TONE_AMPLITUDE:g} {tone_hz:.9e})")
+    lines += [
+        ".options method=gear reltol=1e-4",
+        ".control",
+        f"save {TANK_P} {TANK_N} {TAIL}",
+        f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
+        "rusage time",
+        "set filetype=binary",
+        f"write {raw}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    raw_path = folder / f"{name}.raw"
+    deck_path.write_text(text)
+    raw_path.unlink(missing_ok=True)
+
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                                    stdout=log, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not on PATH") from None
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {name}, see {log_path}")
+    for line in log_path.read_text(errors="replace").splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"ngspice on {name}: {line.strip()}, see {log_path}")
+    if not raw_path.is_file():
+        raise BenchError(f"ngspice wrote no {raw_path.name}, see {log_path}")
+    return rawfile.load(raw_path)
+
+
+def run_bench():
+    root = Path.cwd()
+    folder = Path(required("SIGNOFF_DIR")).resolve()
+    header = Path(required("SIGNOFF_HEADER")).resolve()
+    netlist = Path(required("SIGNOFF_NETLIST")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+
+    header_text = read(header)
+    netlist_text = read(netlist)
+    core_pins = subckt_pins(netlist_text, "tidlo_core")
+
+    # the cell netlist carries only the core, so the bias comes from its schematic
+    includes = [header, netlist]
+    try:
+        subckt_pins(netlist_text, "tidlo_bias")
+    except BenchError:
+        includes.append(existing(root / "circuits" / "tidlo_bias.spice"))
+
+    # the header may carry the inductor models already
+    inductors = existing(root / "circuits" / "inductors.spice")
+    if not included(header_text, inductors):
+        includes.append(inductors)
+    top = existing(root / "circuits" / "tidlo.spice")
+    includes.append(top)
+
+    # off copy of the top
+    off_copy = folder / f"{OFF_NAME}.spice"
+    off_copy.write_text(filter_off(read(top), core_pins))
+
+    # runs without and with tone
+    results = {}
+    for config, subckt, extra in (("on", "tidlo", []), ("off", OFF_NAME, [off_copy])):
+        free = simulate(folder, f"{config}_free",
+                        deck(f"tidlo sideband, filter {config}, no tone", includes + extra,
+                             subckt, FREE_STOP, f"{config}_free.raw"))
+        f0 = free_frequency(free)
+        tone_hz = 2 * f0 + OFFSET
+        tone = simulate(folder, f"{config}_tone",
+                        deck(f"tidlo sideband, filter {config}, tone at 2 f0 + 250 MHz",
+                             includes + extra, subckt, TONE_STOP, f"{config}_tone.raw", tone_hz))
+        results[config] = (f0, tone_result(tone, tone_hz))
+
+    (f0_on, on), (f0_off, off) = results["on"], results["off"]
+    return summary(f0_on, f0_off, on, off)
+
+
+def main():
+    try:
+        values = run_bench()
+    except (BenchError, measure.MeasureError, rawfile.RawFileError, OSError) as error:
+        print(f"sideband: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        if not math.isfinite(value):
+            print(f"sideband: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
