@@ -72,3 +72,28 @@ The plan was reviewed before design work by reading and hand calculation against
      - serious
      - Series feed inductance (tidlo_lwire) on tank_p, tank_n, s, x and vsst in the top netlist, estimated from the floorplan, and the inductor models chosen with it included.
      - Every bench simulates the top with the feeds. The tuning model must include them when it is built.
+
+Runs
+----
+
+Each run below is `signoff sim signoff/tidlo.toml BENCH --corner CORNER` on the schematic as committed, with estimated wire loads and feed inductance.
+
+R5, sideband at tt. With the filter in place the carrier runs at 24.120 GHz and x sits at 0.379 V. With the filter inductor shorted and vsst tied to x the carrier runs at 24.084 GHz and x sits at 0.426 V. The tone was placed from each f0. The sideband is -79.7 dBc with the filter and -50.6 dBc without it, so the rejection is 29.2 dB against the 12 dB of the specification. The filter-in-place sideband is near the level that the start-up noise current leaves at other offsets in the same fit (about -76 to -94 dBc in an earlier run of the same bench), so the rejection reads low by a few dB rather than high.
+
+R6, osc at slow_cold. With the noise current at its thermal level, startup_ns is 11.89 ns. With the noise raised tenfold (`--at noise_scale=10`) it is 11.99 ns. The growth constant at slow_cold is about 0.5 ns, so ln 10 growth constants are about 1.2 ns, and the start moved by much less. The tail current's ramp after enable, not the noise level, sets the start. The envelope ripple rose from 0.08 % to 0.71 % with the larger noise.
+
+R8 and R11, tank at slow_hot. With the pair's gain removed (its gates held at vdd, and gate-only copies loading the tank), the loaded Q over codes 0 to 7 is 4.41 to 4.80 with rfmode=1 and 7.94 to 8.29 with rfmode=0. The inductor with its feed wires alone gives 12.9. The loaded Q with rfmode=1 is well below the 8.5 of the budget. The bench runs the pair at half its current, because the gate-only copies share the tail, so the figure is a lower estimate of the loaded Q in oscillation. The phase-noise budget must be redone with it when the noise model is built.
+
+R9, osc at slow_hot. pout_min_dbm is -8.55 dBm against -6 dBm. The row stands in signoff/pending, and doc/failures.rst keeps the attempts.
+
+CPU time at tt, each bench once, against the plan's budget per run (the plan's figures are for the extracted core):
+
+=========  ===========  ==========
+Bench      Measured     Budget
+=========  ===========  ==========
+osc        2 min 52 s   3 min
+sideband   11 min 37 s  11 min
+tank       4 s          (none)
+=========  ===========  ==========
+
+The osc bench takes longer at the other corners, where the time step shrinks: about 15 min of CPU at fast_cold for the same 60 ns.

@@ -35,3 +35,10 @@ The output power at slow_hot misses the specification's -6 dBm. The buffers see 
 - Attempt 2: 12 um coupling capacitors, 28 um pair, 200 um tail. -10.95 dBm, tank amplitude 0.20 V (30 ns transient of the osc bench circuit).
 - Attempt 3: 36 um buffers with a 260 pH tank. -12.3 dBm, tank amplitude 0.14 V (30 ns transient).
 - Attempt 4: 30 um buffers, 16 um tail units, 25 units. -8.55 dBm, tank amplitude 0.23 V (osc bench, slow_hot).
+
+Tuning span of one code
+-----------------------
+
+The tune walk at slow_cold found each code spanning only about 300 MHz over Vctrl 0.1 to 1.1 V, against the 900 MHz of the frequency plan, and the code step at about 270 MHz. No code covered 23.90 to 24.35 GHz (best margin -209 MHz at code 2). The 48 um varactors behind 8 um coupling capacitors change the differential tank capacitance by 4.3 fF of 160 fF, where 12 fF is needed. Cause: the series coupling capacitor passes only about a third of the varactor's swing, and the varactor was sized before the tank inductance was raised. Fix: open. An AC check at tt of larger varactors showed the trade. With 16 um coupling capacitors and 72 um varactors the swing rose to 9.8 fF, but the core's conductance at Vctrl 1.1 V fell from -3.7 to -2.4 mS. With 96 um it fell to -1.6 mS, below the 1.9 mS that the tank needs, because the inverted channel of the RF varactor card is lossy. The varactor needs a lower-loss layout (shorter fingers, or more of them) before it can grow.
+
+- Attempt 1: 48 um varactors, 8 um coupling capacitors. Best margin -209 MHz at slow_cold (tune bench).

@@ -1,11 +1,9 @@
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from tidlo import measure, rawfile
+from tidlo import measure, rawfile, spice
 
 FREE_STOP = 35e-9
 FREE_WINDOW = 10e-9
@@ -19,7 +17,6 @@ MAX_STEP = 0.4e-12
 TANK_P = "v(xdut.tank_p)"
 TANK_N = "v(xdut.tank_n)"
 TAIL = "v(xdut.x)"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 OFF_NAME = "tidlo_filter_off"
 
 # sources, loads and start-up noise as in benches/osc.sp
@@ -47,9 +44,6 @@ cpp outp 0 50f
 cpn outn 0 50f
 inoise 0 xdut.tank_p dc 0 trrandom(2 10p 0 1.7u 0)
 """
-
-FAILURE = re.compile(r"\berror\b|timestep too small|transient op started|aborted", re.IGNORECASE)
-
 
 class BenchError(RuntimeError):
     pass
@@ -247,16 +241,6 @@ def included(text, path):
     return False
 
 
-def write_spiceinit(folder):
-    osdi = Path(required("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue"]
-    for name in OSDI:
-        if not (osdi / name).is_file():
-            raise BenchError(f"{osdi / name} not found")
-        lines.append(f"osdi {osdi / name}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def deck(title, includes, subckt, stop, raw, tone_hz=None):
     lines = [title]
     lines += [f'.include "{path}"' for path in includes]
@@ -278,26 +262,8 @@ def deck(title, includes, subckt, stop, raw, tone_hz=None):
 
 
 def simulate(folder, name, text):
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    raw_path = folder / f"{name}.raw"
-    deck_path.write_text(text)
-    raw_path.unlink(missing_ok=True)
-
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                    stdout=log, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise BenchError("ngspice is not on PATH") from None
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {name}, see {log_path}")
-    for line in log_path.read_text(errors="replace").splitlines():
-        if FAILURE.search(line):
-            raise BenchError(f"ngspice on {name}: {line.strip()}, see {log_path}")
-    if not raw_path.is_file():
-        raise BenchError(f"ngspice wrote no {raw_path.name}, see {log_path}")
-    return rawfile.load(raw_path)
+    spice.run(folder, name, text, [f"{name}.raw"])
+    return rawfile.load(folder / f"{name}.raw")
 
 
 def run_bench():
@@ -306,7 +272,7 @@ def run_bench():
     header = Path(required("SIGNOFF_HEADER")).resolve()
     netlist = Path(required("SIGNOFF_NETLIST")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    spice.write_spiceinit(folder, required("PDK_ROOT"))
 
     header_text = read(header)
     netlist_text = read(netlist)
@@ -350,7 +316,7 @@ def run_bench():
 def main():
     try:
         values = run_bench()
-    except (BenchError, measure.MeasureError, rawfile.RawFileError, OSError) as error:
+    except (BenchError, spice.SpiceError, measure.MeasureError, rawfile.RawFileError, OSError) as error:
         print(f"sideband: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

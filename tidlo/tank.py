@@ -1,14 +1,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from tidlo import rawfile
+from tidlo import rawfile, spice
 
 CODES = range(8)
 RFMODES = (1, 0)
@@ -17,9 +16,8 @@ F_REFERENCE = 24.125e9
 
 # a 0.5 A source into each side is a floating 0.5 A source across the tank
 DRIVE = 0.5
-SWEEP = (18e9, 30e9, 1201)
+SWEEP = (16e9, 40e9, 2401)
 
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TANK_NODES = ("tank_p", "tank_n")
 GROUND_NET = "ac_ground"
 
@@ -302,16 +300,6 @@ def defines(path, name, depth=0):
     return False
 
 
-def write_spiceinit(folder, pdk):
-    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
-    for name in OSDI:
-        if not (osdi / name).is_file():
-            raise TankError(f"{osdi / name} is missing")
-        lines.append(f"osdi {osdi / name}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def includes(env, root):
     lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
     if not defines(env["SIGNOFF_NETLIST"], "tidlo_bias"):
@@ -414,31 +402,6 @@ def raw_name(rfmode, code):
     return f"tank_rf{rfmode}_c{code}.raw"
 
 
-def simulate(folder, name, deck, raws):
-    for raw in raws:
-        (folder / raw).unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        try:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                    stdout=stream, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise TankError("ngspice is not on PATH") from None
-    if result.returncode != 0:
-        raise TankError(f"ngspice exited with {result.returncode}, see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise TankError(f"ngspice: {line.strip()} (see {log})")
-
-        # ngspice falls back to a transient operating point without failing the sweep
-        if re.search(r"transient op", line, re.IGNORECASE):
-            raise TankError(f"operating point needed the transient fallback, see {log}")
-    for raw in raws:
-        if not (folder / raw).is_file():
-            raise TankError(f"{folder / raw} was not written, see {log}")
-
-
 def impedance(path, node_p, node_n):
     plot = rawfile.load(path)
     if "frequency" not in plot:
@@ -452,7 +415,7 @@ def figures(folder, env, root):
     out = {}
     for rfmode in RFMODES:
         raws = [raw_name(rfmode, code) for code in CODES]
-        simulate(folder, f"tank_rf{rfmode}", core_deck(env, root, rfmode), raws)
+        spice.run(folder, f"tank_rf{rfmode}", core_deck(env, root, rfmode), raws)
         for code in CODES:
             freq, z = impedance(folder / raw_name(rfmode, code), "v(xdut.tank_p)", "v(xdut.tank_n)")
             try:
@@ -468,14 +431,14 @@ def figures(folder, env, root):
         out[f"q_min_rf{rfmode}"] = min(out[f"q_rf{rfmode}_c{code}"] for code in CODES)
 
     # an ideal capacitor that cancels the coil's susceptance at the reference frequency
-    simulate(folder, "tank_coil", alone_deck(env, root, None, "tank_coil.raw"), ["tank_coil.raw"])
+    spice.run(folder, "tank_coil", alone_deck(env, root, None, "tank_coil.raw"), ["tank_coil.raw"])
     freq, z = impedance(folder / "tank_coil.raw", "v(tank_p)", "v(tank_n)")
     susceptance = (1 / z[0]).imag
     if not susceptance < 0:
         raise TankError(f"tank inductor is not inductive at {F_REFERENCE / 1e9:g} GHz")
     capacitance = -susceptance / (2 * math.pi * F_REFERENCE)
 
-    simulate(folder, "tank_alone", alone_deck(env, root, capacitance, "tank_alone.raw"), ["tank_alone.raw"])
+    spice.run(folder, "tank_alone", alone_deck(env, root, capacitance, "tank_alone.raw"), ["tank_alone.raw"])
     freq, z = impedance(folder / "tank_alone.raw", "v(tank_p)", "v(tank_n)")
     try:
         peak = resonance(freq, z)
@@ -494,9 +457,9 @@ def main():
         env = environment()
         folder = Path(env["SIGNOFF_DIR"]).resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        write_spiceinit(folder, env["PDK_ROOT"])
+        spice.write_spiceinit(folder, env["PDK_ROOT"])
         values = figures(folder, env, root)
-    except (TankError, rawfile.RawFileError, OSError) as error:
+    except (TankError, spice.SpiceError, rawfile.RawFileError, OSError) as error:
         fail(error)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

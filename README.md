@@ -16,16 +16,21 @@ Tidlo is a 24 GHz LC voltage-controlled oscillator for the local-oscillator path
    [tidlo_bias]  iref, en -> vtail, vbuf
 ```
 
-## Status
+## Results
 
-The first transistor cut is in circuits/ and does not oscillate yet. The RF variant of the kit's MOS model (rfmode=1) takes away the negative conductance of the pair at 24 GHz (doc/failures.rst). Every specification row is therefore open and listed in signoff/pending, which CI prints.
+The schematic oscillates at every corner of the specification, at bank code 4 and Vctrl 0.6 V. Every figure below comes from the schematic with estimated wire loads and feed inductance (no layout is drawn yet), from `signoff sim signoff/tidlo.toml BENCH --corner CORNER` on the circuit as committed.
 
-| Figure | Value | Source |
-|---|---|---|
-| tail current, tt | 3.14 mA | schematic, operating point of the osc bench circuit |
-| buffer current, tt | 4.25 mA per side | schematic, same operating point |
-| pair gm, tt | 12.5 mS per device | schematic, same operating point |
-| oscillation | none at tt | schematic, osc bench at tt (`make osc`) |
+| Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Bench |
+|---|---|---|---|---|---|---|
+| frequency (GHz) | 24.12 | 23.87 | 23.80 | 24.37 | 24.00 to 24.25 at tt | osc |
+| start-up (ns) | 11.2 | 15.4 | 11.9 | 10.1 | 30 or less | osc |
+| tank amplitude per side (V) | 0.309 | 0.234 | 0.297 | 0.327 | 0.2 or more | osc |
+| envelope ripple (%) | 0.087 | 0.128 | 0.081 | 0.097 | 2 or less | osc |
+| output power, weaker side (dBm) | -4.12 | -8.55 | -4.65 | -2.35 | -6 or more | osc |
+| supply power (mW) | 21.8 | 16.7 | 18.3 | 26.4 | 32 or less at tt | osc |
+| disabled supply current (uA) | 0.31 | 2.44 | 0.00 | 0.04 | | osc |
+
+The output power at slow_hot misses the specification and stands in signoff/pending, with its attempts in doc/failures.rst. The tuning, sideband and stress figures are in doc/design_review.rst with the runs that made them. The tuning and noise models, the drawn core and the datasheet are not built yet, and signoff/pending lists them.
 
 ## Use
 
@@ -48,8 +53,8 @@ make setup test
 | Path | Contents |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file, and the lumped inductor models |
-| benches/ | ngspice decks and the gm/ID characterisation deck |
-| tidlo/ | raw-file reader, measurements, trim choice, gm/ID tables, osc figures |
+| benches/ | ngspice decks and the gm/ID characterisation deck; the command benches are tidlo/tune.py, tidlo/sideband.py and tidlo/tank.py |
+| tidlo/ | raw-file reader, measurements, trim choice, gm/ID tables, osc figures, command benches |
 | tests/ | pytest cases, with inputs in tests/cases/ |
 | signoff/ | configuration, the locked limits and the pending list |
 | doc/ | gm/ID tables, design review, failures |
