@@ -1,18 +1,16 @@
 import itertools
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from tidlo import measure, rawfile, trim
+from tidlo import measure, rawfile, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 T_ENABLE = 2e-9
 STARTUP = 28e-9
@@ -406,47 +404,9 @@ def deck(title, plateaus, vdd, header, netlist, saves, raw):
     return "\n".join(lines) + "\n"
 
 
-def write_spiceinit(folder):
-    kit = Path(_environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue"]
-    for name in OSDI:
-        if not (kit / name).is_file():
-            raise TuneError(f"{kit / name} not found")
-        lines.append(f"osdi {kit / name}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-LOG_FAULTS = (
-    (re.compile(r"\berror\b", re.IGNORECASE), "ngspice reported"),
-    (re.compile(r"timestep too small", re.IGNORECASE), "ngspice reported"),
-    # ngspice falls back to a transient operating point without stopping
-    (re.compile(r"transient op started", re.IGNORECASE), "operating point failed"),
-)
-
-
 def simulate(folder, name, text):
-    deck_path = folder / f"{name}.sp"
-    raw = folder / f"{name}.raw"
-    log = folder / f"{name}.log"
-    raw.unlink(missing_ok=True)
-    deck_path.write_text(text)
-
-    try:
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                    stdout=stream, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise TuneError("ngspice is not on PATH") from None
-    if result.returncode != 0:
-        raise TuneError(f"ngspice exited with {result.returncode}, see {log}")
-
-    for line in log.read_text(errors="replace").splitlines():
-        for pattern, what in LOG_FAULTS:
-            if pattern.search(line):
-                raise TuneError(f"{what} '{line.strip()}', see {log}")
-    if not raw.is_file():
-        raise TuneError(f"{raw} was not written, see {log}")
-    return rawfile.load(raw)
+    spice.run(folder, name, text, [f"{name}.raw"])
+    return rawfile.load(folder / f"{name}.raw")
 
 
 def long_code():
@@ -477,7 +437,7 @@ def run():
     saves = tank + [vector(net) for net in nets if vector(net) not in tank]
 
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    spice.write_spiceinit(folder, _environment("PDK_ROOT"))
 
     # walk
     plateaus = schedule(walk_steps(), T_ENABLE + STARTUP, PLATEAU, WINDOW)
@@ -527,7 +487,7 @@ def run():
 def main():
     try:
         figures = run()
-    except (TuneError, rawfile.RawFileError, measure.MeasureError, OSError) as error:
+    except (TuneError, spice.SpiceError, rawfile.RawFileError, measure.MeasureError, OSError) as error:
         print(f"tune: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
