@@ -78,6 +78,21 @@ Runs
 
 Each run below is `signoff sim signoff/tidlo.toml BENCH --corner CORNER` on the schematic as committed, with estimated wire loads and feed inductance.
 
+R1 and R10, tune at every corner, from the `signoff run` of the committed circuit. The chosen code, its band margin and stress_v are:
+
+==========  ====  ===========  =========
+Corner      Code  Margin, MHz  stress_v
+==========  ====  ===========  =========
+tt          4     -118.9       1.514 V
+slow_hot    3     -114.9       1.411 V
+slow_cold   3     -108.5       1.450 V
+fast_cold   6     -148.4       1.590 V
+==========  ====  ===========  =========
+
+The largest terminal voltage is on the pair's drains against their grounded bulk, and it meets the 1.6 V row at every corner, with 10 mV to spare at fast_cold. No code covers the band, because one code spans only 320 to 370 MHz over Vctrl (doc/failures.rst), so the tuning_coverage row stands in signoff/pending. The six mismatch samples at tt gave margins from -168.1 to -80.5 MHz and chose code 4 or 5.
+
+R3, tune at slow_cold. The walk's plateaus at code 4 read 23.9792 GHz at Vctrl 0.1 V and 23.6260 GHz at 1.1 V. A long run at code 4 alone (`TIDLO_TUNE_LONG=4`, 40 ns at each Vctrl, frequency over the last 10 ns) read 23.9793 and 23.6262 GHz, so the walk's plateaus are within 0.21 MHz of it, against 10 MHz. That run was made with the bench's slow_cold header on a frozen copy of the circuit files, outside signoff, because walk and long run together exceed one bench's time limit at slow_cold (57 min). Every plateau of the walks run so far settled with its halves within 0.6 MHz and its envelope within 0.32 %.
+
 R5, sideband at tt. With the filter in place the carrier runs at 24.120 GHz and x sits at 0.379 V. With the filter inductor shorted and vsst tied to x the carrier runs at 24.084 GHz and x sits at 0.426 V. The tone was placed from each f0. The sideband is -79.7 dBc with the filter and -50.6 dBc without it, so the rejection is 29.2 dB against the 12 dB of the specification. The filter-in-place sideband is near the level that the start-up noise current leaves at other offsets in the same fit (about -76 to -94 dBc in an earlier run of the same bench), so the rejection reads low by a few dB rather than high.
 
 R6, osc at slow_cold. With the noise current at its thermal level, startup_ns is 11.89 ns. With the noise raised tenfold (`--at noise_scale=10`) it is 11.99 ns. The growth constant at slow_cold is about 0.5 ns, so ln 10 growth constants are about 1.2 ns, and the start moved by much less. The tail current's ramp after enable, not the noise level, sets the start. The envelope ripple rose from 0.08 % to 0.71 % with the larger noise.
@@ -92,8 +107,9 @@ CPU time at tt, each bench once, against the plan's budget per run (the plan's f
 Bench      Measured     Budget
 =========  ===========  ==========
 osc        2 min 52 s   3 min
+tune       6 min 18 s   3 min
 sideband   11 min 37 s  11 min
 tank       4 s          (none)
 =========  ===========  ==========
 
-The osc bench takes longer at the other corners, where the time step shrinks: about 15 min of CPU at fast_cold for the same 60 ns.
+The benches take longer at the other corners, where the time step shrinks. The osc bench took about 15 min of CPU at fast_cold for the same 60 ns, and the tune walk 22 min to 32 min at the other three corners (1337 s at slow_hot, 1757 s at slow_cold, 1897 s at fast_cold). The whole `signoff run` took 42 min 40 s on 8 cores, with 203 min of CPU.

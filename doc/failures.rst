@@ -41,4 +41,10 @@ Tuning span of one code
 
 The tune walk at slow_cold found each code spanning only about 300 MHz over Vctrl 0.1 to 1.1 V, against the 900 MHz of the frequency plan, and the code step at about 270 MHz. No code covered 23.90 to 24.35 GHz (best margin -209 MHz at code 2). The 48 um varactors behind 8 um coupling capacitors change the differential tank capacitance by 4.3 fF of 160 fF, where 12 fF is needed. Cause: the series coupling capacitor passes only about a third of the varactor's swing, and the varactor was sized before the tank inductance was raised. Fix: open. An AC check at tt of larger varactors showed the trade. With 16 um coupling capacitors and 72 um varactors the swing rose to 9.8 fF, but the core's conductance at Vctrl 1.1 V fell from -3.7 to -2.4 mS. With 96 um it fell to -1.6 mS, below the 1.9 mS that the tank needs, because the inverted channel of the RF varactor card is lossy. The varactor needs a lower-loss layout (shorter fingers, or more of them) before it can grow.
 
-- Attempt 1: 48 um varactors, 8 um coupling capacitors. Best margin -209 MHz at slow_cold (tune bench).
+- Attempt 1: 48 um varactors, 8 um coupling capacitors, 220 pH tank. Margin -209 MHz at slow_cold (tune bench).
+- Attempt 2: the same varactors with the 260 pH tank. Margins -119, -115, -108 and -148 MHz at tt, slow_hot, slow_cold and fast_cold, and -168 to -80 MHz over six mismatch samples at tt (signoff run).
+
+Varactor stress at Vctrl steps
+------------------------------
+
+The first tune walk at tt printed stress_v = 1.659 V, between a varactor gate and its n-well, 0.15 ns after a Vctrl step. The walk moved vctrl by 1 V in 50 ps, and the varactor channel coupled the step into the gate node, which its 1.5 kohm bias resistor restores only after about 0.25 ns. Outside the steps the largest terminal voltage was 1.514 V, on the pair's drains. Cause: a bench edge far faster than any loop filter drives. Fix: the walk ramps vctrl over 1 ns, while the bits keep their 50 ps edges.

@@ -18,7 +18,7 @@ Tidlo is a 24 GHz LC voltage-controlled oscillator for the local-oscillator path
 
 ## Results
 
-The schematic oscillates at every corner of the specification, at bank code 4 and Vctrl 0.6 V. Every figure below comes from the schematic with estimated wire loads and feed inductance (no layout is drawn yet), from `signoff sim signoff/tidlo.toml BENCH --corner CORNER` on the circuit as committed.
+The schematic oscillates at every corner of the specification, at bank code 4 and Vctrl 0.6 V. Every figure below comes from the schematic with estimated wire loads and feed inductance (no layout is drawn yet), from `signoff run signoff/tidlo.toml` in a clean clone of the circuit as committed. `signoff sim signoff/tidlo.toml BENCH --corner CORNER` gave the same figures. Sign-off ends in SIGNOFF OPEN, not PASS, because of the rows in signoff/pending.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -29,8 +29,11 @@ The schematic oscillates at every corner of the specification, at bank code 4 an
 | output power, weaker side (dBm) | -4.12 | -8.55 | -4.65 | -2.35 | -6 or more | osc |
 | supply power (mW) | 21.8 | 16.7 | 18.3 | 26.4 | 32 or less at tt | osc |
 | disabled supply current (uA) | 0.31 | 2.44 | 0.00 | 0.04 | | osc |
+| band margin at the best code (MHz) | -119 (code 4) | -115 (code 3) | -108 (code 3) | -148 (code 6) | 0 or more | tune |
+| largest terminal voltage (V) | 1.514 | 1.411 | 1.450 | 1.590 | 1.6 or less | tune |
+| tail sideband rejection (dB) | 29.2 | | | | 12 or more at tt | sideband |
 
-The output power at slow_hot misses the specification and stands in signoff/pending, with its attempts in doc/failures.rst. The tuning, sideband and stress figures are in doc/design_review.rst with the runs that made them. The tuning and noise models, the drawn core and the datasheet are not built yet, and signoff/pending lists them.
+The output power at slow_hot and the tuning coverage miss the specification and stand in signoff/pending, with their attempts in doc/failures.rst. One code spans only about 350 MHz of Vctrl tuning at tt, so no code covers the 450 MHz window. The six mismatch samples at tt give band margins from -168 to -80 MHz. The runs behind the design review are in doc/design_review.rst. The tuning and noise models, the drawn core and the datasheet are not built yet, and signoff/pending lists them.
 
 ## Use
 
