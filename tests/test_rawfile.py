@@ -1,3 +1,4 @@
+import runpy
 import shutil
 import subprocess
 from pathlib import Path
@@ -89,9 +90,10 @@ def test_unknown_variable(tmp_path):
         load(path)["v(tank_n)"]
 
 
-def test_garbled_case():
+def test_garbled_case(tmp_path):
+    garbled = runpy.run_path(str(CASES / "make_garbled.py"))["main"](tmp_path / "garbled.raw")
     with pytest.raises(RawFileError, match="truncated"):
-        load(CASES / "garbled.raw")
+        load(garbled)
 
 
 def test_missing_and_empty(tmp_path):

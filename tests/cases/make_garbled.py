@@ -1,4 +1,4 @@
-# generates garbled.raw, a binary transient raw whose data stops partway through
+# writes garbled.raw, a binary transient raw whose data stops partway through
 from pathlib import Path
 
 import numpy as np
@@ -6,7 +6,7 @@ import numpy as np
 POINTS = 40
 
 
-def main():
+def main(path=Path(__file__).with_name("garbled.raw")):
     time = np.linspace(0, 1e-9, POINTS)
     voltage = 0.6 + 0.4 * np.sin(2 * np.pi * 24e9 * time)
     header = "\n".join([
@@ -26,8 +26,8 @@ def main():
 
     # keep a little over half the points, ending inside a value
     cut = len(data) // 2 + 5
-    path = Path(__file__).with_name("garbled.raw")
     path.write_bytes(header.encode("ascii") + data[:cut])
+    return path
 
 
 if __name__ == "__main__":
