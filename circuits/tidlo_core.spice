@@ -1,23 +1,100 @@
 .subckt tidlo_core vdd vss vctrl b2 b1 b0 outp outn tank_p tank_n s x vtail vbuf vsst
 
-* cross-coupled pair
+* cross-coupled pair, four 7 um fingers a side
 * 7 um fingers gave the least rfmode=1 loss at 24 GHz; 28 um keeps vgs low enough for the tail at slow_hot
-XMp1 tank_p tank_n s vss sg13_lv_nmos w=28u l=0.13u ng=4 rfmode=1
-XMp2 tank_n tank_p s vss sg13_lv_nmos w=28u l=0.13u ng=4 rfmode=1
+XMp1 tank_p tank_n s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMp2 tank_p tank_n s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMp3 tank_p tank_n s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMp4 tank_p tank_n s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMn1 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMn2 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMn3 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMn4 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 
-* tail, 25 reference units, 6.25 mA; wide units stay saturated at 0.25 V when hot
-XMt x vtail vss vss sg13_lv_nmos w=400u l=0.5u ng=200
+* tail, 17 reference units (4.25 mA) in 16 fingers of 17 um
+* fewer, wider fingers keep the extracted device count low
+XMt1 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt2 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt3 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt4 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt5 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt6 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt7 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt8 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt9 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt10 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt11 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt12 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt13 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt14 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt15 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt16 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 
 * 2f0 filter capacitor, 3 ohm at 48 GHz
 XCt x vsst cap_cmim w=36u l=36u
 
 * varactors: gate held at vss, channel at vctrl, well at vdd
-XCvp tank_p gvp cap_cmim w=8u l=8u
-XCvn tank_n gvn cap_cmim w=8u l=8u
+* coupling caps 5x the varactor's largest capacitance
+XCvp tank_p gvp cap_cmim w=20u l=20u
+XCvn tank_n gvn cap_cmim w=20u l=20u
 XRvp gvp vss vss rppd w=0.5u l=3u
 XRvn gvn vss vss rppd w=0.5u l=3u
-XMvp vctrl gvp vctrl vdd sg13_lv_pmos w=48u l=0.13u ng=16 rfmode=1
-XMvn vctrl gvn vctrl vdd sg13_lv_pmos w=48u l=0.13u ng=16 rfmode=1
+XMvp1 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp2 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp3 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp4 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp5 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp6 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp7 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp8 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp9 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp10 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp11 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp12 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp13 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp14 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp15 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp16 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp17 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp18 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp19 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp20 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp21 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp22 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp23 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp24 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp25 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp26 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp27 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp28 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn1 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn2 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn3 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn4 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn5 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn6 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn7 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn8 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn9 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn10 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn11 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn12 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn13 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn14 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn15 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn16 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn17 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn18 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn19 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn20 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn21 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn22 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn23 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn24 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn25 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn26 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn27 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn28 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
 XCvc vctrl vss cap_cmim w=18u l=18u
 
 * fixed tank capacitance, differential, trims code 4 to the band centre
@@ -32,28 +109,37 @@ Xbit2b vdd vss b2 tank_p tank_n tidlo_bank_unit
 Xbit2c vdd vss b2 tank_p tank_n tidlo_bank_unit
 Xbit2d vdd vss b2 tank_p tank_n tidlo_bank_unit
 
-* output buffers, 6 mA each from vbuf
+* output buffers, 6 mA each from vbuf, five 6 um fingers a side
 * the coupling cap is 5x the buffer's gate so that most of the tank swing reaches it
 XCbp tank_p gbp cap_cmim w=12u l=12u
 XCbn tank_n gbn cap_cmim w=12u l=12u
 XRbp gbp vbuf vss rppd w=0.5u l=8u
 XRbn gbn vbuf vss rppd w=0.5u l=8u
-XMbp outn gbp vss vss sg13_lv_nmos w=30u l=0.13u ng=5 rfmode=1
-XMbn outp gbn vss vss sg13_lv_nmos w=30u l=0.13u ng=5 rfmode=1
+XMbp1 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp2 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp3 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp4 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp5 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn1 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn2 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn3 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn4 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn5 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 .ends tidlo_core
 
-* one LSB: cmim, switch, cmim, about 11 fF per side when on
+* one LSB: cmim, switch, cmim, about 5.5 fF per side when on
 .subckt tidlo_bank_unit vdd vss bit tank_p tank_n
-XCa tank_p da cap_cmim w=2.7u l=2.7u
-XCb tank_n db cap_cmim w=2.7u l=2.7u
+XCa tank_p da cap_cmim w=1.9u l=1.9u
+XCb tank_n db cap_cmim w=1.9u l=1.9u
 
-* 16 um switch: its on-resistance was the largest bank loss at 8 um
-XMsw da gate db vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+* switch on-resistance scaled with the caps, two 4 um fingers
+XMsw1 da gate db vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMsw2 da gate db vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XRg bit gate vss rppd w=0.5u l=10u
 XRa bitb da vss rppd w=0.5u l=10u
 XRb bitb db vss rppd w=0.5u l=10u
 
 * open switches get vdd on drain and source
-XMip bitb bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMin bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMip bitb bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 pre_layout=0
+XMin bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 pre_layout=0
 .ends tidlo_bank_unit
