@@ -11,94 +11,62 @@ XMn2 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn3 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn4 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 
-* tail, 17 reference units (4.25 mA) in 16 fingers of 17 um
+* tail, 9 reference units (2.25 mA) in 8 fingers of 18 um
 * fewer, wider fingers keep the extracted device count low
-XMt1 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt2 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt3 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt4 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt5 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt6 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt7 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt8 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt9 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt10 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt11 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt12 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt13 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt14 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt15 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt16 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt1 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
+XMt2 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
+XMt3 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
+XMt4 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
+XMt5 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
+XMt6 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
+XMt7 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
+XMt8 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
 
 * 2f0 filter capacitor, 3 ohm at 48 GHz
 XCt x vsst cap_cmim w=36u l=36u
 
 * varactors: gate held at vss, channel at vctrl, well at vdd
 * coupling caps 5x the varactor's largest capacitance
-XCvp tank_p gvp cap_cmim w=20u l=20u
-XCvn tank_n gvn cap_cmim w=20u l=20u
+XCvp tank_p gvp cap_cmim w=17u l=17u
+XCvn tank_n gvn cap_cmim w=17u l=17u
 XRvp gvp vss vss rppd w=0.5u l=3u
 XRvn gvn vss vss rppd w=0.5u l=3u
-XMvp1 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp2 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp3 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp4 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp5 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp6 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp7 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp8 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp9 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp10 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp11 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp12 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp13 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp14 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp15 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp16 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp17 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp18 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp19 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp20 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp21 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp22 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp23 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp24 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp25 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp26 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp27 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvp28 vctrl gvp vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn1 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn2 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn3 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn4 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn5 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn6 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn7 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn8 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn9 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn10 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn11 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn12 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn13 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn14 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn15 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn16 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn17 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn18 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn19 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn20 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn21 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn22 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn23 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn24 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn25 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn26 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn27 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMvn28 vctrl gvn vctrl vdd sg13_lv_pmos w=3u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp1 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp2 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp3 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp4 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp5 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp6 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp7 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp8 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp9 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp10 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp11 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp12 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp13 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp14 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp15 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvp16 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn1 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn2 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn3 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn4 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn5 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn6 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn7 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn8 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn9 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn10 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn11 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn12 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn13 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn14 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn15 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMvn16 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XCvc vctrl vss cap_cmim w=18u l=18u
 
 * fixed tank capacitance, differential, trims code 4 to the band centre
-XCfix tank_p tank_n cap_cmim w=4.78u l=4.78u
+XCfix tank_p tank_n cap_cmim w=5.9u l=5.9u
 
 * bank, 4:2:1
 Xbit0 vdd vss b0 tank_p tank_n tidlo_bank_unit
@@ -132,9 +100,8 @@ XMbn5 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XCa tank_p da cap_cmim w=1.9u l=1.9u
 XCb tank_n db cap_cmim w=1.9u l=1.9u
 
-* switch on-resistance scaled with the caps, two 4 um fingers
-XMsw1 da gate db vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMsw2 da gate db vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
+* switch on-resistance scaled with the caps, one 8 um finger
+XMsw da gate db vss sg13_lv_nmos w=8u l=0.13u ng=1 pre_layout=0 rfmode=1
 XRg bit gate vss rppd w=0.5u l=10u
 XRa bitb da vss rppd w=0.5u l=10u
 XRb bitb db vss rppd w=0.5u l=10u
