@@ -11,16 +11,16 @@ XMn2 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn3 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn4 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 
-* tail, 9 reference units (2.25 mA) in 8 fingers of 18 um
+* tail, 8.5 reference units (2.1 mA) in 8 fingers of 17 um
 * fewer, wider fingers keep the extracted device count low
-XMt1 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
-XMt2 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
-XMt3 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
-XMt4 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
-XMt5 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
-XMt6 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
-XMt7 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
-XMt8 x vtail vss vss sg13_lv_nmos w=18u l=0.5u ng=1 pre_layout=0
+XMt1 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt2 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt3 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt4 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt5 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt6 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt7 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt8 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 
 * 2f0 filter capacitor, 3 ohm at 48 GHz
 XCt x vsst cap_cmim w=36u l=36u
@@ -66,7 +66,7 @@ XMvn16 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XCvc vctrl vss cap_cmim w=18u l=18u
 
 * fixed tank capacitance, differential, trims code 4 to the band centre
-XCfix tank_p tank_n cap_cmim w=5.9u l=5.9u
+XCfix tank_p tank_n cap_cmim w=5.6u l=5.6u
 
 * bank, 4:2:1
 Xbit0 vdd vss b0 tank_p tank_n tidlo_bank_unit
@@ -95,10 +95,10 @@ XMbn4 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbn5 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 .ends tidlo_core
 
-* one LSB: cmim, switch, cmim, about 5.5 fF per side when on
+* one LSB: cmim, switch, cmim, about 150 MHz of step
 .subckt tidlo_bank_unit vdd vss bit tank_p tank_n
-XCa tank_p da cap_cmim w=1.9u l=1.9u
-XCb tank_n db cap_cmim w=1.9u l=1.9u
+XCa tank_p da cap_cmim w=2.2u l=2.2u
+XCb tank_n db cap_cmim w=2.2u l=2.2u
 
 * switch on-resistance scaled with the caps, one 8 um finger
 XMsw da gate db vss sg13_lv_nmos w=8u l=0.13u ng=1 pre_layout=0 rfmode=1

@@ -44,6 +44,16 @@ The tune walk at slow_cold found each code spanning only about 300 MHz over Vctr
 - Attempt 1: 48 um varactors, 8 um coupling capacitors, 220 pH tank. Margin -209 MHz at slow_cold (tune bench).
 - Attempt 2: the same varactors with the 260 pH tank. Margins -119, -115, -108 and -148 MHz at tt, slow_hot, slow_cold and fast_cold, and -168 to -80 MHz over six mismatch samples at tt (signoff run).
 
+Run time of the finger-by-finger core
+-------------------------------------
+
+Written one instance per drawn finger, with 28 varactor fingers of 3 um a side, two-finger bank switches and a 16-finger tail, the core grew from 873 to 4143 circuit equations and a 6 ns transient at tt from 13.5 s to 66 s of CPU. The kit's RF card (rfmode=1) is the non-quasi-static PSP model, which adds about 43 equations a finger, and the time goes into loading those devices (14 of 23 s in a 3 ns run), not into the matrix solver (KLU and Sparse 1.3 took the same time). Cause: the RF finger count. Fix: the varactor was redrawn as 16 fingers of 4 um a side, which an AC check at tt put at Q 14.6 in mid-transition against 18.3 for 3 um fingers and 9.5 for 6 um fingers, each bank switch became one 8 um finger, and the tail eight fingers of 18 um. The core now has 57 RF fingers and 2786 equations (45 s for the same 6 ns).
+
+Tank swing of the finger-by-finger core
+---------------------------------------
+
+With the devices in their extracted form and the tail at 17 reference units (4.25 mA), the tank swung 0.56 V per side at tt, code 4, far past the 0.34 V that the 1.6 V terminal rating allows at fast_cold. The one-finger instances with pre_layout=0 lose much less than the first landing's multi-finger instances, and the parallel resistance rose to about 410 ohm against 190 ohm. Cause: tail current set for the first landing's loss. Fix: the tail went to 9 reference units (2.25 mA), which gave 0.285 to 0.305 V per side at tt over Vctrl.
+
 Varactor stress at Vctrl steps
 ------------------------------
 
