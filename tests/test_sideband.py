@@ -4,12 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tidlo import sideband
+from tidlo import netlist, sideband
 from tidlo.sideband import BenchError
 
 CASES = Path(__file__).parent / "cases"
 TOP = (CASES / "sideband_top.spice").read_text()
-CORE_PINS = sideband.subckt_pins(TOP, "tidlo_core")
+CORE_PINS = netlist.read(TOP).cell("tidlo_core").ports
 
 F0 = 24.1e9
 TONE = 2 * F0 + 250e6
@@ -17,7 +17,7 @@ CARRIER = 0.5
 
 
 def instances(text):
-    return {line.split()[0].lower(): line.split() for line in sideband.logical_lines(text)
+    return {line.split()[0].lower(): line.split() for _, line in netlist.logical_lines(text)
             if line[:1].lower() in ("x", "v", "r")}
 
 
@@ -49,7 +49,7 @@ def tone_time():
 
 def test_filter_off_edit():
     off = sideband.filter_off(TOP, CORE_PINS)
-    lines = sideband.logical_lines(off)
+    lines = [line for _, line in netlist.logical_lines(off)]
     parts = instances(off)
 
     assert lines[0].split()[:2] == [".subckt", "tidlo_filter_off"]
@@ -151,6 +151,16 @@ def test_rejection_sign(tone_time, on_dbc, off_dbc):
     assert math.copysign(1, values["rejection_db"]) == math.copysign(1, off_dbc - on_dbc)
     assert values["x_on_v"] == pytest.approx(0.32, abs=1e-4)
     assert values["x_off_v"] == pytest.approx(0.28, abs=1e-4)
+
+
+def test_header_inductors_included(tmp_path):
+    inductors = tmp_path / "inductors.spice"
+    header = tmp_path / "header.spice"
+    header.write_text(f'* tt\n.lib models.lib mos_tt\n.include "{inductors}"\n')
+    assert sideband.included(header, inductors)
+
+    header.write_text("* tt\n.lib models.lib mos_tt\n")
+    assert not sideband.included(header, inductors)
 
 
 def test_deck_carries_tone_and_subckt():

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tidlo import tank
+from tidlo import netlist, tank
+from tidlo.netlist import NetlistError
 from tidlo.tank import TankError
 
 CASES = Path(__file__).parent / "cases"
@@ -22,11 +23,6 @@ def parallel_rlc(freq, f0=F0, q=8.5):
 
 def sweep(start=18e9, stop=30e9, points=1201):
     return np.linspace(start, stop, points)
-
-
-def lines_of(text, name):
-    block = tank.subcircuits(text)[name]
-    return {line.split()[0]: line for line in block[1:]}
 
 
 @pytest.mark.parametrize("f0, q", [(24.125e9, 8.5), (22.3e9, 5.0), (26.9e9, 14.0)])
@@ -69,58 +65,152 @@ def test_bad_sweep():
         tank.resonance(freq, z)
 
 
-def test_core_pair_rewired():
-    text = tank.tank_core((CASES / "tank_small.spice").read_text(), 1)
-    core = lines_of(text, "tidlo_core_tankq1")
-
-    assert core["XMa"].split()[1:5] == ["tank_p", "ac_ground", "s", "vss"]
-    assert core["XMb"].split()[1:5] == ["tank_n", "ac_ground", "s", "vss"]
-    assert core["XMa_gate"].split()[1:5] == ["ac_ground", "tank_n", "s", "vss"]
-    assert core["XMb_gate"].split()[1:5] == ["ac_ground", "tank_p", "s", "vss"]
-    assert core["XMa_gate"].split()[5:] == ["sg13_lv_nmos", "w=10u", "l=0.13u", "ng=2", "rfmode=1"]
-    assert core["Vac_ground"] == "Vac_ground ac_ground vss dc {vdd}"
-
-    # devices off the pair are copied as they are
-    assert core["XMt"].split()[1:4] == ["s", "vtail", "vss"]
-    assert core["XCfix"].split()[1:3] == ["tank_p", "tank_n"]
-    assert core["Xbit0"].split()[-1] == "tidlo_unit_tankq1"
-    assert "tidlo_unit_tankq1" in tank.subcircuits(text)
-    assert "rfmode=0" not in text
+def flat(core="tank_small.spice"):
+    cells = netlist.read_files(CASES / core, CASES / "tank_top.spice")
+    found, core_name, tank_nets = tank.leaves(cells)
+    return found, tank.classify(found, core_name, tank_nets), tank_nets
 
 
-def test_core_rfmode_zero():
-    text = tank.tank_core((CASES / "tank_small.spice").read_text(), 0)
-    blocks = tank.subcircuits(text)
+def by_name(found, groups):
+    return {netlist.flat_name(leaf): group for leaf, group in zip(found, groups)}
 
-    assert set(blocks) == {"tidlo_core_tankq0", "tidlo_unit_tankq0"}
+
+def lines_of(lines):
+    return {line.split()[0]: line.split() for line in lines}
+
+
+def test_groups_of_small_core():
+    found, groups, tank_nets = flat()
+
+    assert tank_nets == ("tank_p", "tank_n")
+    assert by_name(found, groups) == {
+        "X_xcore_XMa1": "pair", "X_xcore_XMa2": "pair", "X_xcore_XMb1": "pair", "X_xcore_XMb2": "pair",
+        "X_xcore_XMt": "other", "X_xcore_XCfix": "fixed",
+        "X_xcore_XCvp": "varactor", "X_xcore_XRvp": "bias_varactor", "X_xcore_XMvp1": "varactor",
+        "X_xcore_XCvn": "varactor", "X_xcore_XRvn": "bias_varactor", "X_xcore_XMvn1": "varactor",
+        "X_xcore_XCvc": "other",
+        "X_xcore_xbit0_XCa": "bank", "X_xcore_xbit0_XCb": "bank", "X_xcore_xbit0_XMsw": "bank",
+        "X_xcore_xbit0_XRg": "bias_bank", "X_xcore_xbit0_XRa": "bias_bank", "X_xcore_xbit0_XMin": "other",
+        "X_xcore_XCbp": "buffer", "X_xcore_XRbp": "bias_buffer", "X_xcore_XMbp1": "buffer",
+        "X_xcore_XCbn": "buffer", "X_xcore_XRbn": "bias_buffer", "X_xcore_XMbn1": "buffer",
+        "Ctp": "wiring", "Xtank": "inductor", "Xfeedp": "inductor", "Xfeedn": "inductor",
+        "Xfilter": "other", "Xbufbias": "other",
+    }
+
+
+def test_flat_core_reads_alike():
+    found, groups, _ = flat("tank_flat.spice")
+    schematic = flat()[1]
+
+    for group in set(schematic):
+        expected = schematic.count(group) + (2 if group == "wiring" else 0)
+        assert groups.count(group) == expected, group
+    nets = {netlist.flat_name(leaf): leaf.nodes for leaf in found}
+    assert nets["X_xcore_X15"] == ["xcore_xbit0_db", "xcore_xbit0_gate", "xcore_xbit0_da", "0"]
+
+
+def test_pair_rewired():
+    found, groups, tank_nets = flat()
+    lines, senses = tank.rewrite(found, groups, tank_nets, 1)
+    parts = lines_of(lines)
+    sensed = {name: node for name, node, _ in senses}
+
+    def nodes(name):
+        return [sensed.get(f"v{node}", node) for node in parts[name][1:5]]
+
+    assert nodes("X_xcore_XMa1") == ["tank_p", "ac_ground", "s", "0"]
+    assert nodes("X_xcore_XMa1_gate") == ["ac_ground", "tank_n", "s_copy", "0"]
+    assert parts["X_xcore_XMa1_gate"][5:] == ["sg13_lv_nmos", "w=7u", "l=0.13u", "ng=1", "pre_layout=0",
+                                             "rfmode=1"]
+
+    # a device written source first keeps its tank end as the drain
+    assert nodes("X_xcore_XMb2") == ["s", "ac_ground", "tank_n", "0"]
+    assert nodes("X_xcore_XMb2_gate") == ["s_copy", "tank_p", "ac_ground", "0"]
+
+    assert parts["Es_copy"] == ["Es_copy", "s_copy", "0", "s", "0", "1"]
+    assert parts["Vac_ground"] == ["Vac_ground", "ac_ground", "0", "dc", "{vdd}"]
+    assert "rfmode=0" not in " ".join(lines)
+
+
+def test_sensing_sources():
+    found, groups, tank_nets = flat()
+    lines, senses = tank.rewrite(found, groups, tank_nets, 1)
+    on_tank = sorted(label for _, node, label in senses if node == "tank_p")
+
+    # every element on the tank is sensed there, the wiring capacitor is not
+    assert on_tank == ["bank", "buffer", "fixed", "inductor", "pair_drain", "pair_drain", "pair_gate",
+                       "pair_gate", "varactor"]
+    assert {node for _, node, label in senses if label == "bias_varactor"} == {"xcore_gvp", "xcore_gvn"}
+    assert not any(node in ("vdd", "0") for _, node, _ in senses)
+    assert "Ctp tank_p 0 25f" in lines
+    for name, node, _ in senses:
+        assert f"{name} {node} sn{name[3:]} 0" in lines
+
+
+def test_rfmode_zero():
+    found, groups, tank_nets = flat()
+    text = "\n".join(tank.rewrite(found, groups, tank_nets, 0)[0])
+
     assert "rfmode=1" not in text
-    assert text.count("rfmode=0") == 5
+    assert text.count("rfmode=0") == 13
 
 
 def test_core_without_pair():
+    cells = netlist.read_files(CASES / "tank_nopair.spice")
+    found, core, tank_nets = tank.leaves(cells)
+    groups = tank.classify(found, core, tank_nets)
     with pytest.raises(TankError, match="no cross-coupled pair"):
-        tank.tank_core((CASES / "tank_nopair.spice").read_text(), 1)
-    with pytest.raises(TankError, match="no subcircuit tidlo_core"):
-        tank.tank_core(".subckt other a b\nR1 a b 1k\n.ends\n", 1)
+        tank.rewrite(found, groups, tank_nets, 1)
 
 
-def test_top_takes_core_copy():
-    text = tank.tank_top((CASES / "tank_small.spice").read_text(), 0)
-    top = lines_of(text, "tidlo_tankq0")
-
-    assert text.splitlines()[0] == ".subckt tidlo_tankq0 vdd vss b0 vtail"
-    assert top["Xcore"].split()[-1] == "tidlo_core_tankq0"
-    assert top["Xfeedp"] == "Xfeedp tank_p coil_p tidlo_lwire lw=15p"
+def test_top_without_core(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(".subckt tidlo vdd vss en iref vctrl b2 b1 b0 outp outn\nR1 vdd vss 1k\n.ends tidlo\n")
+    with pytest.raises(TankError, match="0 instances of tidlo_core"):
+        tank.leaves(netlist.read_files(path))
 
 
 def test_tank_alone_keeps_coil_and_feeds():
-    text = tank.tank_alone((CASES / "tank_small.spice").read_text())
-    alone = lines_of(text, "tidlo_tank_alone")
+    found, groups, _ = flat()
+    parts = lines_of(tank.tank_alone(found, groups).splitlines())
 
-    assert text.splitlines()[0] == ".subckt tidlo_tank_alone tank_p tank_n vdd"
-    assert set(alone) == {"Xtank", "Xfeedp", "Xfeedn"}
+    assert set(parts) == {"Xtank", "Xfeedp", "Xfeedn"}
+    assert parts["Xtank"] == ["Xtank", "coil_p", "coil_n", "0", "tidlo_ltank"]
 
 
-def test_unterminated_subcircuit():
-    with pytest.raises(TankError, match="no .ends"):
-        tank.subcircuits(".subckt tidlo_core a b\nR1 a b 1k\n")
+def test_conductances_from_power():
+    # 2 mS across the tank in the inductor, 0.5 mS from tank_p to ground in the pair
+    vp, vn = 0.3 + 0.1j, -0.3 - 0.1j
+    vd = vp - vn
+    point = {
+        "v(tank_p)": [vp], "v(tank_n)": [vn],
+        "i(vsn0)": [2e-3 * vd], "i(vsn1)": [-2e-3 * vd], "i(vsn2)": [0.5e-3 * vp],
+    }
+    senses = [("vsn0", "tank_p", "inductor"), ("vsn1", "tank_n", "inductor"), ("vsn2", "tank_p", "pair_drain")]
+    values = tank.conductances(point, senses)
+
+    assert values["inductor"] == pytest.approx(2e-3)
+    assert values["pair_drain"] == pytest.approx(0.5e-3 * abs(vp) ** 2 / abs(vd) ** 2)
+    assert values["varactor"] == 0
+    assert values["total"] == pytest.approx((tank.DRIVE / vd).real)
+
+
+def test_unbalanced_conductances_fail():
+    values = {group: 0.0 for group in tank.GROUPS}
+    values.update(inductor=2e-3, pair_drain=1e-3, total=3.1e-3)
+    with pytest.raises(TankError, match="sum to 3 mS against 3.1 mS"):
+        tank.check_balance({tank.Setting(1, 4, 0.6): (None, values)})
+    values["total"] = 3.02e-3
+    tank.check_balance({tank.Setting(1, 4, 0.6): (None, values)})
+
+
+def test_setting_names():
+    assert tank.Setting(1, 4, 0.1).tag == "c4_v0p1"
+    assert tank.Setting(1, 5, 1.1).bits == {"bit2": 1, "bit1": 0, "bit0": 1}
+
+
+def test_unterminated_core(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt tidlo_core a b\nR1 a b 1k\n")
+    with pytest.raises(NetlistError, match="no .ends"):
+        tank.top_netlist(path, tmp_path)

@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from tidlo import measure, rawfile, spice
+from tidlo import measure, netlist, rawfile, spice
+from tidlo.netlist import Element, NetlistError, Subckt
 
 FREE_STOP = 35e-9
 FREE_WINDOW = 10e-9
@@ -49,93 +50,52 @@ class BenchError(RuntimeError):
     pass
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
-def subckt_span(lines, name):
-    for first, line in enumerate(lines):
-        tokens = line.split()
-        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
-            break
-    else:
-        raise BenchError(f"no subckt {name}")
-
-    for last in range(first + 1, len(lines)):
-        tokens = lines[last].split()
-        if tokens and tokens[0].lower() == ".subckt":
-            raise BenchError(f"subckt {name} holds a nested subckt")
-        if tokens and tokens[0].lower() == ".ends":
-            return first, last
-    raise BenchError(f"subckt {name} has no .ends")
-
-
-def subckt_pins(text, name):
-    lines = logical_lines(text)
-    first, _ = subckt_span(lines, name)
-    return [token.lower() for token in lines[first].split()[2:] if "=" not in token]
-
-
-def instance(line):
-    tokens = line.split()
-    plain = [token for token in tokens if "=" not in token]
-    if len(plain) < 3:
-        raise BenchError(f"cannot read instance line {line!r}")
-    return plain[0], [node.lower() for node in plain[1:-1]], plain[-1].lower()
+def cell(text, name):
+    try:
+        return netlist.read(text).cell(name)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
 def filter_off(top, core_pins):
-    lines = logical_lines(top)
-    first, last = subckt_span(lines, "tidlo")
-    top_pins = subckt_pins(top, "tidlo")
-    if "vss" not in top_pins:
+    tidlo = cell(top, "tidlo")
+    if "vss" not in tidlo.ports:
         raise BenchError("subckt tidlo has no vss pin")
     for pin in ("x", "vsst"):
         if pin not in core_pins:
             raise BenchError(f"subckt tidlo_core has no {pin} pin")
 
-    body = [line for line in lines[first + 1:last] if line.strip() and not line.lstrip().startswith("*")]
-    parts = {index: instance(line) for index, line in enumerate(body) if line[:1].lower() == "x"}
-
-    cores = [index for index, part in parts.items() if part[2] == "tidlo_core"]
+    cores = tidlo.instances_of("tidlo_core")
     if len(cores) != 1:
         raise BenchError(f"subckt tidlo has {len(cores)} tidlo_core instances, expected one")
-    _, core_nodes, _ = parts[cores[0]]
-    if len(core_nodes) != len(core_pins):
-        raise BenchError(f"tidlo_core instance has {len(core_nodes)} nodes for {len(core_pins)} pins")
-    core = dict(zip(core_pins, core_nodes))
+    if len(cores[0].nodes) != len(core_pins):
+        raise BenchError(f"tidlo_core instance has {len(cores[0].nodes)} nodes for {len(core_pins)} pins")
+    core = dict(zip(core_pins, cores[0].nodes))
     tail, plate = core["x"], core["vsst"]
+    body = list(tidlo.body)
 
     # filter inductor shorted
-    filters = [index for index, part in parts.items() if part[2] == "tidlo_lfilter"]
+    filters = tidlo.instances_of("tidlo_lfilter")
     if len(filters) != 1:
         raise BenchError(f"subckt tidlo has {len(filters)} tidlo_lfilter instances, expected one")
-    name, nodes, _ = parts[filters[0]]
-    if len(nodes) != 2:
-        raise BenchError(f"filter instance {name} has {len(nodes)} nodes, expected two")
-    body[filters[0]] = f"V{name[1:]} {nodes[0]} {nodes[1]} 0"
+    shorted = filters[0]
+    if len(shorted.nodes) != 2:
+        raise BenchError(f"filter instance {shorted.name} has {len(shorted.nodes)} nodes, expected two")
+    body[body.index(shorted)] = Element(f"V{shorted.name[1:]}", list(shorted.nodes), rest="0")
 
     # tail capacitor plate tied to x
-    feeds = [index for index, part in parts.items() if part[0].lower() == "xfeedg"]
+    feeds = [item for item in tidlo.elements if item.name.lower() == "xfeedg"]
     if len(feeds) != 1:
         raise BenchError("subckt tidlo has no feed wire Xfeedg")
-    index = feeds[0]
-    name, nodes, _ = parts[index]
-    if sorted(nodes) != sorted([plate, "vss"]):
-        raise BenchError(f"feed wire {name} runs between {' '.join(nodes)}, expected {plate} and vss")
-    tokens = body[index].split()
-    tokens[1 + nodes.index("vss")] = tail
-    body[index] = " ".join(tokens)
+    feed = feeds[0]
+    if sorted(feed.nodes) != sorted([plate, "vss"]):
+        raise BenchError(f"feed wire {feed.name} runs between {' '.join(feed.nodes)}, expected {plate} and vss")
+    nodes = list(feed.nodes)
+    nodes[nodes.index("vss")] = tail
+    body[body.index(feed)] = Element(feed.name, nodes, feed.model, dict(feed.params))
 
-    opening = lines[first].split()
-    opening[1] = OFF_NAME
-    return "\n".join([" ".join(opening)] + body + [f".ends {OFF_NAME}"]) + "\n"
+    off = Subckt(OFF_NAME, tidlo.ports, tidlo.params, body)
+    return "\n".join(off.lines()) + "\n"
 
 
 def fit_window(stop, beat, span=FIT_SPAN):
@@ -232,13 +192,12 @@ def read(path):
     return existing(path).read_text()
 
 
-def included(text, path):
-    for line in logical_lines(text):
-        tokens = line.split(maxsplit=1)
-        if len(tokens) == 2 and tokens[0].lower() == ".include":
-            if Path(tokens[1].strip().strip("\"'")).resolve() == path.resolve():
-                return True
-    return False
+def included(header, path):
+    try:
+        targets = netlist.read_files(header, follow=False).includes
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
+    return any(Path(target).resolve() == path.resolve() for target in targets)
 
 
 def deck(title, includes, subckt, stop, raw, tone_hz=None):
@@ -270,24 +229,26 @@ def run_bench():
     root = Path.cwd()
     folder = Path(required("SIGNOFF_DIR")).resolve()
     header = Path(required("SIGNOFF_HEADER")).resolve()
-    netlist = Path(required("SIGNOFF_NETLIST")).resolve()
+    cell_netlist = Path(required("SIGNOFF_NETLIST")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder, required("PDK_ROOT"))
 
-    header_text = read(header)
-    netlist_text = read(netlist)
-    core_pins = subckt_pins(netlist_text, "tidlo_core")
+    try:
+        cells = netlist.read_files(existing(cell_netlist))
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
+    if "tidlo_core" not in cells.subckts:
+        raise BenchError(f"{cell_netlist}: no subckt tidlo_core")
+    core_pins = cells.subckts["tidlo_core"].ports
 
     # the cell netlist carries only the core, so the bias comes from its schematic
-    includes = [header, netlist]
-    try:
-        subckt_pins(netlist_text, "tidlo_bias")
-    except BenchError:
+    includes = [header, cell_netlist]
+    if "tidlo_bias" not in cells.subckts:
         includes.append(existing(root / "circuits" / "tidlo_bias.spice"))
 
     # the header may carry the inductor models already
     inductors = existing(root / "circuits" / "inductors.spice")
-    if not included(header_text, inductors):
+    if not included(existing(header), inductors):
         includes.append(inductors)
     top = existing(root / "circuits" / "tidlo.spice")
     includes.append(top)

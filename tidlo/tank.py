@@ -1,40 +1,42 @@
 import math
 import os
-import re
 import sys
+from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from tidlo import rawfile, spice
+from tidlo import netlist, rawfile, spice
+from tidlo.netlist import Element, NetlistError
 
 CODES = range(8)
+VCTRLS = (0.1, 0.6, 1.1)
 RFMODES = (1, 0)
-VCTRL = 0.6
 F_REFERENCE = 24.125e9
 
 # a 0.5 A source into each side is a floating 0.5 A source across the tank
 DRIVE = 0.5
 SWEEP = (16e9, 40e9, 2401)
 
-TANK_NODES = ("tank_p", "tank_n")
+TOP = "tidlo"
+CORE = "tidlo_core"
+TANK_PORTS = ("tank_p", "tank_n")
+BENCH_PINS = {"vdd": "vdd", "vss": "0", "en": "en", "iref": "iref", "vctrl": "vctrl",
+              "b2": "b2", "b1": "b1", "b0": "b0", "outp": "outp", "outn": "outn"}
+SUPPLIES = {"vdd", "0", "gnd"}
 GROUND_NET = "ac_ground"
+
+CAP_MODELS = {"cap_cmim", "cap_rfcmim"}
+RES_MODELS = {"rppd", "rhigh", "rsil"}
+
+# element groups, in the order printed
+GROUPS = ("inductor", "pair_drain", "pair_gate", "varactor", "bank", "buffer", "fixed",
+          "bias_varactor", "bias_bank", "bias_buffer", "wiring", "other")
 
 
 class TankError(ValueError):
     pass
-
-
-@dataclass
-class Instance:
-    name: str
-    nodes: list
-    model: str
-    params: list
-
-    def line(self):
-        return " ".join([self.name, *self.nodes, self.model, *self.params])
 
 
 @dataclass
@@ -45,178 +47,212 @@ class Resonance:
     q_phase: float
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r";|\s\$", raw, maxsplit=1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
+@dataclass(frozen=True)
+class Setting:
+    rfmode: int
+    code: int
+    vctrl: float
+
+    @property
+    def tag(self):
+        return f"c{self.code}_v{self.vctrl:.1f}".replace(".", "p")
+
+    @property
+    def bits(self):
+        return {f"bit{k}": (self.code >> k) & 1 for k in (2, 1, 0)}
+
+
+# flat tank netlist
+
+def top_netlist(netlist_path, root):
+    paths = [Path(netlist_path)]
+    core = netlist.read_files(netlist_path)
+    if CORE not in core.subckts:
+        raise TankError(f"{netlist_path}: no subckt {CORE}")
+    if "tidlo_bias" not in core.subckts:
+        paths.append(root / "circuits" / "tidlo_bias.spice")
+    paths.append(root / "circuits" / "tidlo.spice")
+    return netlist.read_files(*paths)
+
+
+def leaves(cells, pins=BENCH_PINS):
+    top = cells.cell(TOP)
+    if set(top.ports) != set(pins):
+        raise TankError(f"subckt {TOP} has ports {' '.join(top.ports)}, the bench drives "
+                        f"{' '.join(pins)}")
+    cores = top.instances_of(CORE)
+    if len(cores) != 1:
+        raise TankError(f"subckt {TOP} holds {len(cores)} instances of {CORE}, expected one")
+    core = cores[0]
+    ports = cells.cell(CORE).ports
+    if len(core.nodes) != len(ports):
+        raise TankError(f"{core.where}: {core.name} has {len(core.nodes)} nodes for {len(ports)} ports")
+    wiring = dict(zip(ports, core.nodes))
+    for port in TANK_PORTS:
+        if port not in wiring:
+            raise TankError(f"subckt {CORE} has no port {port}")
+
+    # top nets keep their names, inner core nets become xcore_NET
+    found = netlist.flatten(cells, TOP, pins)
+    tank = tuple(pins.get(wiring[port], wiring[port]) for port in TANK_PORTS)
+    return found, core.name.lower(), tank
+
+
+def _is_mos(element):
+    return element.kind == "x" and element.model in netlist.MOS_MODELS
+
+
+def _is_wiring(element, in_core):
+    if element.kind == "c":
+        return True
+    return in_core and element.kind == "r" and element.model not in RES_MODELS
+
+
+def classify(found, core, tank):
+    """Group name of each leaf, by what it connects to, so that a core written
+    by hand and one extracted finger by finger are read alike."""
+    tank = set(tank)
+    groups = [None] * len(found)
+    elements = [leaf.element for leaf in found]
+    in_core = [bool(leaf.path) and leaf.path[0] == core for leaf in found]
+
+    # wiring, inductor with feeds
+    for index, element in enumerate(elements):
+        if _is_wiring(element, in_core[index]):
+            groups[index] = "wiring"
+    reached, nets = set(), set(tank)
+    changed = True
+    while changed:
+        changed = False
+        for index, element in enumerate(elements):
+            if in_core[index] or groups[index] or index in reached:
+                continue
+            if nets & set(element.nodes):
+                reached.add(index)
+                nets |= set(element.nodes) - SUPPLIES - set(BENCH_PINS.values())
+                changed = True
+    for index in reached:
+        groups[index] = "inductor"
+
+    # pair
+    for index, element in enumerate(elements):
+        if in_core[index] and _is_mos(element) and element.nodes[1] in tank \
+                and (element.nodes[0] in tank or element.nodes[2] in tank):
+            groups[index] = "pair"
+
+    # devices behind a capacitor from the tank
+    behind = {}
+    for index, element in enumerate(elements):
+        if not in_core[index] or groups[index] or element.model not in CAP_MODELS:
             continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise TankError(f"continuation line with nothing to continue: {raw!r}")
-            lines[-1] += " " + stripped[1:].strip()
+        ends = element.nodes[:2]
+        if all(end in tank for end in ends):
+            groups[index] = "fixed"
+            continue
+        if not any(end in tank for end in ends):
+            continue
+        inner = ends[1] if ends[0] in tank else ends[0]
+        mos = [e for i, e in enumerate(elements) if in_core[i] and _is_mos(e) and inner in e.nodes[:3]]
+        if any(e.nodes[1] == inner and e.model in netlist.PMOS_MODELS for e in mos):
+            behind[inner] = "varactor"
+        elif any(e.nodes[1] == inner for e in mos):
+            behind[inner] = "buffer"
+        elif any(inner in (e.nodes[0], e.nodes[2]) for e in mos):
+            behind[inner] = "bank"
         else:
-            lines.append(stripped)
-    return lines
-
-
-def subcircuits(text):
-    blocks = {}
-    current = None
-    for line in logical_lines(text):
-        word = line.split()[0].lower()
-        if word == ".subckt":
-            if current is not None:
-                raise TankError(f"nested .subckt in {current}")
-            fields = line.split()
-            if len(fields) < 2:
-                raise TankError(f"unnamed .subckt: {line!r}")
-            current = fields[1].lower()
-            blocks[current] = [line]
-        elif word == ".ends":
-            if current is None:
-                raise TankError(f".ends outside a subcircuit: {line!r}")
-            current = None
-        elif current is not None:
-            blocks[current].append(line)
-    if current is not None:
-        raise TankError(f"subcircuit {current} has no .ends")
-    return blocks
-
-
-def parse_instance(line):
-    fields = re.sub(r"\s*=\s*", "=", line).split()
-    positional = []
-    for field in fields[1:]:
-        if "=" in field:
-            break
-        positional.append(field)
-    if len(positional) < 2:
-        raise TankError(f"cannot read instance line {line!r}")
-    params = fields[1 + len(positional):]
-    return Instance(fields[0], positional[:-1], positional[-1], params)
-
-
-def instances(block):
-    return [parse_instance(line) for line in block[1:] if line[0].lower() in "xm"]
-
-
-def rename_header(header, name):
-    fields = header.split()
-    return " ".join([fields[0], name, *fields[2:]])
-
-
-def _reachable(name, blocks):
-    found = [name]
-    for item in found:
-        for instance in instances(blocks[item]):
-            model = instance.model.lower()
-            if model in blocks and model not in found:
-                found.append(model)
-    return found
-
-
-def _cross_pair(core):
-    transistors = [i for i in core if len(i.nodes) == 4]
-    first = [i for i in transistors if [n.lower() for n in i.nodes[:2]] == ["tank_p", "tank_n"]]
-    second = [i for i in transistors if [n.lower() for n in i.nodes[:2]] == ["tank_n", "tank_p"]]
-    if not first or not second:
-        raise TankError("tidlo_core: no cross-coupled pair with drain and gate on tank_p and tank_n")
-    if len(first) > 1 or len(second) > 1:
-        names = ", ".join(i.name for i in first + second)
-        raise TankError(f"tidlo_core: more than one cross-coupled pair ({names})")
-    return first[0], second[0]
-
-
-def tank_core(text, rfmode):
-    blocks = subcircuits(text)
-    if "tidlo_core" not in blocks:
-        raise TankError("no subcircuit tidlo_core")
-    suffix = f"_tankq{rfmode}"
-    names = _reachable("tidlo_core", blocks)
-    pair = _cross_pair(instances(blocks["tidlo_core"]))
-
-    output = []
-    for name in names:
-        block = blocks[name]
-        lines = [rename_header(block[0], name + suffix)]
-        for line in block[1:]:
-            if line[0].lower() not in "xm":
-                lines.append(line)
-                continue
-            device = parse_instance(line)
-            if device.model.lower() in names:
-                device.model = device.model.lower() + suffix
-            if name == "tidlo_core" and device.name in (pair[0].name, pair[1].name):
-                gate = device.nodes[1]
-
-                # the pair keeps its drain on the tank, and a copy keeps its gate there
-                device.nodes[1] = GROUND_NET
-                copy = Instance(device.name + "_gate", [GROUND_NET, gate, *device.nodes[2:]],
-                                device.model, list(device.params))
-                lines += [device.line(), copy.line()]
-                continue
-            lines.append(device.line())
-        if name == "tidlo_core":
-            lines.append(f"V{GROUND_NET} {GROUND_NET} {pair[0].nodes[3]} dc {{vdd}}")
-        lines.append(f".ends {name + suffix}")
-        output.append(lines)
-
-    text = "\n\n".join("\n".join(lines) for lines in output) + "\n"
-    if rfmode == 0:
-        text, count = re.subn(r"\brfmode\s*=\s*1\b", "rfmode=0", text, flags=re.IGNORECASE)
-        if count == 0:
-            raise TankError("tidlo_core: no device with rfmode=1 to switch to rfmode=0")
-    return text
-
-
-def tank_top(text, rfmode):
-    blocks = subcircuits(text)
-    if "tidlo" not in blocks:
-        raise TankError("no subcircuit tidlo")
-    block = blocks["tidlo"]
-    lines = [rename_header(block[0], f"tidlo_tankq{rfmode}")]
-    cores = 0
-    for line in block[1:]:
-        if line[0].lower() == "x":
-            device = parse_instance(line)
-            if device.model.lower() == "tidlo_core":
-                device.model = f"tidlo_core_tankq{rfmode}"
-                cores += 1
-            line = device.line()
-        lines.append(line)
-    if cores != 1:
-        raise TankError(f"tidlo: {cores} instances of tidlo_core, expected one")
-    lines.append(f".ends tidlo_tankq{rfmode}")
-    return "\n".join(lines) + "\n"
-
-
-def tank_alone(text):
-    blocks = subcircuits(text)
-    if "tidlo" not in blocks:
-        raise TankError("no subcircuit tidlo")
-    devices = instances(blocks["tidlo"])
-    coils = [i for i in devices if i.model.lower() == "tidlo_ltank"]
-    if len(coils) != 1 or len(coils[0].nodes) != 3:
-        raise TankError("tidlo: expected one three-terminal tidlo_ltank")
-    coil = coils[0]
-
-    # each coil end reaches its tank pin directly or through one feed wire
-    keep = [coil]
-    for pin, end in zip(TANK_NODES, coil.nodes[:2]):
-        if end.lower() == pin:
             continue
-        feeds = [i for i in devices if sorted(n.lower() for n in i.nodes) == sorted([pin, end.lower()])]
-        if len(feeds) != 1:
-            raise TankError(f"tidlo: no single feed from {pin} to the tank inductor end {end}")
-        keep.append(feeds[0])
+        groups[index] = behind[inner]
 
-    lines = [f".subckt tidlo_tank_alone tank_p tank_n {coil.nodes[2]}"]
-    lines += [device.line() for device in keep]
-    lines.append(".ends tidlo_tank_alone")
-    return "\n".join(lines) + "\n"
+    for index, element in enumerate(elements):
+        if not in_core[index] or groups[index] or not _is_mos(element):
+            continue
+        if behind.get(element.nodes[1]) in ("varactor", "buffer"):
+            groups[index] = behind[element.nodes[1]]
+        elif "bank" in (behind.get(element.nodes[0]), behind.get(element.nodes[2])):
+            groups[index] = "bank"
+            behind.setdefault(element.nodes[1], "bank_gate")
 
+    # bias resistors
+    for index, element in enumerate(elements):
+        if not in_core[index] or groups[index] or element.model not in RES_MODELS:
+            continue
+        owners = {behind.get(node) for node in element.nodes[:2]} - {None}
+        if owners:
+            owner = "bank" if owners & {"bank", "bank_gate"} else sorted(owners)[0]
+            groups[index] = f"bias_{owner}"
+
+    return [group or "other" for group in groups]
+
+
+def rewrite(found, groups, tank, rfmode):
+    """Deck lines of the flat circuit with the pair's gain removed and a
+    zero-volt source on each terminal through which power can leave a group."""
+    tank = set(tank)
+    elements = []
+    labels = []
+    extra = []
+    copies = {}
+    for leaf, group in zip(found, groups):
+        element = leaf.element
+        copy = Element(netlist.flat_name(leaf), list(element.nodes), element.model,
+                       dict(element.params), element.rest, element.where)
+        if rfmode == 0 and copy.params.get("rfmode") == "1":
+            copy.params["rfmode"] = "0"
+        if group != "pair":
+            elements.append(copy)
+            labels.append(group)
+            continue
+
+        # the pair keeps its drain on the tank, and a copy keeps its gate there
+        drain = 0 if copy.nodes[0] in tank else 2
+        source = 2 - drain
+        gate = copy.nodes[1]
+        twin = Element(copy.name + "_gate", list(copy.nodes), copy.model, dict(copy.params), copy.rest,
+                       copy.where)
+        copy.nodes[1] = GROUND_NET
+        twin.nodes[drain] = GROUND_NET
+        twin.nodes[1] = gate
+
+        # the copy's source follows the pair's source, so the tail still feeds only the pair
+        net = copy.nodes[source]
+        if net not in copies:
+            copies[net] = f"{net}_copy"
+            extra.append(f"E{net}_copy {net}_copy 0 {net} 0 1")
+        twin.nodes[source] = copies[net]
+        elements += [copy, twin]
+        labels += ["pair_drain", "pair_gate"]
+
+    if not copies:
+        raise TankError(f"{CORE}: no cross-coupled pair with gate on one tank node and drain on the other")
+    if rfmode == 0 and not any(e.params.get("rfmode") == "0" for e in elements):
+        raise TankError(f"{CORE}: no device with rfmode=1 to switch to rfmode=0")
+    extra.append(f"V{GROUND_NET} {GROUND_NET} 0 dc {{vdd}}")
+
+    # boundary nets touch more than one group; wiring capacitance takes no power
+    owners = defaultdict(set)
+    for element, label in zip(elements, labels):
+        if label != "wiring":
+            for node in element.nodes:
+                owners[node].add(label.removeprefix("pair_"))
+    boundary = {net for net, touching in owners.items() if len(touching) > 1 or net in tank}
+    boundary -= SUPPLIES
+
+    senses = []
+    for element, label in zip(elements, labels):
+        if label == "wiring" and element.kind == "c":
+            continue
+        for position, node in enumerate(element.nodes):
+            if node in boundary or (label == "wiring" and node not in SUPPLIES):
+                name = f"vsn{len(senses)}"
+                extra.append(f"{name} {node} sn{len(senses)} 0")
+                element.nodes[position] = f"sn{len(senses)}"
+                senses.append((name, node, label))
+
+    lines = [element.line() for element in elements] + extra
+    return lines, senses
+
+
+# resonance
 
 def _edge(freq, magnitude, start, step, level):
     index = start
@@ -262,6 +298,22 @@ def resonance(freq, z):
     return Resonance(f_r, resistance, f_r / (high - low), f_r / 2 * abs(slope))
 
 
+def conductances(point, senses):
+    """Differential conductance of each group at the point: twice the real
+    power that flows into it over the squared differential voltage."""
+    vd = point["v(tank_p)"][0] - point["v(tank_n)"][0]
+    power = defaultdict(float)
+    for name, node, label in senses:
+        voltage = point[f"v({node})"][0]
+        current = point[f"i({name})"][0]
+        power[label] += 0.5 * (voltage * np.conj(current)).real
+    values = {group: 2 * power[group] / abs(vd) ** 2 for group in GROUPS}
+    values["total"] = (DRIVE / vd).real
+    return values
+
+
+# decks
+
 def fail(message):
     print(f"tank: {message}", file=sys.stderr)
     sys.exit(1)
@@ -280,33 +332,13 @@ def environment():
     return values
 
 
-def defines(path, name, depth=0):
-    path = Path(path)
-    if depth > 8:
-        raise TankError(f"{path}: includes nested too deep")
-    if not path.is_file():
-        raise TankError(f"{path}: no such file")
-    for line in logical_lines(path.read_text()):
-        fields = line.split()
-        word = fields[0].lower()
-        if word == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
-            return True
-        if word in (".include", ".inc") and len(fields) > 1:
-            included = Path(fields[1].strip("'\""))
-            if not included.is_absolute():
-                included = path.parent / included
-            if defines(included, name, depth + 1):
-                return True
-    return False
-
-
 def includes(env, root):
-    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    if not defines(env["SIGNOFF_NETLIST"], "tidlo_bias"):
-        lines.append(f".include {root / 'circuits' / 'tidlo_bias.spice'}")
-    lines += [f".include {root / 'circuits' / 'inductors.spice'}",
-              f".include {root / 'circuits' / 'tidlo.spice'}"]
-    return "\n".join(lines) + "\n"
+    lines = [f'.include "{env["SIGNOFF_HEADER"]}"']
+    inductors = (root / "circuits" / "inductors.spice").resolve()
+    header = netlist.read_files(env["SIGNOFF_HEADER"], follow=False)
+    if not any(Path(path).resolve() == inductors for path in header.includes):
+        lines.append(f'.include "{inductors}"')
+    return "\n".join(lines)
 
 
 def sweep_command():
@@ -319,25 +351,39 @@ def drive(node_p, node_n):
             f"idriven 0 {node_n} dc 0 ac {DRIVE} 180\n")
 
 
-def core_deck(env, root, rfmode):
-    core = tank_core((root / "circuits" / "tidlo_core.spice").read_text(), rfmode)
-    top = tank_top((root / "circuits" / "tidlo.spice").read_text(), rfmode)
+def raw_names(setting):
+    stem = f"tank_rf{setting.rfmode}_{setting.tag}"
+    return f"{stem}_sweep.raw", f"{stem}_point.raw"
 
-    # no plot outlives its code, so a failed sweep cannot write the previous one
-    control = ["set filetype=binary", "save v(xdut.tank_p) v(xdut.tank_n)"]
-    for code in CODES:
-        bits = [(code >> k) & 1 for k in (2, 1, 0)]
+
+def save_lines(vectors, width=12):
+    return [f"save {' '.join(vectors[i:i + width])}" for i in range(0, len(vectors), width)]
+
+
+def core_deck(lines, senses, settings, header):
+    rfmode = settings[0].rfmode
+    points = ["v(tank_p)", "v(tank_n)"]
+    points += sorted({f"v({node})" for _, node, _ in senses} - set(points))
+    points += [f"i({name})" for name, _, _ in senses]
+
+    # no plot outlives its setting, so a failed sweep cannot write the previous one
+    control = ["set filetype=binary"]
+    for setting in settings:
+        sweep, point = raw_names(setting)
         control.append("destroy all")
-        control += [f"alterparam bit{k}={bit}" for k, bit in zip((2, 1, 0), bits)]
-        control += ["reset", sweep_command(),
-                    f"write {raw_name(rfmode, code)} v(xdut.tank_p) v(xdut.tank_n)"]
-
+        control += [f"alterparam {key}={value}" for key, value in setting.bits.items()]
+        control += [f"alterparam vctrl_v={setting.vctrl}", "reset",
+                    "save v(tank_p) v(tank_n)", sweep_command(), f"write {sweep} v(tank_p) v(tank_n)",
+                    "destroy all", "delete all", *save_lines(points),
+                    f"ac lin 1 {F_REFERENCE:g} {F_REFERENCE:g}", f"write {point}"]
+    body = "\n".join(lines)
     commands = "\n".join(control)
     return f"""tidlo loaded tank, rfmode {rfmode}
-{includes(env, root)}
-{core}
-{top}
-.param bit2=0 bit1=0 bit0=0
+{header}
+.param bit2=0 bit1=0 bit0=0 vctrl_v=0.6
+
+* circuit, flat, with sensing sources
+{body}
 
 * supply, reference and enable
 vdd vdd 0 {{vdd}}
@@ -354,10 +400,8 @@ vb0 b0in 0 {{vdd*bit0}}
 rb2 b2in b2 1k
 rb1 b1in b1 1k
 rb0 b0in b0 1k
-vvc vcin 0 {VCTRL}
+vvc vcin 0 {{vctrl_v}}
 rvc vcin vctrl 100
-
-xdut vdd 0 en iref vctrl b2 b1 b0 outp outn tidlo_tankq{rfmode}
 
 * loads: 50 ohm pull-ups and pads
 rlp vdd outp 50
@@ -366,7 +410,7 @@ cpp outp 0 50f
 cpn outn 0 50f
 
 * differential drive
-{drive("xdut.tank_p", "xdut.tank_n")}
+{drive("tank_p", "tank_n")}
 .options reltol=1e-4
 .control
 {commands}
@@ -375,19 +419,28 @@ cpn outn 0 50f
 """
 
 
-def alone_deck(env, root, capacitance, raw):
-    alone = tank_alone((root / "circuits" / "tidlo.spice").read_text())
+def tank_alone(found, groups):
+    coil = [leaf.element for leaf, group in zip(found, groups) if group == "inductor"]
+    if not coil:
+        raise TankError(f"subckt {TOP}: nothing reaches the tank nets outside the core")
+    ground = {"vdd": "0"}
+    lines = []
+    for element in coil:
+        copy = Element(element.name, [ground.get(n, n) for n in element.nodes], element.model,
+                       dict(element.params), element.rest)
+        lines.append(copy.line())
+    return "\n".join(lines)
+
+
+def alone_deck(coil, header, capacitance, raw):
     if capacitance is None:
         analysis, capacitor = f"ac lin 1 {F_REFERENCE:g} {F_REFERENCE:g}", ""
     else:
         analysis, capacitor = sweep_command(), f"cres tank_p tank_n {capacitance:.9e}\n"
     return f"""tidlo tank inductor alone
-.include {env['SIGNOFF_HEADER']}
-.include {root / 'circuits' / 'inductors.spice'}
-{alone}
-xtank tank_p tank_n 0 tidlo_tank_alone
+{header}
+{coil}
 {capacitor}{drive("tank_p", "tank_n")}
-.options reltol=1e-4
 .control
 set filetype=binary
 save v(tank_p) v(tank_n)
@@ -398,56 +451,139 @@ write {raw} v(tank_p) v(tank_n)
 """
 
 
-def raw_name(rfmode, code):
-    return f"tank_rf{rfmode}_c{code}.raw"
-
-
-def impedance(path, node_p, node_n):
+def impedance(path):
     plot = rawfile.load(path)
     if "frequency" not in plot:
         raise TankError(f"{path}: not an AC plot")
     freq = np.real(plot["frequency"])
-    z = (plot[node_p] - plot[node_n]) / DRIVE
+    z = (plot["v(tank_p)"] - plot["v(tank_n)"]) / DRIVE
     return freq, z
 
 
-def figures(folder, env, root):
-    out = {}
-    for rfmode in RFMODES:
-        raws = [raw_name(rfmode, code) for code in CODES]
-        spice.run(folder, f"tank_rf{rfmode}", core_deck(env, root, rfmode), raws)
-        for code in CODES:
-            freq, z = impedance(folder / raw_name(rfmode, code), "v(xdut.tank_p)", "v(xdut.tank_n)")
-            try:
-                peak = resonance(freq, z)
-            except TankError as error:
-                raise TankError(f"rfmode {rfmode} code {code}: {error}") from None
-            out[f"fr_rf{rfmode}_c{code}_ghz"] = peak.freq / 1e9
-            out[f"rp_rf{rfmode}_c{code}_ohm"] = peak.resistance
-            out[f"q_rf{rfmode}_c{code}"] = peak.q_bandwidth
-            out[f"qphase_rf{rfmode}_c{code}"] = peak.q_phase
+def run_settings(folder, lines, senses, settings, header):
+    rfmode = settings[0].rfmode
+    raws = [name for setting in settings for name in raw_names(setting)]
+    spice.run(folder, f"tank_rf{rfmode}", core_deck(lines, senses, settings, header), raws)
+    results = {}
+    for setting in settings:
+        sweep, point = raw_names(setting)
+        freq, z = impedance(folder / sweep)
+        try:
+            peak = resonance(freq, z)
+        except TankError as error:
+            raise TankError(f"rfmode {rfmode} code {setting.code} vctrl {setting.vctrl:g} V: {error}") from None
+        results[setting] = (peak, conductances(rawfile.load(folder / point), senses))
+    return results
 
+
+def summary(results, inductance):
+    """Figures from the rfmode=1 settings: loaded Q, and each group's largest
+    conductance over the settings, varactors at each vctrl."""
+    out = {}
+    worst = min(results, key=lambda s: results[s][0].q_bandwidth)
+    out["q_loaded_min"] = results[worst][0].q_bandwidth
+    out["q_loaded_min_code"] = worst.code
+    out["q_loaded_min_vctrl"] = worst.vctrl
+    out["q_loaded_max"] = max(peak.q_bandwidth for peak, _ in results.values())
+    out["fr_min_ghz"] = min(peak.freq for peak, _ in results.values()) / 1e9
+    out["fr_max_ghz"] = max(peak.freq for peak, _ in results.values()) / 1e9
+
+    def largest(group, settings=results):
+        return max(results[s][1][group] for s in settings) * 1e3
+
+    def share(group):
+        return results[worst][1][group] * 1e3
+
+    out["g_inductor_ms"] = largest("inductor")
+    out["g_pair_ms"] = max((g["pair_drain"] + g["pair_gate"]) for _, g in results.values()) * 1e3
+    out["g_pair_drain_ms"] = largest("pair_drain")
+    out["g_pair_gate_ms"] = largest("pair_gate")
+    for vctrl in VCTRLS:
+        chosen = [s for s in results if s.vctrl == vctrl]
+        out[f"g_varactor_v{vctrl:.1f}_ms".replace(".", "p")] = largest("varactor", chosen)
+    bank = max(results, key=lambda s: results[s][1]["bank"])
+    out["g_bank_ms"] = results[bank][1]["bank"] * 1e3
+    out["g_bank_code"] = bank.code
+    out["g_buffer_ms"] = largest("buffer")
+    out["g_fixed_ms"] = largest("fixed")
+    out["g_bias_varactor_ms"] = largest("bias_varactor")
+    out["g_bias_bank_ms"] = largest("bias_bank")
+    out["g_bias_buffer_ms"] = largest("bias_buffer")
+    out["g_wiring_ms"] = largest("wiring")
+    out["g_other_ms"] = max(abs(g["other"]) for _, g in results.values()) * 1e3
+
+    # budget sum: each group at its own worst setting
+    parts = ["g_inductor_ms", "g_pair_ms", "g_bank_ms", "g_buffer_ms", "g_fixed_ms", "g_bias_varactor_ms",
+             "g_bias_bank_ms", "g_bias_buffer_ms", "g_wiring_ms"]
+    varactor = max(out[f"g_varactor_v{v:.1f}_ms".replace(".", "p")] for v in VCTRLS)
+    out["g_worst_ms"] = sum(out[name] for name in parts) + varactor
+    omega_l = 2 * math.pi * F_REFERENCE * inductance
+    out["q_worst"] = 1 / (omega_l * out["g_worst_ms"] * 1e-3)
+
+    # the setting of least Q, its groups summed against the drive
+    out["g_total_ms"] = share("total")
+    out["q_total"] = 1 / (omega_l * results[worst][1]["total"])
+    for tag in ("pair_drain", "pair_gate", "varactor", "bank", "buffer"):
+        out[f"g_{tag}_qmin_ms"] = share(tag)
+
+    for setting in sorted(results, key=lambda s: (s.vctrl, s.code)):
+        peak = results[setting][0]
+        out[f"q_{setting.tag}"] = peak.q_bandwidth
+        out[f"fr_{setting.tag}_ghz"] = peak.freq / 1e9
+    return out
+
+
+def check_balance(results, limit=0.01):
+    for setting, (_, values) in results.items():
+        parts = sum(values[group] for group in GROUPS)
+        if not abs(parts - values["total"]) <= limit * abs(values["total"]):
+            raise TankError(f"rfmode {setting.rfmode} {setting.tag}: element conductances sum to "
+                            f"{parts * 1e3:.4g} mS against {values['total'] * 1e3:.4g} mS at the drive")
+
+
+def figures(folder, env, root):
+    header = includes(env, root)
+    cells = top_netlist(env["SIGNOFF_NETLIST"], root)
+    found, core, tank = leaves(cells)
+    if tank != ("tank_p", "tank_n"):
+        raise TankError(f"the core's tank pins reach nets {' '.join(tank)} in {TOP}, expected tank_p tank_n")
+    groups = classify(found, core, tank)
+    for needed in ("pair", "varactor", "bank", "buffer", "inductor"):
+        if needed not in groups:
+            raise TankError(f"no {needed} found on the tank nets")
+
+    out = {}
+    results = {}
     for rfmode in RFMODES:
-        out[f"q_min_rf{rfmode}"] = min(out[f"q_rf{rfmode}_c{code}"] for code in CODES)
+        lines, senses = rewrite(found, groups, tank, rfmode)
+        settings = [Setting(rfmode, code, vctrl) for vctrl in VCTRLS for code in CODES]
+        if rfmode == 0:
+            settings = [s for s in settings if s.vctrl == 0.6]
+        results[rfmode] = run_settings(folder, lines, senses, settings, header)
+        check_balance(results[rfmode])
 
     # an ideal capacitor that cancels the coil's susceptance at the reference frequency
-    spice.run(folder, "tank_coil", alone_deck(env, root, None, "tank_coil.raw"), ["tank_coil.raw"])
-    freq, z = impedance(folder / "tank_coil.raw", "v(tank_p)", "v(tank_n)")
+    coil = tank_alone(found, groups)
+    spice.run(folder, "tank_coil", alone_deck(coil, header, None, "tank_coil.raw"), ["tank_coil.raw"])
+    freq, z = impedance(folder / "tank_coil.raw")
     susceptance = (1 / z[0]).imag
     if not susceptance < 0:
         raise TankError(f"tank inductor is not inductive at {F_REFERENCE / 1e9:g} GHz")
     capacitance = -susceptance / (2 * math.pi * F_REFERENCE)
+    inductance = 1 / ((2 * math.pi * F_REFERENCE) ** 2 * capacitance)
 
-    spice.run(folder, "tank_alone", alone_deck(env, root, capacitance, "tank_alone.raw"), ["tank_alone.raw"])
-    freq, z = impedance(folder / "tank_alone.raw", "v(tank_p)", "v(tank_n)")
+    spice.run(folder, "tank_alone", alone_deck(coil, header, capacitance, "tank_alone.raw"), ["tank_alone.raw"])
+    freq, z = impedance(folder / "tank_alone.raw")
     try:
         peak = resonance(freq, z)
     except TankError as error:
         raise TankError(f"tank inductor alone: {error}") from None
-    out["fr_inductor_ghz"] = peak.freq / 1e9
-    out["rp_inductor_ohm"] = peak.resistance
+
+    out.update(summary(results[1], inductance))
+    out["q_loaded_min_rf0"] = min(peak.q_bandwidth for peak, _ in results[0].values())
+    out["l_tank_ph"] = inductance * 1e12
     out["q_inductor"] = peak.q_bandwidth
-    out["qphase_inductor"] = peak.q_phase
+    out["rp_inductor_ohm"] = peak.resistance
     return out
 
 
@@ -459,9 +595,11 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         spice.write_spiceinit(folder, env["PDK_ROOT"])
         values = figures(folder, env, root)
-    except (TankError, spice.SpiceError, rawfile.RawFileError, OSError) as error:
+    except (TankError, NetlistError, spice.SpiceError, rawfile.RawFileError, OSError) as error:
         fail(error)
     for name, value in values.items():
+        if not math.isfinite(value):
+            fail(f"{name} is {value}")
         print(f"{name} = {value:.6g}")
     return 0
 
