@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup osc test pytest signoff gmid clean
+.PHONY: setup osc test pytest signoff gmid varactor clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,6 +25,9 @@ test: pytest
 
 gmid:
 	$(PYTHON) -m tidlo.gmid
+
+varactor:
+	$(PYTHON) -m tidlo.varactor
 
 clean:
 	rm -rf build

@@ -63,6 +63,25 @@ def test_flatten_with_dots_as_ngspice_names():
     assert switch.nodes == ["xdut.xbit0.da", "xdut.xbit0.gate", "xdut.xbit0.db", "0"]
 
 
+def test_flatten_serves_the_tune_device_list():
+    cells = netlist.read_files(CASES / "tune_cells.spice")
+    bench = {"vdd": "vdd", "vss": "0", "en": "en", "vctrl": "vctrl", "b0": "b0", "outp": "outp"}
+    leaves = netlist.flatten(cells, "top", bench, prefix="xdut", sep=".")
+    devices = [(".".join(["xdut", *leaf.path, leaf.element.name.lower()]),
+                tuple(None if node in netlist.GROUND else node for node in leaf.nodes))
+               for leaf in leaves if leaf.path[:1] == ("xcore",) and leaf.element.model in netlist.MOS_MODELS]
+
+    assert devices == [
+        ("xdut.xcore.xmp1", ("xdut.tank_p", "xdut.tank_n", "xdut.xcore.s", None)),
+        ("xdut.xcore.xmp2", ("xdut.tank_n", "xdut.tank_p", "xdut.xcore.s", None)),
+        ("xdut.xcore.xmt", ("xdut.xcore.s", "xdut.vtail", None, None)),
+        ("xdut.xcore.xmv", ("vctrl", "xdut.xcore.gv", "vctrl", "vdd")),
+        ("xdut.xcore.xunit.xmsw", ("xdut.xcore.xunit.da", "xdut.xcore.xunit.gate", "xdut.tank_n", None)),
+        ("xdut.xcore.xunit.xmip", ("xdut.xcore.xunit.bitb", "b0", "vdd", "vdd")),
+        ("xdut.xcore.xmb", ("outp", "xdut.tank_p", None, None)),
+    ]
+
+
 def test_continuation_and_comments():
     text = "* title comment\nR1 a b 1k ; inline\n+ tc1=0.1 $ more\n\n* note\nC1 b 0 2f\n"
     found = netlist.read(text)
@@ -100,10 +119,9 @@ def test_garbled_lines_fail(text, message):
         netlist.read(text)
 
 
-def test_three_terminal_mos_fails_on_expansion():
-    cells = netlist.read_files(CASES / "tune_garbled.spice")
+def test_three_terminal_mos_fails():
     with pytest.raises(NetlistError, match=r"tune_garbled.spice:4: device XMsw has 3 terminals"):
-        netlist.flatten(cells, "unit")
+        netlist.read_files(CASES / "tune_garbled.spice")
 
 
 def test_flatten_errors():

@@ -214,3 +214,28 @@ def test_unterminated_core(tmp_path):
     path.write_text(".subckt tidlo_core a b\nR1 a b 1k\n")
     with pytest.raises(NetlistError, match="no .ends"):
         tank.top_netlist(path, tmp_path)
+
+
+def test_summary_takes_each_group_at_its_worst():
+    results = {}
+    for code in (0, 7):
+        for vctrl in tank.VCTRLS:
+            values = {group: 0.0 for group in tank.GROUPS}
+            values.update(inductor=2e-3, pair_drain=0.5e-3, pair_gate=0.25e-3, buffer=0.4e-3,
+                          varactor=0.1e-3 + 0.2e-3 * (vctrl == 0.6), bank=0.15e-3 if code else 0.01e-3,
+                          bias_bank=0.02e-3 if code else 0.2e-3)
+            values["total"] = sum(values.values())
+            q = 6.0 + code / 10 + vctrl
+            results[tank.Setting(1, code, vctrl)] = (tank.Resonance(24e9 + code * 1e8, 300.0, q, q), values)
+    out = tank.summary(results, 260e-12)
+
+    assert (out["q_loaded_min"], out["q_loaded_min_code"], out["q_loaded_min_vctrl"]) == (6.1, 0, 0.1)
+    assert out["g_pair_ms"] == pytest.approx(0.75)
+    assert out["g_varactor_v0p6_ms"] == pytest.approx(0.3)
+    assert out["g_varactor_v1p1_ms"] == pytest.approx(0.1)
+    assert (out["g_bank_ms"], out["bank_worst_code"]) == (pytest.approx(0.15), 7)
+    assert out["g_bias_bank_ms"] == pytest.approx(0.2)
+    assert out["g_sum_worst_ms"] == pytest.approx(2 + 0.75 + 0.3 + 0.15 + 0.4 + 0.2)
+    assert out["q_sum_worst"] == pytest.approx(1 / (2 * math.pi * tank.F_REFERENCE * 260e-12 * 3.8e-3))
+    assert out["q_loaded_c7_v1p1"] == pytest.approx(7.8)
+    assert out["fr_c7_v0p1_ghz"] == pytest.approx(24.7)

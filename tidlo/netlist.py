@@ -160,8 +160,10 @@ def element(line, where="netlist"):
         if kind in FULL:
             if len(positional) < 2:
                 raise NetlistError(f"{where}: instance {name} has no nodes or no model")
-            return Element(name, [n.lower() for n in positional[:-1]], positional[-1].lower(), params,
-                           where=where)
+            found = Element(name, [n.lower() for n in positional[:-1]], positional[-1].lower(), params,
+                            where=where)
+            check_mos(found)
+            return found
         if len(positional) < 3:
             raise NetlistError(f"{where}: element {name} needs two nodes and a value or model")
         value = positional[2] if len(positional) == 3 else " ".join(positional[2:])
@@ -303,14 +305,12 @@ def _expand(netlist, cell, mapping, prefix, sep, path, stack):
         nodes = [net(node) for node in item.nodes]
         child = netlist.subckts.get(item.model) if item.kind == "x" else None
         if child is None:
-            copy = Element(item.name, nodes, item.model, dict(item.params), item.rest, item.where)
-            check_mos(copy)
-            yield Leaf(copy, path)
+            yield Leaf(Element(item.name, nodes, item.model, dict(item.params), item.rest, item.where), path)
             continue
 
         if child.name in stack:
             raise NetlistError(f"{item.where}: subckt {child.name} instantiates itself")
-        if item.params or child.params:
+        if item.params or _uses(child, child.params):
             raise NetlistError(f"{item.where}: cannot expand {item.name}, subckt {child.name} takes parameters")
         if len(nodes) != len(child.ports):
             raise NetlistError(f"{item.where}: {item.name} has {len(nodes)} nodes, "
@@ -318,6 +318,17 @@ def _expand(netlist, cell, mapping, prefix, sep, path, stack):
         inner = f"{prefix}{sep}{item.name.lower()}" if prefix else item.name.lower()
         yield from _expand(netlist, child, dict(zip(child.ports, nodes)), inner, sep,
                            path + (item.name.lower(),), stack + [child.name])
+
+
+def _uses(cell, names):
+    if not names:
+        return False
+    pattern = re.compile(r"\b(" + "|".join(map(re.escape, names)) + r")\b", re.IGNORECASE)
+    for item in cell.body:
+        text = item if isinstance(item, str) else " ".join([item.model, item.rest, *item.params.values()])
+        if pattern.search(text):
+            return True
+    return False
 
 
 def flat_name(leaf, sep="_"):

@@ -503,7 +503,7 @@ def summary(results, inductance):
         out[f"g_varactor_v{vctrl:.1f}_ms".replace(".", "p")] = largest("varactor", chosen)
     bank = max(results, key=lambda s: results[s][1]["bank"])
     out["g_bank_ms"] = results[bank][1]["bank"] * 1e3
-    out["g_bank_code"] = bank.code
+    out["bank_worst_code"] = bank.code
     out["g_buffer_ms"] = largest("buffer")
     out["g_fixed_ms"] = largest("fixed")
     out["g_bias_varactor_ms"] = largest("bias_varactor")
@@ -516,19 +516,18 @@ def summary(results, inductance):
     parts = ["g_inductor_ms", "g_pair_ms", "g_bank_ms", "g_buffer_ms", "g_fixed_ms", "g_bias_varactor_ms",
              "g_bias_bank_ms", "g_bias_buffer_ms", "g_wiring_ms"]
     varactor = max(out[f"g_varactor_v{v:.1f}_ms".replace(".", "p")] for v in VCTRLS)
-    out["g_worst_ms"] = sum(out[name] for name in parts) + varactor
+    out["g_sum_worst_ms"] = sum(out[name] for name in parts) + varactor
     omega_l = 2 * math.pi * F_REFERENCE * inductance
-    out["q_worst"] = 1 / (omega_l * out["g_worst_ms"] * 1e-3)
+    out["q_sum_worst"] = 1 / (omega_l * out["g_sum_worst_ms"] * 1e-3)
 
-    # the setting of least Q, its groups summed against the drive
-    out["g_total_ms"] = share("total")
-    out["q_total"] = 1 / (omega_l * results[worst][1]["total"])
+    # the setting of least Q, whole and by group
+    out["g_qmin_ms"] = share("total")
     for tag in ("pair_drain", "pair_gate", "varactor", "bank", "buffer"):
         out[f"g_{tag}_qmin_ms"] = share(tag)
 
     for setting in sorted(results, key=lambda s: (s.vctrl, s.code)):
         peak = results[setting][0]
-        out[f"q_{setting.tag}"] = peak.q_bandwidth
+        out[f"q_loaded_{setting.tag}"] = peak.q_bandwidth
         out[f"fr_{setting.tag}_ghz"] = peak.freq / 1e9
     return out
 
@@ -580,7 +579,7 @@ def figures(folder, env, root):
         raise TankError(f"tank inductor alone: {error}") from None
 
     out.update(summary(results[1], inductance))
-    out["q_loaded_min_rf0"] = min(peak.q_bandwidth for peak, _ in results[0].values())
+    out["q_loaded_min_rf0_v0p6"] = min(peak.q_bandwidth for peak, _ in results[0].values())
     out["l_tank_ph"] = inductance * 1e12
     out["q_inductor"] = peak.q_bandwidth
     out["rp_inductor_ohm"] = peak.resistance
