@@ -17,7 +17,7 @@ F_REFERENCE = 24.125e9
 
 # a 0.5 A source into each side is a floating 0.5 A source across the tank
 DRIVE = 0.5
-SWEEP = (16e9, 40e9, 2401)
+SWEEP = (16e9, 40e9, 481)
 
 TOP = "tidlo"
 CORE = "tidlo_core"
