@@ -510,7 +510,8 @@ def summary(results, inductance):
     out["g_bias_bank_ms"] = largest("bias_bank")
     out["g_bias_buffer_ms"] = largest("bias_buffer")
     out["g_wiring_ms"] = largest("wiring")
-    out["g_other_ms"] = max(abs(g["other"]) for _, g in results.values()) * 1e3
+    # what remains is round-off, so it is printed to 1 nS
+    out["g_other_ms"] = round(max(abs(g["other"]) for _, g in results.values()) * 1e3, 6) + 0.0
 
     # budget sum: each group at its own worst setting
     parts = ["g_inductor_ms", "g_pair_ms", "g_bank_ms", "g_buffer_ms", "g_fixed_ms", "g_bias_varactor_ms",
