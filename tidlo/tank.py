@@ -233,7 +233,7 @@ def rewrite(found, groups, tank, rfmode):
     for element, label in zip(elements, labels):
         if label != "wiring":
             for node in element.nodes:
-                owners[node].add(label.removeprefix("pair_"))
+                owners[node].add(label)
     boundary = {net for net, touching in owners.items() if len(touching) > 1 or net in tank}
     boundary -= SUPPLIES
 
