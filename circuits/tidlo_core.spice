@@ -11,7 +11,7 @@ XMn2 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn3 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn4 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 
-* tail, 8.5 reference units (2.1 mA) in 8 fingers of 17 um
+* tail, 13 reference fingers of 17 um (3.25 mA)
 * fewer, wider fingers keep the extracted device count low
 XMt1 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 XMt2 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
@@ -21,6 +21,11 @@ XMt5 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 XMt6 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 XMt7 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 XMt8 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt9 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt10 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt11 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt12 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt13 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 
 * 2f0 filter capacitor, 3 ohm at 48 GHz
 XCt x vsst cap_cmim w=36u l=36u
