@@ -2,13 +2,20 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup osc test pytest signoff gmid clean
+.PHONY: setup osc test pytest signoff gmid gds plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 osc:
 	signoff sim signoff/tidlo.toml osc --corner tt
+
+# always redrawn (a second), so that a patched copy never keeps a stale GDS
+gds:
+	$(PYTHON) layout/tidlo_core.py build/gds/tidlo_core.gds
+
+plot: gds
+	$(PYTHON) layout/plot.py build/gds/tidlo_core.gds doc/plots/tidlo_core_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -21,6 +28,7 @@ signoff:
 
 test: pytest
 	@mkdir -p build
+	@$(MAKE) --no-print-directory gds
 	@$(MAKE) --no-print-directory signoff
 
 gmid:
