@@ -201,6 +201,7 @@ def contact_pad(d, xc, yc, lo="M1", hi="M2", half=0.15, half_y=0.25):
 # ------------------------------------------------------------------ core --
 def draw(out_path):
     S = SIZES
+    tail_w = mos_geometry(0, 0, S["tail"]["w"], S["tail"]["l"], S["tail"]["fingers"])[2][2]
     specs = {
         "pair_finger": ("nmos", dict(w=f"{S['pair']['w']}u", l=f"{S['pair']['l']}u", ng="1")),
         "tail_dev": ("nmos", dict(w=f"{S['tail']['w'] * S['tail']['fingers']:g}u", l=f"{S['tail']['l']}u",
@@ -218,7 +219,7 @@ def draw(out_path):
         "r_bank": ("rppd", dict(w=f"{S['r_bank'][0]}u", l=f"{S['r_bank'][1]}u")),
         "ntap_bank": ("ntap1", dict(w="1u", l="1u")),
         "ptap_bank": ("ptap1", dict(w="0.78u", l="0.78u")),
-        "ptap_tail": ("ptap1", dict(w="14u", l="0.78u")),
+        "ptap_tail": ("ptap1", dict(w=f"{tail_w - 0.4:.2f}u", l="0.78u")),
         "ptap_buf": ("ptap1", dict(w="18u", l="0.78u")),
         "ptap_pair": ("ptap1", dict(w="13u", l="0.78u")),
     }
@@ -256,14 +257,15 @@ def draw(out_path):
     d.place(dev["tail_dev"], tx0, ty0)
     ty1 = ty0 + tl["w"]
     xb = (1.0, 3.0)                               # x bus, M4 + M5
-    xbus_x1 = 10.0
+    xbus_x1 = max(10.0, t_act[2] + 2.8)
     d.stack("M4", "M5", t_act[0] - 0.4, xb[0], xbus_x1, xb[1])
     d.rect("M5", 2.0, 0.0, 5.0, xb[1])            # x pin on the bottom edge
     d.label("M5", "x", 3.5, 0.5)
     # ptap row and vss bus
-    d.place(dev["ptap_tail"], -7.0, 3.6)
+    ptx = snap((tail_w - 0.4) / 2)
+    d.place(dev["ptap_tail"], -ptx, 3.6)
     d.rect("M2", TRUNK["vss"] - 0.2, 3.5, t_act[2] + 0.4, 4.5)
-    d.vias("M1", -6.88, 3.69, 6.88, 4.29)
+    d.vias("M1", -ptx + 0.12, 3.69, ptx - 0.12, 4.29)
     d.label("M2", "vss", 0.0, 4.0)
     for k, st in enumerate(t_strips):
         if k % 2 == 0:   # source: vss
@@ -337,10 +339,12 @@ def draw(out_path):
         cyc = yb + 5.6 + cb_l / 2
         for side, net_y in ((-1, da_y), (1, da_y)):
             mim, tm1 = cap("c_bank", side * RC, cyc)
-            d.rect("TM1", *mim)
+            pad = max(1.9, cb_w, cb_l) / 2          # room for one TopVia2
+            pad_box = (side * RC - pad, cyc - pad, side * RC + pad, cyc + pad)
+            d.rect("TM1", *pad_box)
             d.stack("M2" if side < 0 else "M3", "M5", side * RC - 0.3, net_y[0] - 0.15,
                     side * RC + 0.3, net_y[1] + 0.15)
-            d.vias("TM1", *mim)
+            d.vias("TM1", *pad_box)
         # bitb: M2 line joining Ra's left end, Rb's right end and the inverter output
         bb_y = (yb + 1.35, yb + 1.6)
         d.rect("M2", a_l[0] - 0.15, bb_y[0], b_r[0] + 0.15, bb_y[1])
@@ -447,17 +451,19 @@ def draw(out_path):
     vr = S["var"]
     v_rows = [vy_base + 1.0 + r * 4.6 for r in range(vr["rows"])]
     vw_x = mos_geometry(0, 0, vr["w"], vr["l"], vr["per_row"])[2][2]
+    v_edge = 1.6 + vw_x                          # outer Activ edge of an array row, |x|
+    var_cx = max(RC, v_edge + 0.88 + cvw / 2 + 0.55)
     for side in (-1, 1):
-        mim, tm1 = cap("c_var", side * RC, var_cap_y)
+        mim, tm1 = cap("c_var", side * var_cx, var_cap_y)
         tv = (max(abs(tm1[0]), RAIL[0]), min(abs(tm1[2]), RAIL[1]))
         d.vias("TM1", side * tv[0], tm1[1], side * tv[1], tm1[3])
-        plate_edge = side * (RC - cvw / 2 - 0.6)
+        plate_edge = side * (var_cx - cvw / 2 - 0.6)
         for r, y0 in enumerate(v_rows):
             vx0 = -1.6 - vw_x if side < 0 else 1.6
             v_strips, v_gates, v_act = mos_geometry(vx0, y0, vr["w"], vr["l"], vr["per_row"])
             d.place(dev["var_row"], vx0, y0)
             gb = gate_bar(d, v_gates, y0, "bottom")
-            st_x = (side * 6.35, side * 5.75)
+            st_x = (side * (v_edge + 0.88), side * (v_edge + 0.28))
             d.rect("M1", st_x[0], gb[1], gb[0] if side < 0 else gb[2], gb[3])
             d.stack("M1", "M5", st_x[0], y0 - 0.65, st_x[1], y0 - 0.05)
             d.rect("M5", plate_edge + side * 0.05, y0 - 0.65, st_x[1], y0 - 0.05)
@@ -467,7 +473,7 @@ def draw(out_path):
                 d.rect("M2", -1.6 - vw_x - 0.03, y0 + vr["w"] + 0.3, 1.6 + vw_x + 0.03, y0 + vr["w"] + 0.6)
                 d.vias("M2", -0.3, y0 + vr["w"] + 0.3, 0.3, y0 + vr["w"] + 0.6, ex=0.05, ey=0.055)
         # gate bias resistor: gate end to the plate, far end to the buffer vss bar
-        rx = side * 7.75 - 0.25
+        rx = side * (abs(plate_edge) + 1.35) - 0.25
         ry = v_rows[0] + 0.9
         d.place(dev["r_var"], rx, ry)
         top_c = ry + S["r_var"][1] + 0.28
@@ -489,7 +495,7 @@ def draw(out_path):
     d.label("M3", "vctrl", 0.0, v_rows[0] + vr["w"] + 0.45)
     vc_y = (v_rows[2] + 1.2, v_rows[2] + 1.6)
     vcw, vcl = S["c_vc"]
-    vc_x = -(RC + cvw / 2 + 0.6 + 2.2 + 0.6 + vcw / 2)
+    vc_x = -(var_cx + cvw / 2 + 0.6 + 2.2 + 0.6 + vcw / 2)
     vc_mim, vc_tm1 = cap("c_vc", vc_x, var_cap_y)
     isl = (vc_mim[2] + 0.6 + 0.3, vc_mim[2] + 0.6 + 1.0)
     d.rect("TM1", vc_tm1[2] - 0.5, vc_y[0] - 0.8, isl[1] + 0.42, vc_y[1] + 0.8)
