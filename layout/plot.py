@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # Writes doc/plots/tidlo_core_layout.png, a generated picture of build/gds/tidlo_core.gds: run `make plot`.
-"""Render the drawn core with KLayout's LayoutView and the kit's layer colours."""
 import os
 import sys
 
@@ -20,8 +19,13 @@ def main():
         view.load_layer_props(lyp)
     view.max_hier()
     view.zoom_fit()
+
+    # image shaped like the cell
+    box = view.active_cellview().cell.dbbox()
+    width = 1600
+    height = max(200, int(width * box.height() / box.width()) + 40)
     os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
-    view.save_image(png, 640, 960)
+    view.save_image(png, width, height)
     print(f"wrote {png}")
 
 
