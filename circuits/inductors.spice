@@ -1,19 +1,19 @@
 * tidlo lumped inductor models
 
-* tank: 230 pH differential, k 0.5, Q 12 at 24.125 GHz; with 2 x 15 pH of feed wire the tank sees 260 pH
+* tank: 202 pH differential, k 0.5, Q 12 at 24.125 GHz; with 2 x 29 pH of feed wire the tank sees 260 pH
 .subckt tidlo_ltank p n ct
-L1 p a 76.67p
-R1 a ct 1.453
-R2 ct b 1.453
-L2 b n 76.67p
+L1 p a 67.33p
+R1 a ct 1.276
+R2 ct b 1.276
+L2 b n 67.33p
 K1 L1 L2 0.5
 .ends tidlo_ltank
 
-* filter: Q 8 at 48.25 GHz; 175 pH plus 25 pH of feed wire resonates the common source at 2f0
+* filter: Q 8 at 48.25 GHz; 150 pH plus 54 pH of feed wire resonates the common source at 2f0
 .subckt tidlo_lfilter a b
 L1 a m {lf}
 R1 m b {lf*3.032e11/8}
-.param lf=175p
+.param lf=150p
 .ends tidlo_lfilter
 
 * feed wire between a core pin and its inductor, top metal at about 0.5 pH/um

@@ -71,7 +71,7 @@ XMvn16 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XCvc vctrl vss cap_cmim w=18u l=18u
 
 * fixed tank capacitance, differential, trims code 4 to the band centre
-XCfix tank_p tank_n cap_cmim w=5.6u l=5.6u
+XCfix tank_p tank_n cap_cmim w=3u l=3u
 
 * bank, 4:2:1
 Xbit0 vdd vss b0 tank_p tank_n tidlo_bank_unit
