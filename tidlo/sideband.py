@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from tidlo import measure, netlist, rawfile, spice
@@ -258,8 +259,7 @@ def run_bench():
     off_copy.write_text(filter_off(read(top), core_pins))
 
     # runs without and with tone
-    results = {}
-    for config, subckt, extra in (("on", "tidlo", []), ("off", OFF_NAME, [off_copy])):
+    def configuration(config, subckt, extra):
         free = simulate(folder, f"{config}_free",
                         deck(f"tidlo sideband, filter {config}, no tone", includes + extra,
                              subckt, FREE_STOP, f"{config}_free.raw"))
@@ -268,7 +268,13 @@ def run_bench():
         tone = simulate(folder, f"{config}_tone",
                         deck(f"tidlo sideband, filter {config}, tone at 2 f0 + 250 MHz",
                              includes + extra, subckt, TONE_STOP, f"{config}_tone.raw", tone_hz))
-        results[config] = (f0, tone_result(tone, tone_hz))
+        return f0, tone_result(tone, tone_hz)
+
+    # the two configurations share nothing, so they run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {config: pool.submit(configuration, config, subckt, extra)
+                for config, subckt, extra in (("on", "tidlo", []), ("off", OFF_NAME, [off_copy]))}
+        results = {config: job.result() for config, job in jobs.items()}
 
     (f0_on, on), (f0_off, off) = results["on"], results["off"]
     return summary(f0_on, f0_off, on, off)
