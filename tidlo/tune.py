@@ -1,8 +1,10 @@
 import itertools
+import json
 import os
 import re
+import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,12 +20,20 @@ PLATEAU = 6e-9
 WINDOW = 3e-9
 EDGE = 50e-12
 
-# vctrl moves as a loop filter would; a 50 ps step couples through the varactor
-# channel into its gate and overstates the gate-to-well stress
-VCTRL_EDGE = 1e-9
-MAX_STEP = 0.4e-12
+# vctrl moves only twice, each time over 10 ns: the varactor gate's bias time constant
+# is about 1 ns, and a faster move overstates the gate-to-well stress and leaves the
+# gate drifting through the next plateau
+VCTRL_RAMP = 10e-9
+VCTRL_MOVES = 2
 VCTRL_LOW = 0.1
 VCTRL_HIGH = 1.1
+
+# a plateau's edges start this long after the walk paused at the end of the one
+# before, so that no source jumps under a time point that ngspice has taken
+LEAD = 10e-12
+MAX_STEP = 0.4e-12
+RUN_LIMIT = 250e-9
+MAX_DECISIONS = 20
 
 LONG_PLATEAU = 40e-9
 LONG_WINDOW = 10e-9
@@ -37,6 +47,12 @@ BENCH_PINS = ("vdd", "0", "en", "iref", "vctrl", "b2", "b1", "b0", "outp", "outn
 GROUND = {"0", "gnd"}
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 BITS = ("b2", "b1", "b0")
+SOURCES = {"b2": "vb2", "b1": "vb1", "b0": "vb0", "vctrl": "vvc"}
+TANK = ("v(xdut.tank_p)", "v(xdut.tank_n)")
+
+STATE = "tune_walk.json"
+STEP_SCRIPT = "tune_step.ngs"
+WALK_RAW = "tune_walk.raw"
 
 
 class TuneError(Exception):
@@ -63,21 +79,20 @@ class Plateau:
     window: float
 
     @property
+    def side(self):
+        return "lo" if self.vctrl == VCTRL_LOW else "hi"
+
+    @property
     def label(self):
-        side = "lo" if self.vctrl == VCTRL_LOW else "hi"
-        return f"f_c{self.code}_{side}_ghz"
+        return f"f_c{self.code}_{self.side}_ghz"
 
     @property
     def measure_start(self):
         return self.stop - self.window
 
-
-def walk_steps(codes=range(8)):
-    steps = []
-    for position, code in enumerate(codes):
-        levels = (VCTRL_LOW, VCTRL_HIGH) if position % 2 == 0 else (VCTRL_HIGH, VCTRL_LOW)
-        steps += [(code, vctrl) for vctrl in levels]
-    return steps
+    @property
+    def where(self):
+        return f"plateau {self.index} (code {self.code}, vctrl {self.vctrl:g} V)"
 
 
 def schedule(steps, first_stop, plateau, window):
@@ -88,6 +103,101 @@ def schedule(steps, first_stop, plateau, window):
         start = stop - plateau if index else 0.0
         plateaus.append(Plateau(index, code, vctrl, start, stop, window))
     return plateaus
+
+
+class Walk:
+    """The plateaus of one transient: the start-up at code 0 and Vctrl 0.1 V, where the tank
+    swings furthest, then code 4 at 0.1 V and 1.1 V, then the codes that plan() adds."""
+
+    def __init__(self, plateaus=None):
+        if plateaus is None:
+            plateaus = [Plateau(0, 0, VCTRL_LOW, 0.0, T_ENABLE + STARTUP, WINDOW)]
+        self.plateaus = list(plateaus)
+
+    @classmethod
+    def first(cls):
+        walk = cls()
+        walk.add(trim.FIRST, VCTRL_LOW)
+        walk.add(trim.FIRST, VCTRL_HIGH)
+        return walk
+
+    @property
+    def stop(self):
+        return self.plateaus[-1].stop
+
+    @property
+    def moves(self):
+        return sum(a.vctrl != b.vctrl for a, b in zip(self.plateaus, self.plateaus[1:]))
+
+    def add(self, code, vctrl):
+        code = trim._code(code)
+        if vctrl not in (VCTRL_LOW, VCTRL_HIGH):
+            raise TuneError(f"vctrl {vctrl!r} is neither {VCTRL_LOW} nor {VCTRL_HIGH} V")
+        if any((p.code, p.vctrl) == (code, vctrl) for p in self.plateaus):
+            raise TuneError(f"code {code} at vctrl {vctrl:g} V was walked already")
+        last = self.plateaus[-1]
+        length = PLATEAU
+        if vctrl != last.vctrl:
+            if self.moves >= VCTRL_MOVES:
+                raise TuneError(f"vctrl would move a third time, to {vctrl:g} V at code {code}")
+            length += VCTRL_RAMP
+        plateau = Plateau(len(self.plateaus), code, vctrl, last.stop, last.stop + length, WINDOW)
+        self.plateaus.append(plateau)
+        return plateau
+
+    def to_json(self):
+        return [asdict(p) for p in self.plateaus]
+
+    @classmethod
+    def from_json(cls, rows):
+        try:
+            plateaus = [Plateau(**row) for row in rows]
+        except TypeError as error:
+            raise TuneError(f"walk state: {error}") from None
+        if not plateaus:
+            raise TuneError("walk state holds no plateau")
+        return cls(plateaus)
+
+
+def _by_distance(codes, origin):
+    return sorted(codes, key=lambda code: (abs(code - origin), code))
+
+
+def plan(walk, frequencies):
+    """The next (code, vctrl) steps of the walk from the frequencies measured so far, or []
+    once it is done.
+
+    At Vctrl 1.1 V the walk takes the code nearest the centre and both its neighbours, then
+    one code at a time while trim.next_code finds a contender unbracketed; after the second
+    move it takes each of those codes at 0.1 V."""
+    missing = [p.where for p in walk.plateaus if (p.code, p.vctrl) not in frequencies]
+    if missing:
+        raise TuneError(f"no frequency for {', '.join(missing)}")
+    tops = {code: f for (code, vctrl), f in frequencies.items() if vctrl == VCTRL_LOW}
+    bottoms = {code: f for (code, vctrl), f in frequencies.items() if vctrl == VCTRL_HIGH}
+    for code in (0, trim.FIRST):
+        if code not in tops:
+            raise TuneError(f"code {code} was not walked at vctrl {VCTRL_LOW:g} V")
+    if trim.FIRST not in bottoms:
+        raise TuneError(f"code {trim.FIRST} was not walked at vctrl {VCTRL_HIGH:g} V")
+
+    last = walk.plateaus[-1]
+    if last.vctrl == VCTRL_LOW:
+        # after the second move: every code walked at 1.1 V has been walked at 0.1 V
+        return []
+    try:
+        step = trim.code_step(tops[0], tops[trim.FIRST])
+        nearest = trim.nearest_code((tops[trim.FIRST], bottoms[trim.FIRST]), step)
+        todo = [code for code in trim.neighbourhood(nearest) if code not in bottoms]
+        if todo:
+            return [(code, VCTRL_HIGH) for code in _by_distance(todo, last.code)]
+        extra = trim.next_code(bottoms, tops, step)
+    except trim.TrimError as error:
+        raise TuneError(f"trim: {error}") from None
+    if extra is not None:
+        return [(extra, VCTRL_HIGH)]
+    lows = [code for code in bottoms if code not in tops]
+    return [(code, VCTRL_LOW) for code in _by_distance(lows, last.code)]
 
 
 def bit_level(code, bit, vdd):
@@ -101,11 +211,12 @@ def pwl_points(plateaus, vdd):
 
     points = {}
     for source, values in levels.items():
-        edge = VCTRL_EDGE if source == "vctrl" else EDGE
+        edge = VCTRL_RAMP if source == "vctrl" else EDGE
         track = [(0.0, values[0])]
         for previous, plateau, value in zip(values, plateaus[1:], values[1:]):
             if value != previous:
-                track += [(plateau.start, previous), (plateau.start + edge, value)]
+                begin = plateau.start + LEAD
+                track += [(begin, previous), (begin + edge, value)]
         points[source] = track
     return points
 
@@ -250,8 +361,11 @@ def mos_devices(cells, name, prefix, nets):
     return devices
 
 
-def core_devices(paths=(CIRCUITS / "tidlo.spice", CIRCUITS / "tidlo_core.spice"),
-                 top="tidlo", core="tidlo_core", pins=BENCH_PINS):
+def core_devices(paths, top="tidlo", core="tidlo_core", pins=BENCH_PINS):
+    """The MOS devices of the core as the bench connects it, with their nets' vector names.
+
+    paths hold the top and the core's netlist: the schematic with its children, or a flat
+    extracted core whose inner nets read like xbit0_da and which has one device a finger."""
     cells = read_cells(*paths)
     if top not in cells:
         raise NetlistError(f"subckt {top} not found")
@@ -267,31 +381,78 @@ def vector(net):
     return f"v({net})"
 
 
-def stress(run, devices, start):
+@dataclass(frozen=True)
+class Peak:
+    volts: float
+    time: float
+    device: str
+    nets: tuple
+
+
+def stress_peak(run, devices, start):
+    """The largest voltage across two terminals of any device after start, with where and when."""
     t = run["time"]
     after = t >= start
     if not np.any(after):
         raise TuneError(f"no data after {start} s for the stress check")
+    times = t[after]
 
     cache = {}
 
     def value(net):
         if net is None:
-            return 0.0
+            return np.zeros(times.size)
         if net not in cache:
-            cache[net] = run[vector(net)][after]
+            try:
+                cache[net] = run[vector(net)][after]
+            except (KeyError, rawfile.RawFileError):
+                raise TuneError(f"the run holds no {vector(net)} for the stress check") from None
         return cache[net]
 
-    pairs = {frozenset(pair) for device in devices
-             for pair in itertools.combinations(device.terminals, 2) if pair[0] != pair[1]}
-    worst = 0.0
-    for pair in pairs:
-        first, second = tuple(pair)
-        worst = max(worst, float(np.max(np.abs(value(first) - value(second)))))
+    worst, seen = None, set()
+    for device in devices:
+        for pair in itertools.combinations(device.terminals, 2):
+            key = frozenset(pair)
+            if pair[0] == pair[1] or key in seen:
+                continue
+            seen.add(key)
+            across = np.abs(value(pair[0]) - value(pair[1]))
+            if not np.all(np.isfinite(across)):
+                raise TuneError(f"non-finite voltage across {device.name} in the stress check")
+            index = int(np.argmax(across))
+            if worst is None or across[index] > worst.volts:
+                worst = Peak(float(across[index]), float(times[index]), device.name,
+                             tuple(net or "0" for net in pair))
+    if worst is None:
+        raise TuneError("no device terminals for the stress check")
     return worst
 
 
+def stress(run, devices, start):
+    return stress_peak(run, devices, start).volts
+
+
+def plateau_at(plateaus, time):
+    # a plateau takes in the edges and the ramp at its start
+    for plateau in plateaus:
+        if plateau.start <= time <= plateau.stop:
+            return plateau
+    raise TuneError(f"{time:.4g} s lies outside the walk")
+
+
 # plateau measurement
+
+@dataclass(frozen=True)
+class Reading:
+    freq: float
+    first: float
+    second: float
+    spread: float
+
+    @property
+    def drift(self):
+        return self.second - self.first
+
 
 def _section(t, v, start, stop):
     low = max(np.searchsorted(t, start) - 1, 0)
@@ -299,11 +460,11 @@ def _section(t, v, start, stop):
     return t[low:high], v[low:high]
 
 
-def check_plateau(t, v, plateau, min_cycles=HALF_CYCLES):
+def read_plateau(t, v, plateau, min_cycles=HALF_CYCLES):
+    """The plateau's frequency from its two halves, once its envelope and halves agree."""
     start, stop = plateau.measure_start, plateau.stop
     middle = (start + stop) / 2
     t, v = _section(t, v, start, stop)
-    where = f"plateau {plateau.index} (code {plateau.code}, vctrl {plateau.vctrl:g} V)"
 
     try:
         first = measure.frequency(t, v, start, middle, min_cycles)
@@ -311,7 +472,7 @@ def check_plateau(t, v, plateau, min_cycles=HALF_CYCLES):
         freq = (first + second) / 2
         _, amplitudes = measure.envelope(t, v, 1 / freq, start, stop)
     except measure.MeasureError as error:
-        raise PlateauError(f"{where}: {error}") from None
+        raise PlateauError(f"{plateau.where}: {error}") from None
 
     problems = []
     spread = (amplitudes.max() - amplitudes.min()) / amplitudes.mean()
@@ -321,25 +482,43 @@ def check_plateau(t, v, plateau, min_cycles=HALF_CYCLES):
         problems.append(f"halves differ by {abs(second - first) / 1e6:.2f} MHz "
                         f"(limit {HALVES_LIMIT / 1e6:g} MHz)")
     if problems:
-        raise PlateauError(f"{where} not settled: " + ", ".join(problems))
-    return freq
+        raise PlateauError(f"{plateau.where} not settled: " + ", ".join(problems))
+    return Reading(freq, first, second, spread)
 
 
-def plateau_frequencies(run, plateaus):
-    t = run["time"]
-    v = run["v(xdut.tank_p)"] - run["v(xdut.tank_n)"]
+def check_plateau(t, v, plateau, min_cycles=HALF_CYCLES):
+    return read_plateau(t, v, plateau, min_cycles).freq
+
+
+def _tank(run):
+    try:
+        return run["time"], run[TANK[0]] - run[TANK[1]]
+    except (KeyError, rawfile.RawFileError) as error:
+        raise TuneError(f"the run holds no tank voltages: {error}") from None
+
+
+def plateau_readings(run, plateaus):
+    t, v = _tank(run)
     if t[-1] < plateaus[-1].stop * (1 - 1e-9):
         raise TuneError(f"run ends at {t[-1]:.4g} s, before the last plateau at {plateaus[-1].stop:.4g} s")
 
-    frequencies, failures = {}, []
+    readings, failures = {}, []
     for plateau in plateaus:
         try:
-            frequencies[plateau] = check_plateau(t, v, plateau)
+            readings[plateau] = read_plateau(t, v, plateau)
         except PlateauError as error:
             failures.append(str(error))
     if failures:
         raise PlateauError("; ".join(failures))
-    return frequencies
+    return readings
+
+
+def plateau_frequencies(run, plateaus):
+    return {plateau: reading.freq for plateau, reading in plateau_readings(run, plateaus).items()}
+
+
+def by_setting(readings):
+    return {(p.code, p.vctrl): reading.freq for p, reading in readings.items()}
 
 
 # deck and run
@@ -351,13 +530,23 @@ def _environment(name):
     return value
 
 
+def _pairs(points):
+    return [f"{t:.12g} {v:.6g}" for t, v in points]
+
+
 def _source(name, plus, minus, points):
-    pairs = [f"{t:.6g} {v:.6g}" for t, v in points]
+    pairs = _pairs(points)
     rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
     return f"{name} {plus} {minus} pwl(\n+ " + "\n+ ".join(rows) + " )"
 
 
-def deck(title, plateaus, vdd, header, netlist, saves, raw):
+def alter_lines(plateaus, vdd):
+    points = pwl_points(plateaus, vdd)
+    return [f"alter {SOURCES[source]} pwl = [ {' '.join(_pairs(points[source]))} ]"
+            for source in (*BITS, "vctrl")]
+
+
+def deck(title, plateaus, vdd, header, netlist, control):
     points = pwl_points(plateaus, vdd)
     enable = [(0.0, 0.0), (T_ENABLE, 0.0), (T_ENABLE + EDGE, vdd)]
     lines = [
@@ -377,9 +566,9 @@ def deck(title, plateaus, vdd, header, netlist, saves, raw):
         "ren enin en 1k",
     ]
     for bit in BITS:
-        lines += [_source(f"v{bit}", f"{bit}in", "0", points[bit]), f"r{bit} {bit}in {bit} 1k"]
+        lines += [_source(SOURCES[bit], f"{bit}in", "0", points[bit]), f"r{bit} {bit}in {bit} 1k"]
     lines += [
-        _source("vvc", "vcin", "0", points["vctrl"]),
+        _source(SOURCES["vctrl"], "vcin", "0", points["vctrl"]),
         "rvc vcin vctrl 100",
         "",
         f"xdut {' '.join(BENCH_PINS)} tidlo",
@@ -391,22 +580,101 @@ def deck(title, plateaus, vdd, header, netlist, saves, raw):
         "",
         "inoise 0 xdut.tank_p dc 0 trrandom(2 10p 0 1.7u 0)",
         "",
-        ".options method=gear reltol=1e-4",
+        ".options method=trap reltol=1e-4",
         ".control",
-        "save " + " ".join(saves),
-        f"tran {MAX_STEP:.6g} {plateaus[-1].stop:.6g} 0 {MAX_STEP:.6g}",
-        "rusage time",
         "set filetype=binary",
-        f"write {raw}",
+        *control,
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text):
-    spice.run(folder, name, text, [f"{name}.raw"])
-    return rawfile.load(folder / f"{name}.raw")
+def _tran():
+    return f"tran {MAX_STEP:.6g} {RUN_LIMIT:.6g} 0 {MAX_STEP:.6g}"
+
+
+def walk_control(walk, folder, saves, raw):
+    # The walk is one transient that pauses at the end of each stage: ngspice writes the
+    # tank so far, this module (--step) measures it and writes the next stage's sources as
+    # alter commands, and the run resumes from where it stopped, so there is one start-up.
+    step = f"shell env PYTHONPATH={ROOT} {sys.executable} -m tidlo.tune --step {folder}"
+    return [
+        "save " + " ".join(saves),
+        f"stop when time > {walk.stop:.12g}",
+        _tran(),
+        "let walking = 1",
+        "let decisions = 0",
+        "while walking > 0",
+        f"  write {WALK_RAW} {' '.join(TANK)}",
+        f"  {step}",
+        f"  source {folder / STEP_SCRIPT}",
+        "  let decisions = decisions + 1",
+        f"  if decisions > {MAX_DECISIONS}",
+        "    let walking = 0",
+        "  end",
+        "end",
+        "rusage all",
+        f"write {raw}",
+    ]
+
+
+def _script(lines):
+    return "\n".join(["*ng_script", ".control", *lines, ".endc"]) + "\n"
+
+
+def _save_state(folder, state):
+    path = folder / STATE
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(state, indent=1))
+    temporary.replace(path)
+
+
+def _load_state(folder):
+    try:
+        state = json.loads((folder / STATE).read_text())
+        walk = Walk.from_json(state["plateaus"])
+        vdd = float(state["vdd"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TuneError(f"cannot read the walk state {folder / STATE}: {error}") from None
+    return state, walk, vdd
+
+
+def step(folder):
+    """One decision of the walk, run by ngspice while the transient is paused. It writes
+    the next stage as an ngspice script, or ends the walk; errors go to the state file."""
+    folder = Path(folder)
+    script = folder / STEP_SCRIPT
+    script.unlink(missing_ok=True)
+    state = {}
+    try:
+        state, walk, vdd = _load_state(folder)
+        state["decisions"] = state.get("decisions", 0) + 1
+        readings = plateau_readings(rawfile.load(folder / WALK_RAW), walk.plateaus)
+        steps = plan(walk, by_setting(readings))
+        for code, vctrl in steps:
+            walk.add(code, vctrl)
+        state["plateaus"] = walk.to_json()
+        if steps:
+            if walk.stop > RUN_LIMIT:
+                raise TuneError(f"the walk would run to {walk.stop:.4g} s, past {RUN_LIMIT:.4g} s")
+            lines = ["delete all", *alter_lines(walk.plateaus, vdd),
+                     f"stop when time > {walk.stop:.12g}", "resume"]
+        else:
+            state["done"] = True
+            lines = ["let walking = 0"]
+    except (TuneError, rawfile.RawFileError, measure.MeasureError, OSError) as error:
+        state["error"] = str(error)
+        lines = ["let walking = 0"]
+    try:
+        _save_state(folder, state)
+    finally:
+        script.write_text(_script(lines))
+
+
+def simulate(folder, name, text, raws):
+    spice.run(folder, name, text, raws)
+    return rawfile.load(folder / raws[-1])
 
 
 def long_code():
@@ -416,6 +684,44 @@ def long_code():
     if not re.fullmatch(r"[0-7]", text):
         raise TuneError(f"TIDLO_TUNE_LONG must be a bank code from 0 to 7, got {text!r}")
     return int(text)
+
+
+def walk_figures(walk, readings, peak):
+    """The bench's figures from a finished walk's plateau readings and stress peak."""
+    frequencies = by_setting(readings)
+    if plan(walk, frequencies):
+        raise TuneError("the walk ended before plan() was done")
+    tops = {c: f for (c, v), f in frequencies.items() if v == VCTRL_LOW}
+    bottoms = {c: f for (c, v), f in frequencies.items() if v == VCTRL_HIGH}
+    points = {code: (tops[code], bottoms[code]) for code in tops if code in bottoms}
+    try:
+        code, margin = trim.bracket(points)
+        step_hz = trim.code_step(tops[0], tops[trim.FIRST])
+    except trim.TrimError as error:
+        raise TuneError(f"trim: {error}") from None
+    low, high = sorted(points[code])
+    where = plateau_at(walk.plateaus, peak.time)
+
+    figures = {
+        "band_margin_mhz": margin,
+        "code": code,
+        "f_low_ghz": low / 1e9,
+        "f_high_ghz": high / 1e9,
+        "stress_v": peak.volts,
+        "stress_plateau": where.index,
+        "stress_code": where.code,
+        "stress_vctrl_v": where.vctrl,
+        "stress_time_ns": peak.time * 1e9,
+        "step_mhz": step_hz / 1e6,
+        "nearest_code": trim.nearest_code((tops[trim.FIRST], bottoms[trim.FIRST]), step_hz),
+        "plateaus": len(walk.plateaus),
+        "walk_ns": walk.stop * 1e9,
+    }
+    for plateau in sorted(readings, key=lambda p: (p.code, p.vctrl)):
+        figures[plateau.label] = readings[plateau].freq / 1e9
+    for plateau in walk.plateaus:
+        figures[f"drift_c{plateau.code}_{plateau.side}_mhz"] = readings[plateau].drift / 1e6
+    return figures
 
 
 def run():
@@ -431,47 +737,48 @@ def run():
             raise TuneError(f"{path} not found")
     code_long = long_code()
 
-    devices = core_devices()
-    tank = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
+    # the devices of the core that is simulated, schematic or extracted
+    devices = core_devices([CIRCUITS / "tidlo.spice", netlist])
     nets = sorted({net for device in devices for net in device.terminals if net is not None})
-    saves = tank + [vector(net) for net in nets if vector(net) not in tank]
+    saves = list(TANK) + [vector(net) for net in nets if vector(net) not in TANK]
 
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder, _environment("PDK_ROOT"))
 
     # walk
-    plateaus = schedule(walk_steps(), T_ENABLE + STARTUP, PLATEAU, WINDOW)
-    text = deck("tidlo tune walk", plateaus, vdd, header, netlist, saves, "tune.raw")
-    walk = simulate(folder, "tune", text)
-    frequencies = plateau_frequencies(walk, plateaus)
-    points = {}
-    for plateau, freq in frequencies.items():
-        points.setdefault(plateau.code, {})[plateau.vctrl] = freq
-    try:
-        code, margin = trim.choose_code({c: (f[VCTRL_LOW], f[VCTRL_HIGH]) for c, f in points.items()})
-    except trim.TrimError as error:
-        raise TuneError(f"trim: {error}") from None
-    low, high = sorted(points[code].values())
+    walk = Walk.first()
+    for name in (STATE, STEP_SCRIPT, WALK_RAW):
+        (folder / name).unlink(missing_ok=True)
+    _save_state(folder, {"vdd": vdd, "plateaus": walk.to_json()})
+    control = walk_control(walk, folder, saves, "tune.raw")
+    text = deck("tidlo tune walk", walk.plateaus, vdd, header, netlist, control)
+    result = simulate(folder, "tune", text, ["tune.raw"])
 
-    figures = {
-        "band_margin_mhz": margin,
-        "code": code,
-        "f_low_ghz": low / 1e9,
-        "f_high_ghz": high / 1e9,
-        "stress_v": stress(walk, devices, T_ENABLE),
-    }
-    for plateau in sorted(frequencies, key=lambda p: (p.code, p.vctrl)):
-        figures[plateau.label] = frequencies[plateau] / 1e9
+    state, walk, _ = _load_state(folder)
+    if "error" in state:
+        raise TuneError(state["error"])
+    if not state.get("done"):
+        raise TuneError(f"the walk stopped after {state.get('decisions', 0)} decisions without finishing")
+    readings = plateau_readings(result, walk.plateaus)
+    peak = stress_peak(result, devices, T_ENABLE)
+    figures = walk_figures(walk, readings, peak)
+    print(f"tune: stress_v across {peak.device} {'-'.join(peak.nets)} at {peak.time * 1e9:.3f} ns, "
+          f"{plateau_at(walk.plateaus, peak.time).where}", file=sys.stderr)
 
     # long run at one code
     if code_long is not None:
         steps = [(code_long, VCTRL_LOW), (code_long, VCTRL_HIGH)]
         long_plateaus = schedule(steps, T_ENABLE + STARTUP + LONG_PLATEAU, LONG_PLATEAU, LONG_WINDOW)
         title = f"tidlo tune long run at code {code_long}"
-        text = deck(title, long_plateaus, vdd, header, netlist, tank, "tune_long.raw")
-        long_run = simulate(folder, "tune_long", text)
-        t = long_run["time"]
-        v = long_run["v(xdut.tank_p)"] - long_run["v(xdut.tank_n)"]
+        control = ["save " + " ".join(TANK),
+                   f"tran {MAX_STEP:.6g} {long_plateaus[-1].stop:.6g} 0 {MAX_STEP:.6g}",
+                   "write tune_long.raw"]
+        text = deck(title, long_plateaus, vdd, header, netlist, control)
+        long_run = simulate(folder, "tune_long", text, ["tune_long.raw"])
+        t, v = _tank(long_run)
+        frequencies = by_setting(readings)
+        if (code_long, VCTRL_LOW) not in frequencies or (code_long, VCTRL_HIGH) not in frequencies:
+            raise TuneError(f"the walk did not take code {code_long} at both vctrl ends")
         errors = []
         for plateau in long_plateaus:
             try:
@@ -479,12 +786,22 @@ def run():
             except measure.MeasureError as error:
                 raise TuneError(f"long run, vctrl {plateau.vctrl:g} V: {error}") from None
             figures["long_" + plateau.label[2:]] = freq / 1e9
-            errors.append(abs(freq - points[code_long][plateau.vctrl]))
+            errors.append(abs(freq - frequencies[(code_long, plateau.vctrl)]))
         figures["long_error_mhz"] = max(errors) / 1e6
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = used.ru_utime + used.ru_stime
     return figures
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--step"]:
+        if len(argv) != 2:
+            print("usage: python3 -m tidlo.tune --step FOLDER", file=sys.stderr)
+            return 2
+        step(argv[1])
+        return 0
     try:
         figures = run()
     except (TuneError, spice.SpiceError, rawfile.RawFileError, measure.MeasureError, OSError) as error:
