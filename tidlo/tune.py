@@ -580,6 +580,8 @@ def deck(title, plateaus, vdd, header, netlist, control):
         "",
         "inoise 0 xdut.tank_p dc 0 trrandom(2 10p 0 1.7u 0)",
         "",
+        # away from 27 C gear's error estimate on the NQS nodes of the open bank switches
+        # cuts the time step about fourfold, even with the circuit idle
         ".options method=trap reltol=1e-4",
         ".control",
         "set filetype=binary",
