@@ -20,7 +20,7 @@ PLATEAU = 6e-9
 WINDOW = 3e-9
 EDGE = 50e-12
 
-# vctrl moves only twice, each time over 10 ns: the varactor gate's bias time constant
+# vctrl moves only twice, each time over 10 ns. the varactor gate's bias time constant
 # is about 1 ns, and a faster move overstates the gate-to-well stress and leaves the
 # gate drifting through the next plateau
 VCTRL_RAMP = 10e-9
@@ -183,7 +183,7 @@ def plan(walk, frequencies):
 
     last = walk.plateaus[-1]
     if last.vctrl == VCTRL_LOW:
-        # after the second move: every code walked at 1.1 V has been walked at 0.1 V
+        # after the second move every code walked at 1.1 V has had its plateau at 0.1 V
         return []
     try:
         step = trim.code_step(tops[0], tops[trim.FIRST])
@@ -597,9 +597,9 @@ def _tran():
 
 
 def walk_control(walk, folder, saves, raw):
-    # The walk is one transient that pauses at the end of each stage: ngspice writes the
-    # tank so far, this module (--step) measures it and writes the next stage's sources as
-    # alter commands, and the run resumes from where it stopped, so there is one start-up.
+    # the walk is one transient that pauses after each stage, while step() measures the tank
+    # so far and alters the bit and vctrl sources for the next stage. this keeps one start-up
+    # and lets the code step measured in the run choose the codes.
     step = f"shell env PYTHONPATH={ROOT} {sys.executable} -m tidlo.tune --step {folder}"
     return [
         "save " + " ".join(saves),
