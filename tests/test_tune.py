@@ -61,14 +61,20 @@ def test_dead_plateau_fails():
 
 LO, HI = tune.VCTRL_LOW, tune.VCTRL_HIGH
 
+# first plateau end, plateau length, vctrl ramp and window of the walk
+FIRST = tune.T_ENABLE + tune.STARTUP
+LENGTH, RAMP, WINDOW = tune.PLATEAU, tune.VCTRL_RAMP, tune.WINDOW
+
 
 def test_first_stage():
     walk = tune.Walk.first()
 
     assert [(p.code, p.vctrl) for p in walk.plateaus] == [(0, LO), (4, LO), (4, HI)]
     np.testing.assert_allclose([(p.start, p.stop) for p in walk.plateaus],
-                               [(0, 30e-9), (30e-9, 36e-9), (36e-9, 52e-9)])
-    np.testing.assert_allclose([p.measure_start for p in walk.plateaus], [27e-9, 33e-9, 49e-9])
+                               [(0, FIRST), (FIRST, FIRST + LENGTH),
+                                (FIRST + LENGTH, FIRST + 2 * LENGTH + RAMP)])
+    np.testing.assert_allclose([p.measure_start for p in walk.plateaus],
+                               [FIRST - WINDOW, FIRST + LENGTH - WINDOW, FIRST + 2 * LENGTH + RAMP - WINDOW])
     assert [p.label for p in walk.plateaus] == ["f_c0_lo_ghz", "f_c4_lo_ghz", "f_c4_hi_ghz"]
 
 
@@ -94,13 +100,14 @@ def test_pwl_levels():
     points = tune.pwl_points(walk.plateaus, 1.2)
 
     lead = tune.LEAD
+    code_4 = FIRST + lead
+    code_3 = FIRST + 2 * LENGTH + RAMP + lead
     expected = {
-        "vctrl": [(0, 0.1), (36e-9 + lead, 0.1), (46e-9 + lead, 1.1),
-                  (58e-9 + lead, 1.1), (68e-9 + lead, 0.1)],
-        "b2": [(0, 0), (30e-9 + lead, 0), (30.05e-9 + lead, 1.2),
-               (52e-9 + lead, 1.2), (52.05e-9 + lead, 0)],
-        "b1": [(0, 0), (52e-9 + lead, 0), (52.05e-9 + lead, 1.2)],
-        "b0": [(0, 0), (52e-9 + lead, 0), (52.05e-9 + lead, 1.2)],
+        "vctrl": [(0, 0.1), (FIRST + LENGTH + lead, 0.1), (FIRST + LENGTH + RAMP + lead, 1.1),
+                  (FIRST + 3 * LENGTH + RAMP + lead, 1.1), (FIRST + 3 * LENGTH + 2 * RAMP + lead, 0.1)],
+        "b2": [(0, 0), (code_4, 0), (code_4 + 50e-12, 1.2), (code_3, 1.2), (code_3 + 50e-12, 0)],
+        "b1": [(0, 0), (code_3, 0), (code_3 + 50e-12, 1.2)],
+        "b0": [(0, 0), (code_3, 0), (code_3 + 50e-12, 1.2)],
     }
     assert set(points) == set(expected)
     for source, track in expected.items():
@@ -161,7 +168,7 @@ def test_centred_bank_walks_three_codes():
     assert [(p.code, p.vctrl) for p in walk.plateaus] == [
         (0, LO), (4, LO), (4, HI), (3, HI), (5, HI), (5, LO), (3, LO)]
     assert walk.moves == 2
-    assert walk.stop == pytest.approx(86e-9)
+    assert walk.stop == pytest.approx(FIRST + 6 * LENGTH + 2 * RAMP)
 
 
 @pytest.mark.parametrize("centre_4, nearest", [(24.125e9 + 300e6, 6), (24.125e9 - 300e6, 2),
@@ -311,10 +318,10 @@ def test_stress_of_a_missing_net_fails():
 def test_stress_plateau_takes_in_the_ramp():
     walk = tune.Walk.first()
 
-    assert tune.plateau_at(walk.plateaus, 29e-9).index == 0
-    assert tune.plateau_at(walk.plateaus, 37e-9).index == 2
+    assert tune.plateau_at(walk.plateaus, FIRST - 1e-9).index == 0
+    assert tune.plateau_at(walk.plateaus, FIRST + LENGTH + 1e-9).index == 2
     with pytest.raises(tune.TuneError, match="outside"):
-        tune.plateau_at(walk.plateaus, 60e-9)
+        tune.plateau_at(walk.plateaus, FIRST + 2 * LENGTH + RAMP + 8e-9)
 
 
 # walk step, as ngspice runs it
@@ -353,7 +360,7 @@ def test_step_writes_the_next_stage(tmp_path):
     state = json.loads((tmp_path / tune.STATE).read_text())
     assert script[:3] == ["*ng_script", ".control", "delete all"]
     assert [line.split()[1] for line in script[3:7]] == ["vb2", "vb1", "vb0", "vvc"]
-    assert script[7:] == ["stop when time > 6.4e-08", "resume", ".endc"]
+    assert script[7:] == [f"stop when time > {FIRST + 4 * LENGTH + RAMP:.6g}", "resume", ".endc"]
     assert [(row["code"], row["vctrl"]) for row in state["plateaus"][3:]] == [(3, HI), (5, HI)]
     assert "error" not in state
 
@@ -364,9 +371,10 @@ def test_step_on_an_unsettled_plateau_ends_the_walk(tmp_path):
     points = tank(24.125e9)
     t, columns = tank_run(walk, points)
     # code 4 at 1.1 V still drifts by 5 MHz across its window
-    late = t > 51e-9
+    drift_start = FIRST + 2 * LENGTH + RAMP - 1e-9
+    late = t > drift_start
     columns["v(xdut.tank_p)"][late] = 1.2 + 0.15 * np.sin(
-        2 * np.pi * (points[(4, HI)] * t[late] + 5e6 * (t[late] - 51e-9)))
+        2 * np.pi * (points[(4, HI)] * t[late] + 5e6 * (t[late] - drift_start)))
     write_raw(tmp_path / tune.WALK_RAW, t, columns)
     tune.step(tmp_path)
 
@@ -397,7 +405,7 @@ def test_figures_of_a_finished_walk():
     walk, measured = walk_through(points)
     readings = {p: tune.Reading(measured[(p.code, p.vctrl)], measured[(p.code, p.vctrl)] - 0.2e6,
                                 measured[(p.code, p.vctrl)] + 0.2e6, 0.001) for p in walk.plateaus}
-    peak = tune.Peak(1.45, 29.5e-9, "xdut.xcore.xmp1", ("vdd", "0"))
+    peak = tune.Peak(1.45, FIRST - 0.5e-9, "xdut.xcore.xmp1", ("vdd", "0"))
     figures = tune.walk_figures(walk, readings, peak)
 
     assert figures["code"] == 4
