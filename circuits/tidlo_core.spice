@@ -11,7 +11,7 @@ XMn2 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn3 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn4 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 
-* tail, 13 reference fingers of 17 um (3.25 mA)
+* tail, 11 reference fingers of 17 um (2.75 mA)
 * fewer, wider fingers keep the extracted device count low
 XMt1 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 XMt2 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
@@ -24,8 +24,6 @@ XMt8 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 XMt9 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 XMt10 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 XMt11 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt12 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt13 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 
 * 2f0 filter capacitor, 3 ohm at 48 GHz
 XCt x vsst cap_cmim w=36u l=36u
@@ -71,7 +69,7 @@ XMvn16 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XCvc vctrl vss cap_cmim w=18u l=18u
 
 * fixed tank capacitance, differential, trims code 4 to the band centre
-XCfix tank_p tank_n cap_cmim w=3u l=3u
+XCfix tank_p tank_n cap_cmim w=3.3u l=3.3u
 
 * bank, 4:2:1
 Xbit0 vdd vss b0 tank_p tank_n tidlo_bank_unit

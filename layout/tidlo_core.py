@@ -8,7 +8,7 @@ import gdstk
 # mos per finger, others (w, l) in um
 SIZES = {
     "pair": dict(w=7.0, l=0.13, fingers=4),
-    "tail": dict(w=17.0, l=0.5, fingers=13),
+    "tail": dict(w=17.0, l=0.5, fingers=11),
     "var": dict(w=4.0, l=0.13, rows=2, per_row=8),
     "buf": dict(w=6.0, l=0.13, fingers=5),
     "sw": dict(w=8.0, l=0.13, fingers=1),
@@ -17,7 +17,7 @@ SIZES = {
     "c_tail": (36.0, 36.0),
     "c_var": (17.0, 17.0),
     "c_vc": (18.0, 18.0),
-    "c_fix": (3.0, 3.0),
+    "c_fix": (3.3, 3.3),
     "c_buf": (12.0, 12.0),
     "c_bank": (2.2, 2.2),
     "r_var": (0.5, 3.0),
