@@ -249,8 +249,8 @@ def test_device_list_of_flat_extracted_core(tmp_path):
 
 
 def test_garbled_instance_fails():
-    with pytest.raises(NetlistError, match=r"tune_garbled.spice:4: device xmsw has 3 terminals"):
-        tune.read_cells(CASES / "tune_garbled.spice")
+    with pytest.raises(NetlistError, match=r"tune_garbled.spice:4: device XMsw has 3 terminals"):
+        tune.core_devices([CASES / "tune_garbled.spice"])
 
 
 @pytest.mark.parametrize("line, message", [
@@ -263,7 +263,7 @@ def test_bad_instance_lines_fail(tmp_path, line, message):
     path = tmp_path / "cell.spice"
     path.write_text(f".subckt unit vdd vss bit tank_p tank_n\n{line}\n.ends unit\n")
     with pytest.raises(NetlistError, match=message):
-        tune.read_cells(path)
+        tune.core_devices([path])
 
 
 def test_missing_core_instance_fails():

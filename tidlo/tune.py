@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tidlo import measure, rawfile, spice, trim
+from tidlo import measure, netlist, rawfile, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -44,8 +44,6 @@ HALVES_LIMIT = 2e6
 
 # tidlo ports in order, as the bench connects them
 BENCH_PINS = ("vdd", "0", "en", "iref", "vctrl", "b2", "b1", "b0", "outp", "outn")
-GROUND = {"0", "gnd"}
-MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 BITS = ("b2", "b1", "b0")
 SOURCES = {"b2": "vb2", "b1": "vb1", "b0": "vb0", "vctrl": "vvc"}
 TANK = ("v(xdut.tank_p)", "v(xdut.tank_n)")
@@ -223,142 +221,20 @@ def pwl_points(plateaus, vdd):
 
 # core device list
 
-@dataclass
-class Cell:
-    name: str
-    ports: tuple
-    instances: list
-
-
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    nodes: tuple
-    model: str
-    where: str
-
-
 @dataclass(frozen=True)
 class Device:
     name: str
     terminals: tuple
 
 
-def _logical_lines(path):
-    lines = []
-    for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
-        text = re.split(r";|\s\$", raw)[0].strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{path}:{number}: continuation without a line")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:].strip())
-            continue
-        lines.append((number, text))
-    return lines
-
-
-def _instance(tokens, where):
-    name = tokens[0].lower()
-    positional = []
-    for position, token in enumerate(tokens[1:], 1):
-        if "=" in token:
-            params = tokens[position:]
-            break
-        positional.append(token.lower())
-    else:
-        params = []
-
-    for param in params:
-        key, sign, value = param.partition("=")
-        if not (key and sign and value) or "=" in value:
-            raise NetlistError(f"{where}: cannot parse parameter {param!r} of {name}")
-    if len(positional) < 2:
-        raise NetlistError(f"{where}: instance {name} has no nodes or no model")
-
-    model = positional[-1]
-    nodes = tuple(positional[:-1])
-    if name.startswith("xm") or model in MOS_MODELS:
-        if model not in MOS_MODELS:
-            raise NetlistError(f"{where}: device {name} has unknown MOS model {model!r}")
-        if len(nodes) != 4:
-            raise NetlistError(f"{where}: device {name} has {len(nodes)} terminals, expected d g s b")
-    return Instance(name, nodes, model, where)
-
-
-def read_cells(*paths):
-    cells = {}
-    for path in paths:
-        cell = None
-        for number, text in _logical_lines(path):
-            where = f"{path}:{number}"
-            tokens = text.split()
-            keyword = tokens[0].lower()
-
-            if keyword == ".subckt":
-                if cell is not None:
-                    raise NetlistError(f"{where}: .subckt inside {cell.name}")
-                if len(tokens) < 2:
-                    raise NetlistError(f"{where}: .subckt without a name")
-                ports = tuple(itertools.takewhile(lambda t: "=" not in t and t != "params:",
-                                                  (t.lower() for t in tokens[2:])))
-                cell = Cell(tokens[1].lower(), ports, [])
-            elif keyword == ".ends":
-                if cell is None:
-                    raise NetlistError(f"{where}: .ends outside a subckt")
-                cells[cell.name] = cell
-                cell = None
-            elif cell is None or keyword.startswith("."):
-                continue
-            elif keyword.startswith("x"):
-                cell.instances.append(_instance(tokens, where))
-            elif keyword.startswith(("m", "n")):
-                raise NetlistError(f"{where}: bare MOS element {tokens[0]}, expected an X instance")
-        if cell is not None:
-            raise NetlistError(f"{path}: subckt {cell.name} has no .ends")
-    return cells
-
-
-def _net(node, prefix, nets):
-    if node in nets:
-        return nets[node]
-    if node in GROUND:
-        return None
-    return f"{prefix}.{node}"
-
-
-def _pins(cells, name, instance, prefix, nets):
-    if name not in cells:
-        raise NetlistError(f"{instance.where}: subckt {name} not found")
-    cell = cells[name]
-    if len(instance.nodes) != len(cell.ports):
-        raise NetlistError(f"{instance.where}: {instance.name} has {len(instance.nodes)} nodes, "
-                           f"{name} has {len(cell.ports)} ports")
-    return dict(zip(cell.ports, (_net(node, prefix, nets) for node in instance.nodes)))
-
-
-def instance_nets(cells, parent, child, prefix, nets):
-    if parent not in cells:
-        raise NetlistError(f"subckt {parent} not found")
-    found = [i for i in cells[parent].instances if i.model == child]
-    if len(found) != 1:
-        raise NetlistError(f"subckt {parent} holds {len(found)} instances of {child}, expected one")
-    return f"{prefix}.{found[0].name}", _pins(cells, child, found[0], prefix, nets)
-
-
-def mos_devices(cells, name, prefix, nets):
-    if name not in cells:
-        raise NetlistError(f"subckt {name} not found")
-    devices = []
-    for instance in cells[name].instances:
-        if instance.model in MOS_MODELS:
-            terminals = tuple(_net(node, prefix, nets) for node in instance.nodes)
-            devices.append(Device(f"{prefix}.{instance.name}", terminals))
-        elif instance.model in cells:
-            child = _pins(cells, instance.model, instance, prefix, nets)
-            devices += mos_devices(cells, instance.model, f"{prefix}.{instance.name}", child)
-    return devices
+def _check_devices(cells):
+    for cell in cells.subckts.values():
+        for element in cell.elements:
+            if element.kind == "m":
+                raise NetlistError(f"{element.where}: bare MOS element {element.name}, expected an X instance")
+            if element.name.lower().startswith("xm") and element.model not in netlist.MOS_MODELS:
+                raise NetlistError(f"{element.where}: device {element.name} has unknown MOS model "
+                                   f"{element.model!r}")
 
 
 def core_devices(paths, top="tidlo", core="tidlo_core", pins=BENCH_PINS):
@@ -366,15 +242,25 @@ def core_devices(paths, top="tidlo", core="tidlo_core", pins=BENCH_PINS):
 
     paths hold the top and the core's netlist: the schematic with its children, or a flat
     extracted core whose inner nets read like xbit0_da and which has one device a finger."""
-    cells = read_cells(*paths)
-    if top not in cells:
-        raise NetlistError(f"subckt {top} not found")
-    ports = cells[top].ports
-    if len(ports) != len(pins):
-        raise NetlistError(f"{top} has {len(ports)} ports, the bench drives {len(pins)}")
-    bench = {port: None if pin in GROUND else pin for port, pin in zip(ports, pins)}
-    prefix, nets = instance_nets(cells, top, core, "xdut", bench)
-    return mos_devices(cells, core, prefix, nets)
+    try:
+        cells = netlist.read_files(*paths, follow=False)
+        _check_devices(cells)
+        ports = cells.cell(top).ports
+        if len(ports) != len(pins):
+            raise NetlistError(f"{top} has {len(ports)} ports, the bench drives {len(pins)}")
+        found = cells.cell(top).instances_of(core.lower())
+        if len(found) != 1:
+            raise NetlistError(f"subckt {top} holds {len(found)} instances of {core}, expected one")
+        if found[0].model not in cells.subckts:
+            raise NetlistError(f"{found[0].where}: subckt {core} not found")
+        leaves = netlist.flatten(cells, top, dict(zip(ports, pins)), prefix="xdut", sep=".")
+    except netlist.NetlistError as error:
+        raise NetlistError(str(error)) from None
+
+    inside = (found[0].name.lower(),)
+    return [Device(".".join(["xdut", *leaf.path, leaf.element.name.lower()]),
+                   tuple(None if node in netlist.GROUND else node for node in leaf.nodes))
+            for leaf in leaves if leaf.path[:1] == inside and leaf.element.model in netlist.MOS_MODELS]
 
 
 def vector(net):
