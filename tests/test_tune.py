@@ -279,6 +279,15 @@ def test_missing_core_instance_fails():
                           pins=("vdd", "0", "en", "vctrl", "b0", "outp"))
 
 
+def test_missing_core_definition_fails(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt top vdd vss en vctrl b0 outp\n"
+                   "Xcore vdd vss vctrl b0 outp tank_p tank_n vtail core\n"
+                   ".ends top\n")
+    with pytest.raises(NetlistError, match="top.spice:2: subckt core not found"):
+        tune.core_devices([top], top="top", core="core", pins=("vdd", "0", "en", "vctrl", "b0", "outp"))
+
+
 # stress
 
 def test_stress_counts_after_start_only():
