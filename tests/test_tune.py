@@ -256,8 +256,8 @@ def test_device_list_of_flat_extracted_core(tmp_path):
 
 
 def test_garbled_instance_fails():
-    with pytest.raises(NetlistError, match=r"tune_garbled.spice:4: device xmsw has 3 terminals"):
-        tune.read_cells(CASES / "tune_garbled.spice")
+    with pytest.raises(NetlistError, match=r"tune_garbled.spice:4: device XMsw has 3 terminals"):
+        tune.core_devices([CASES / "tune_garbled.spice"])
 
 
 @pytest.mark.parametrize("line, message", [
@@ -270,13 +270,22 @@ def test_bad_instance_lines_fail(tmp_path, line, message):
     path = tmp_path / "cell.spice"
     path.write_text(f".subckt unit vdd vss bit tank_p tank_n\n{line}\n.ends unit\n")
     with pytest.raises(NetlistError, match=message):
-        tune.read_cells(path)
+        tune.core_devices([path])
 
 
 def test_missing_core_instance_fails():
     with pytest.raises(NetlistError, match="0 instances of tidlo_core"):
         tune.core_devices([CASES / "tune_cells.spice"], top="top", core="tidlo_core",
                           pins=("vdd", "0", "en", "vctrl", "b0", "outp"))
+
+
+def test_missing_core_definition_fails(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt top vdd vss en vctrl b0 outp\n"
+                   "Xcore vdd vss vctrl b0 outp tank_p tank_n vtail core\n"
+                   ".ends top\n")
+    with pytest.raises(NetlistError, match="top.spice:2: subckt core not found"):
+        tune.core_devices([top], top="top", core="core", pins=("vdd", "0", "en", "vctrl", "b0", "outp"))
 
 
 # stress
