@@ -7,9 +7,9 @@ from pathlib import Path
 from tidlo import measure, netlist, rawfile, spice
 from tidlo.netlist import Element, NetlistError, Subckt
 
-FREE_STOP = 35e-9
+FREE_STOP = 25e-9
 FREE_WINDOW = 10e-9
-TONE_STOP = 80e-9
+TONE_STOP = 60e-9
 FIT_SPAN = 40e-9
 OFFSET = 250e6
 TONE_AMPLITUDE = 20e-6

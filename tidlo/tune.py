@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 
 T_ENABLE = 2e-9
-STARTUP = 22e-9
-PLATEAU = 5e-9
+STARTUP = 18e-9
+PLATEAU = 4.5e-9
 WINDOW = 3e-9
 EDGE = 50e-12
 
