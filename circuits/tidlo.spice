@@ -14,6 +14,7 @@ Xfilter lfilter_s lfilter_x tidlo_lfilter
 Xfeeds s lfilter_s tidlo_lwire lw=30p
 Xfeedx x lfilter_x tidlo_lwire lw=24p
 
-* tail capacitor plate to the ground pad, the pin 1.4 um under the plate
-Xfeedg vsst vss tidlo_lwire lw=16p
+* tail capacitor plate to the vss grid, strapped wide at the core edge 1.4 um under the plate
+* at 48 GHz each pH here is 0.3 ohm in series with the 1.7 ohm of the tail capacitor
+Xfeedg vsst vss tidlo_lwire lw=5p
 .ends tidlo

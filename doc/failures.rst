@@ -39,10 +39,11 @@ The output power at slow_hot misses the specification's -6 dBm. The buffers see 
 Tuning span of one code
 -----------------------
 
-The tune walk at slow_cold found each code spanning only about 300 MHz over Vctrl 0.1 to 1.1 V, against the 900 MHz of the frequency plan, and the code step at about 270 MHz. No code covered 23.90 to 24.35 GHz (best margin -209 MHz at code 2). The 48 um varactors behind 8 um coupling capacitors change the differential tank capacitance by 4.3 fF of 160 fF, where 12 fF is needed. Cause: the series coupling capacitor passes only about a third of the varactor's swing, and the varactor was sized before the tank inductance was raised. Fix: open. An AC check at tt of larger varactors showed the trade. With 16 um coupling capacitors and 72 um varactors the swing rose to 9.8 fF, but the core's conductance at Vctrl 1.1 V fell from -3.7 to -2.4 mS. With 96 um it fell to -1.6 mS, below the 1.9 mS that the tank needs, because the inverted channel of the RF varactor card is lossy. The varactor needs a lower-loss layout (shorter fingers, or more of them) before it can grow.
+The tune walk at slow_cold found each code spanning only about 300 MHz over Vctrl 0.1 to 1.1 V, against the 900 MHz of the frequency plan, and the code step at about 270 MHz. No code covered 23.90 to 24.35 GHz (best margin -209 MHz at code 2). The 48 um varactors behind 8 um coupling capacitors change the differential tank capacitance by 4.3 fF of 160 fF, where 12 fF is needed. Cause: the series coupling capacitor passes only about a third of the varactor's swing, and the varactor was sized before the tank inductance was raised. Fix: open. An AC check at tt of larger varactors showed the trade. With 16 um coupling capacitors and 72 um varactors the swing rose to 9.8 fF, but the core's conductance at Vctrl 1.1 V fell from -3.7 to -2.4 mS. With 96 um it fell to -1.6 mS, below the 1.9 mS that the tank needs, because the inverted channel of the RF varactor card is lossy. The varactor needs a lower-loss layout (shorter fingers, or more of them) before it can grow. The third attempt did this. Every varactor finger became its own instance with pre_layout=0, as the extraction simulates it, which raised the varactor's Q at mid-transition from about 4 to 14.6 (4 um fingers), so 64 um of varactor a side could be used behind 17 um coupling capacitors (433 fF, five times the varactor's largest capacitance). The LSB was cut to a 2.2 um cap for a step of about 120 to 135 MHz.
 
 - Attempt 1: 48 um varactors, 8 um coupling capacitors, 220 pH tank. Margin -209 MHz at slow_cold (tune bench).
 - Attempt 2: the same varactors with the 260 pH tank. Margins -119, -115, -108 and -148 MHz at tt, slow_hot, slow_cold and fast_cold, and -168 to -80 MHz over six mismatch samples at tt (signoff run).
+- Attempt 3: 16 one-finger varactors of 4 um a side behind 17 um coupling capacitors, 2.2 um bank LSB, on the extracted core. ATTEMPT3_FIGURES
 
 Run time of the finger-by-finger core
 -------------------------------------
@@ -53,6 +54,21 @@ Tank swing of the finger-by-finger core
 ---------------------------------------
 
 With the devices in their extracted form and the tail at 17 reference units (4.25 mA), the tank swung 0.56 V per side at tt, code 4, far past the 0.34 V that the 1.6 V terminal rating allows at fast_cold. The one-finger instances with pre_layout=0 lose much less than the first landing's multi-finger instances, and the parallel resistance rose to about 410 ohm against 190 ohm. Cause: tail current set for the first landing's loss. Fix: the tail went to 9 reference units (2.25 mA), which gave 0.285 to 0.305 V per side at tt over Vctrl.
+
+Tail mirror ratio
+-----------------
+
+The tank bench found the pair carrying 6.0 mA where the tail's 17 reference units should give 4.25 mA. The reference diode was drawn as eight fingers of 2 um and the tail as fingers of 17 um, and at the same gate voltage a 17 um finger of the kit's model carries 1.47 times the current per micrometre of a 2 um one. The ratio also moved over the corners (2.87 mA at slow_hot against 3.38 mA at fast_cold for a nominal 2.125 mA), which widened the amplitude spread. Cause: mirror devices of unequal finger width. Fix: the reference diode and the buffer-bias copy are now one 17 um finger each, the tail's finger, so the tail carries 245 to 269 uA a finger over the corners.
+
+Drawn core below the band
+-------------------------
+
+The first drawn core ran at 20.89 GHz at tt against 24.00 to 24.25 GHz. Each tank side carried about 75 fF of extracted wiring (30 fF to vss, 15 fF to the other side, 12.5 fF to s) against the 25 fF of the estimate, and the tank pins sat 28 um from the pair's drains, so each feed came to 29 pH against the 15 pH estimated. Cause: wiring estimates taken before the floorplan. Fix: the tank coil went from 230 to 202 pH, so that coil and feeds still make 260 pH, the fixed capacitor from 5.6 um to 3.3 um, and the filter inductor from 175 to 150 pH, since the drawn s and x feeds add 54 pH. The s node's capacitance at 48 GHz, from an AC check of the extracted core at its operating point, is 54 fF, the same as before, because the shorter s run of the compact floorplan offsets the new coupling to the tank rails. The first floorplan also ran s 137 um up the core's axis, which the compact floorplan cut to 31 um.
+
+Slow time steps away from 27 C
+------------------------------
+
+The osc and tune benches ran 3.3 to 4.7 times longer away from tt. Short runs of the osc deck to 5 ns took 52 s at tt and 170 to 245 s at the other corners with gear integration. Setting only the temperature to 27 C, removing the bank switches, or closing them all (code 7) brought the time back, while code 0 (all open) stayed slow. Cause: gear's error estimate on the non-quasi-static nodes of the open bank switches cuts the time step about fourfold away from 27 C. Fix: the osc and tune decks integrate with the trapezoidal rule, which took 51 to 68 s over the same corners. At tt, code 0, Vctrl 0.1 V, trap at 0.4 ps read 25.76141 GHz, trap at 0.2 ps 25.76400 GHz and gear at 0.4 ps 25.75683 GHz, so trap is the closer of the two to the halved step.
 
 Varactor stress at Vctrl steps
 ------------------------------

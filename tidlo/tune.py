@@ -16,8 +16,8 @@ CIRCUITS = ROOT / "circuits"
 
 T_ENABLE = 2e-9
 STARTUP = 18e-9
-PLATEAU = 4.5e-9
-WINDOW = 3e-9
+PLATEAU = 5.5e-9
+WINDOW = 2.5e-9
 EDGE = 50e-12
 
 # vctrl moves only twice, each time over 10 ns. the varactor gate's bias time constant
