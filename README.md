@@ -18,22 +18,25 @@ Tidlo is a 24 GHz LC voltage-controlled oscillator for the local-oscillator path
 
 ## Results
 
-The schematic oscillates at every corner of the specification, at bank code 4 and Vctrl 0.6 V. Every figure below comes from the schematic with estimated wire loads and feed inductance (no layout is drawn yet), from `signoff run signoff/tidlo.toml` in a clean clone of the circuit as committed. `signoff sim signoff/tidlo.toml BENCH --corner CORNER` gave the same figures. Sign-off ends in SIGNOFF OPEN, not PASS, because of the rows in signoff/pending.
+Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. The figures come from `make test` on this machine (RUN_NAME), except where the table names another run. Sign-off ends in SIGNOFF OPEN, not PASS, because of the rows in signoff/pending.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
-| frequency (GHz) | 24.12 | 23.87 | 23.80 | 24.37 | 24.00 to 24.25 at tt | osc |
-| start-up (ns) | 11.2 | 15.4 | 11.9 | 10.1 | 30 or less | osc |
-| tank amplitude per side (V) | 0.309 | 0.234 | 0.297 | 0.327 | 0.2 or more | osc |
-| envelope ripple (%) | 0.087 | 0.128 | 0.081 | 0.097 | 2 or less | osc |
-| output power, weaker side (dBm) | -4.12 | -8.55 | -4.65 | -2.35 | -6 or more | osc |
-| supply power (mW) | 21.8 | 16.7 | 18.3 | 26.4 | 32 or less at tt | osc |
-| disabled supply current (uA) | 0.31 | 2.44 | 0.00 | 0.04 | | osc |
-| band margin at the best code (MHz) | -119 (code 4) | -115 (code 3) | -108 (code 3) | -148 (code 6) | 0 or more | tune |
-| largest terminal voltage (V) | 1.514 | 1.411 | 1.450 | 1.590 | 1.6 or less | tune |
-| tail sideband rejection (dB) | 29.2 | | | | 12 or more at tt | sideband |
+| frequency at code 4, Vctrl 0.6 V (GHz) | 24.04 | 23.90 | 23.94 | 24.11 | 24.00 to 24.25 at tt | osc |
+| start-up (ns) | 5.8 | 7.9 | 6.1 | 5.0 | 30 or less | osc |
+| tank amplitude per side (V) | 0.269 | 0.231 | 0.256 | 0.286 | 0.2 or more | osc |
+| envelope ripple (%) | 0.15 | 0.15 | 0.17 | 0.12 | 2 or less | osc |
+| output power, weaker side (dBm) | -4.69 | -8.23 | -5.34 | -2.70 | -6 or more | osc |
+| supply power (mW) | 17.95 | 13.40 | 14.88 | 22.24 | 32 or less at tt | osc |
+| disabled supply current (uA) | 0.59 | 4.19 | 0.00 | 0.08 | | osc |
+| band margin at the best code (MHz) | TUNE_ROW | 0 or more | tune |
+| largest terminal voltage (V) | STRESS_ROW | 1.6 or less | tune |
+| tail sideband rejection (dB) | SIDEBAND | | | | 12 or more at tt | sideband |
+| smallest loaded Q, codes 0 to 7, Vctrl 0.1 to 1.1 V | QROW | 6 or more | tank |
 
-The output power at slow_hot and the tuning coverage miss the specification and stand in signoff/pending, with their attempts in doc/failures.rst. One code spans only about 350 MHz of Vctrl tuning at tt, so no code covers the 450 MHz window. The six mismatch samples at tt give band margins from -168 to -80 MHz. The runs behind the design review are in doc/design_review.rst. The tuning and noise models, the drawn core and the datasheet are not built yet, and signoff/pending lists them.
+The six mismatch samples at tt give band margins from 126.3 to 140.1 MHz. The code step is 102 to 135 MHz and one code spans about 800 MHz of Vctrl tuning. The output power at slow_hot misses the specification and stands in signoff/pending with its attempts in doc/failures.rst. The tuning and noise models and the datasheet are not built yet, and signoff/pending lists them.
+
+The drawn core is 228.8 um by 50.3 um, 11,510 um2, with zero DRC errors and an LVS match (signoff/tidlo_core.toml). Its plot is doc/plots/tidlo_core_layout.png, made by `make plot`. The schematic and the extracted core at tt are compared in doc/design_review.rst. The IP has no logic that acts during its run (the bank pins are static), so there is no logic bench or OpenROAD flow.
 
 ## Use
 
@@ -45,19 +48,22 @@ Run the oscillator at typical and print its figures:
 make setup osc
 ```
 
-Set up and run the tests (pytest, then `signoff run` on every configuration in signoff/):
+Set up and run the tests (pytest, the core's GDS, then `signoff run` on every configuration in signoff/):
 
 ```
 make setup test
 ```
+
+`make gds` draws the core into build/gds/tidlo_core.gds, `make plot` redraws its picture, and `make varactor` remakes the varactor and bank-unit tables in doc/varactor.rst. The crossings of the corners (fast and hot at low supply, and slow or fast devices with the other passives) run outside CI, for example `signoff sim benches/crossings.toml osc --corner fast_hot_low`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file, and the lumped inductor models |
-| benches/ | ngspice decks and the gm/ID characterisation deck; the command benches are tidlo/tune.py, tidlo/sideband.py and tidlo/tank.py |
-| tidlo/ | raw-file reader, measurements, trim choice, gm/ID tables, osc figures, command benches |
-| tests/ | pytest cases, with inputs in tests/cases/ |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | gm/ID tables, design review, failures |
+| layout/ | the core's layout script (gdstk and the kit's PCells) and its plot |
+| benches/ | ngspice decks, the gm/ID characterisation deck and the crossings configuration; the command benches are tidlo/tune.py, tidlo/sideband.py and tidlo/tank.py |
+| tidlo/ | netlist and raw-file readers, measurements, trim choice, gm/ID and varactor tables, osc figures, command benches |
+| tests/ | pytest cases with inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | configurations, the locked limits and the pending list |
+| doc/ | gm/ID and varactor tables, design review, failures, plots |
