@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation against the specification. A second review of the plan added the wire inductance of the core (W1). The table gives each failing case, its severity, the fix, and the test or run that covers it. Runs are named by bench and corner; their figures are in the sections below the table.
+The plan was reviewed before design work by reading and hand calculation against the specification. A second review of the plan added the wire inductance of the core (W1), and a review of the revised plan after the first circuit added R12 to R19. The table gives each failing case, its severity, the fix, and the test or run that covers it. Runs are named by bench and corner; their figures are in the sections below the table.
 
 .. list-table::
    :header-rows: 1
@@ -72,11 +72,51 @@ The plan was reviewed before design work by reading and hand calculation against
      - serious
      - Series feed inductance (tidlo_lwire) on tank_p, tank_n, s, x and vsst in the top netlist, estimated from the floorplan, and the inductor models chosen with it included.
      - Every bench simulates the top with the feeds. The tuning model must include them when it is built.
+   * - R12
+     - One wide RF instance with many fingers carries a bulk and well resistance of 0.002 ng / w ohm, so the first landing's varactors had a Q of 3.9 to 5.2 and the loaded Q at slow_hot was 4.4 to 4.8.
+     - serious
+     - Every RF device written as one instance per drawn finger, sized from C-V and Q tables in that form (doc/varactor.rst).
+     - tank prints each element's conductance and the loaded Q, held to 6 or more at tt, slow_hot and fast_cold by the row loaded_q of signoff/tidlo_core.toml.
+   * - R13
+     - The schematic's multi-finger instances with pre_layout=1 differ from the extraction by about 30 fF a side, which moves the band by about 1.1 GHz.
+     - serious
+     - Core devices written as extracted (ng=1, pre_layout=0), wire estimates until the layout was drawn, then every row judged on the extracted core.
+     - osc at tt on the schematic and on the extracted core, below.
+   * - R14
+     - One code spanned 300 to 370 MHz against the 450 MHz window plus a 270 to 350 MHz step.
+     - serious
+     - 16 one-finger varactors of 4 um a side behind 17 um coupling capacitors, 2.2 um bank LSB.
+     - tune at every corner and six mismatch samples on the extracted core, margins 126 to 143 MHz.
+   * - R15
+     - Larger coupling puts the varactor gate near 1.55 V from the well at fast_cold and slows its bias to about 1 ns.
+     - serious
+     - vctrl moves twice in the walk, each time over 10 ns.
+     - tune prints stress_v and the drift between each plateau's halves (at most 0.63 MHz in the runs below).
+   * - R16
+     - The first landing's CI took 43 min and 203 CPU minutes, and the per-finger core has many more devices.
+     - serious
+     - Shortened walk, trapezoidal integration for the slowdown away from 27 C, tail of 11 fingers, shorter osc and sideband runs, the sideband's two configurations side by side.
+     - CPU time of each bench, below. CI misses the 30 min aim on 8 cores.
+   * - R17
+     - The shortened walk might miss the setting of largest swing.
+     - minor
+     - The start-up plateau is code 0 at Vctrl 0.1 V.
+     - tune prints stress_plateau, stress_code and stress_vctrl_v.
+   * - R18
+     - The first landing's steps were 66 to 85 % of the LSB's on-capacitance.
+     - minor
+     - LSB chosen from the measured step.
+     - tune prints step_mhz (102 to 135 MHz on the extracted core).
+   * - R19
+     - At 250 ohm the first landing's 6.25 mA would swing past the stress limit at fast_cold.
+     - minor
+     - Tail of 11 fingers of 17 um, about 2.75 mA, with the reference drawn as one tail finger.
+     - stress_v at fast_cold (1.559 V) and the tank bench's loss table.
 
 Runs
 ----
 
-Each run below is `signoff sim signoff/tidlo.toml BENCH --corner CORNER` on the schematic as committed, with estimated wire loads and feed inductance.
+The runs of the first schematic are kept first. Each is `signoff sim signoff/tidlo.toml BENCH --corner CORNER` on the schematic of that landing, with estimated wire loads and feed inductance.
 
 R1 and R10, tune at every corner, from the `signoff run` of the committed circuit. The chosen code, its band margin and stress_v are:
 
@@ -113,3 +153,41 @@ tank       4 s          (none)
 =========  ===========  ==========
 
 The benches take longer at the other corners, where the time step shrinks. The osc bench took about 15 min of CPU at fast_cold for the same 60 ns, and the tune walk 22 min to 32 min at the other three corners (1337 s at slow_hot, 1757 s at slow_cold, 1897 s at fast_cold). The whole `signoff run` took 42 min 40 s on 8 cores, with 203 min of CPU.
+
+Runs on the drawn core
+----------------------
+
+These runs simulate the extracted core (Magic, capacitance only) finger by finger. The corner figures come from `make test` before the last bench changes, and the runs named below from `signoff sim`.
+
+R13, osc at tt. The schematic without wire estimates and the extracted core differ in the tank's wiring, about 75 fF a side (30 fF to vss, 15 fF to the other side, 12.5 fF to s), and in the feeds, 29 pH a side against the 15 pH first estimated. The first drawn core ran at 20.89 GHz, 0.278 V per side, and the core was retrimmed on the extraction (doc/failures.rst). The tank bench gives a loaded Q of 6.77 on the extracted core at tt and 5.23 on the schematic, whose resonance sits near 30 GHz without the wiring. On the retrimmed extracted core the osc bench gives 24.040 GHz and 0.269 V per side at tt. A schematic osc run of the retrimmed core was not made.
+
+R14 and R18, tune on the extracted core:
+
+==========  ====  ===========  ========  =========  ========
+Corner      Code  Margin, MHz  Step MHz  stress_v   CPU, s
+==========  ====  ===========  ========  =========  ========
+tt          5     130.6        118.7     1.491 V    819
+slow_hot    3     140.5        135.5     1.414 V    760
+slow_cold   2     135.5        134.9     1.417 V    1183
+fast_cold   6     143.1        102.1     1.559 V    906
+==========  ====  ===========  ========  =========  ========
+
+slow_hot and slow_cold are from `signoff sim signoff/tidlo.toml tune --corner slow_hot,slow_cold --samples 0` after the plateaus went to 5.5 ns, the others from `make test` with 4.5 ns plateaus. The six mismatch samples at tt gave margins of 130.97, 133.33, 126.34, 129.82, 139.04 and 140.06 MHz, with 702 to 819 s of CPU each. The largest terminal voltage is on a pair device at the start-up plateau (code 0, Vctrl 0.1 V) at every corner but slow_cold, where it is at code 2, 0.1 V.
+
+R5, sideband at tt (`signoff sim`, vsst at 5 pH). f0 is 24.018 GHz with the filter and 23.997 GHz without it. The sideband is -86.8 dBc with the filter and -49.8 dBc without, so the rejection is 36.95 dB. With 16 pH in the vsst feed it was 13.7 dB (doc/failures.rst).
+
+R12, tank on the extracted core at tt: loaded Q 6.77 at its worst setting (code 7, Vctrl 0.6 V). The largest conductances are the coil with its feeds (1.78 mS), the pair (0.64 mS), the buffers (0.46 mS), the varactors at Vctrl 0.6 V (0.28 mS) and the varactor bias resistors (0.23 mS). The buffers and bias resistors are over their budget. The row loaded_q of signoff/tidlo_core.toml holds the figure at tt, slow_hot and fast_cold, where `signoff run signoff/tidlo_core.toml` gave 6.86, 6.90 and 6.70 on the committed core, against the aim of 6 at slow_hot.
+
+Crossings, osc and tank on the extracted core, `signoff sim benches/crossings.toml BENCH --corner CORNER`:
+
+====================  =======  ==========  ========  ===========  ========
+Crossing              f, GHz   Swing, V    Start ns  Pout, dBm    Q loaded
+====================  =======  ==========  ========  ===========  ========
+ff, 105 C, 1.14 V     24.131   0.253       6.1       -6.04        6.82
+ss, bcs passives      24.568   0.248       7.1       -7.99        6.95
+ff, wcs passives      23.458   0.273       5.8       -2.70        6.74
+====================  =======  ==========  ========  ===========  ========
+
+The oscillator starts and holds its amplitude at every crossing. The output power misses -6 dBm at the first two, with the output_power row. With ss devices and bcs passives code 4 runs 671 MHz above slow_hot, and by the measured step code 7 reaches about 50 MHz short of the band's lower edge, so that crossing is listed in signoff/pending. With ff devices and wcs passives code 0 covers the band by the same estimate. The tune bench was not run at the crossings.
+
+R16, CPU time. `make test` took 39 min 45 s on 8 cores with 193 min of user CPU, while three crossing runs shared the machine for its first 18 min and before the walk's plateau change. The tune bench took 702 to 1183 s a run (74 to 84 ns of walk), osc about 8 min a corner (44 ns), sideband 55 CPU min in its first form (two 115 ns chains) and about 31 min with 85 ns chains, and a bank-bit fault, planted first and caught by function_typical, 418 s for its osc run. It was replaced by the coil-resistance fault on the tank bench, which catches its row in about 30 s. The tank bench takes about 30 s a corner. The per-finger core has 2795 circuit equations against 873 for the first landing, because each rfmode=1 finger adds about 43 in the kit's non-quasi-static card, and that, not the solver, sets the time per step. The CI time of the final state is in the README.

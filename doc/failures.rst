@@ -36,14 +36,21 @@ The output power at slow_hot misses the specification's -6 dBm. The buffers see 
 - Attempt 3: 36 um buffers with a 260 pH tank. -12.3 dBm, tank amplitude 0.14 V (30 ns transient).
 - Attempt 4: 30 um buffers, 16 um tail units, 25 units. -8.55 dBm, tank amplitude 0.23 V (osc bench, slow_hot).
 
+The drawn core gives -8.23 dBm at slow_hot with a tank amplitude of 0.231 V (make test). No attempt was spent on the row in that change.
+
+Tune plateaus after the first code switch
+-----------------------------------------
+
+With the start-up plateau cut to 18 ns and later plateaus to 4.5 ns with 3 ns windows, the tune walk failed at slow_hot and slow_cold on its second plateau (code 4, Vctrl 0.1 V), whose envelope varied 6.49 % and 2.92 %. Switching from code 0 to code 4 turns four bank units on at once, and at the slow corners the envelope dips and takes about 2.3 ns to recover, while the window began 1.5 ns after the switch. Cause: plateau shorter than the bank's settling at the slow corners. Fix: plateaus of 5.5 ns with 2.5 ns windows, so that each window starts 3 ns after the switch. Both corners then passed, with every plateau's halves within 0.38 MHz.
+
 Tuning span of one code
 -----------------------
 
-The tune walk at slow_cold found each code spanning only about 300 MHz over Vctrl 0.1 to 1.1 V, against the 900 MHz of the frequency plan, and the code step at about 270 MHz. No code covered 23.90 to 24.35 GHz (best margin -209 MHz at code 2). The 48 um varactors behind 8 um coupling capacitors change the differential tank capacitance by 4.3 fF of 160 fF, where 12 fF is needed. Cause: the series coupling capacitor passes only about a third of the varactor's swing, and the varactor was sized before the tank inductance was raised. Fix: open. An AC check at tt of larger varactors showed the trade. With 16 um coupling capacitors and 72 um varactors the swing rose to 9.8 fF, but the core's conductance at Vctrl 1.1 V fell from -3.7 to -2.4 mS. With 96 um it fell to -1.6 mS, below the 1.9 mS that the tank needs, because the inverted channel of the RF varactor card is lossy. The varactor needs a lower-loss layout (shorter fingers, or more of them) before it can grow. The third attempt did this. Every varactor finger became its own instance with pre_layout=0, as the extraction simulates it, which raised the varactor's Q at mid-transition from about 4 to 14.6 (4 um fingers), so 64 um of varactor a side could be used behind 17 um coupling capacitors (433 fF, five times the varactor's largest capacitance). The LSB was cut to a 2.2 um cap for a step of about 120 to 135 MHz.
+The tune walk at slow_cold found each code spanning only about 300 MHz over Vctrl 0.1 to 1.1 V, against the 900 MHz of the frequency plan, and the code step at about 270 MHz. No code covered 23.90 to 24.35 GHz (best margin -209 MHz at code 2). The 48 um varactors behind 8 um coupling capacitors change the differential tank capacitance by 4.3 fF of 160 fF, where 12 fF is needed. Cause: the series coupling capacitor passes only about a third of the varactor's swing, and the varactor was sized before the tank inductance was raised. Fix: the third attempt below. An AC check at tt of larger varactors showed the trade. With 16 um coupling capacitors and 72 um varactors the swing rose to 9.8 fF, but the core's conductance at Vctrl 1.1 V fell from -3.7 to -2.4 mS. With 96 um it fell to -1.6 mS, below the 1.9 mS that the tank needs, because the inverted channel of the RF varactor card is lossy. The varactor needs a lower-loss layout (shorter fingers, or more of them) before it can grow. The third attempt did this. Every varactor finger became its own instance with pre_layout=0, as the extraction simulates it, which raised the varactor's Q at mid-transition from about 4 to 14.6 (4 um fingers), so 64 um of varactor a side could be used behind 17 um coupling capacitors (433 fF, five times the varactor's largest capacitance). The LSB was cut to a 2.2 um cap for a step of about 120 to 135 MHz.
 
 - Attempt 1: 48 um varactors, 8 um coupling capacitors, 220 pH tank. Margin -209 MHz at slow_cold (tune bench).
 - Attempt 2: the same varactors with the 260 pH tank. Margins -119, -115, -108 and -148 MHz at tt, slow_hot, slow_cold and fast_cold, and -168 to -80 MHz over six mismatch samples at tt (signoff run).
-- Attempt 3: 16 one-finger varactors of 4 um a side behind 17 um coupling capacitors, 2.2 um bank LSB, on the extracted core. ATTEMPT3_FIGURES
+- Attempt 3: 16 one-finger varactors of 4 um a side behind 17 um coupling capacitors, 2.2 um bank LSB, on the extracted core. Margins 130.6, 140.5, 135.5 and 143.1 MHz at tt, slow_hot, slow_cold and fast_cold (codes 5, 3, 2 and 6), and 126.3 to 140.1 MHz over six mismatch samples at tt (make test, with slow_hot and slow_cold from `signoff sim` after the plateau change). Met.
 
 Run time of the finger-by-finger core
 -------------------------------------
@@ -64,6 +71,11 @@ Drawn core below the band
 -------------------------
 
 The first drawn core ran at 20.89 GHz at tt against 24.00 to 24.25 GHz. Each tank side carried about 75 fF of extracted wiring (30 fF to vss, 15 fF to the other side, 12.5 fF to s) against the 25 fF of the estimate, and the tank pins sat 28 um from the pair's drains, so each feed came to 29 pH against the 15 pH estimated. Cause: wiring estimates taken before the floorplan. Fix: the tank coil went from 230 to 202 pH, so that coil and feeds still make 260 pH, the fixed capacitor from 5.6 um to 3.3 um, and the filter inductor from 175 to 150 pH, since the drawn s and x feeds add 54 pH. The s node's capacitance at 48 GHz, from an AC check of the extracted core at its operating point, is 54 fF, the same as before, because the shorter s run of the compact floorplan offsets the new coupling to the tank rails. The first floorplan also ran s 137 um up the core's axis, which the compact floorplan cut to 31 um.
+
+Sideband rejection of the drawn core
+------------------------------------
+
+The first sideband run on the drawn core gave 13.7 dB of rejection at tt (sideband -63.4 dBc with the filter, -49.7 dBc without), against 29.2 dB for the first schematic. The vsst feed had been estimated at 16 pH like a pin-to-inductor feed, and at 48 GHz that is 4.8 ohm in series with the 1.7 ohm of the tail capacitor, so x was held far less well to ground at 2f0 and more of the tail's tone reached s. Cause: the tail capacitor's ground return drawn as a feed. Fix: vsst is strapped wide to the vss grid at the core edge, estimated at 5 pH, and the rejection came to 36.95 dB (sideband -86.8 dBc with the filter, `signoff sim signoff/tidlo.toml sideband --corner tt`).
 
 Slow time steps away from 27 C
 ------------------------------

@@ -212,7 +212,7 @@ def describe_unit(unit):
         raise CharacterisationError(f"{UNIT}: no cap_cmim or no switch on net gate")
     cap, switch = caps[0].params, switches[0].params
     return (f"{len(caps)} cap_cmim of {cap.get('w')} by {cap.get('l')} and a switch of {len(switches)} "
-            f"sg13_lv_nmos fingers of {switch.get('w')} by {switch.get('l')}")
+            f"sg13_lv_nmos {'finger' if len(switches) == 1 else 'fingers'} of {switch.get('w')} by {switch.get('l')}")
 
 
 def page(results, unit):

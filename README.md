@@ -18,7 +18,7 @@ Tidlo is a 24 GHz LC voltage-controlled oscillator for the local-oscillator path
 
 ## Results
 
-Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. The figures come from `make test` on this machine (RUN_NAME), except where the table names another run. Sign-off ends in SIGNOFF OPEN, not PASS, because of the rows in signoff/pending.
+Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. The osc figures, the tt and fast_cold tune figures and the mismatch samples come from `make test` on this machine. The slow_hot and slow_cold tune figures and the sideband figure come from `signoff sim signoff/tidlo.toml BENCH --corner CORNER` after the last changes to the tune plateaus and the vsst feed, and the loaded Q from `signoff run signoff/tidlo_core.toml`. The final CI run is described below. Sign-off ends in SIGNOFF OPEN, not PASS, because of the rows in signoff/pending.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -29,10 +29,10 @@ Every row below is judged on the drawn core, extracted with Magic (capacitance o
 | output power, weaker side (dBm) | -4.69 | -8.23 | -5.34 | -2.70 | -6 or more | osc |
 | supply power (mW) | 17.95 | 13.40 | 14.88 | 22.24 | 32 or less at tt | osc |
 | disabled supply current (uA) | 0.59 | 4.19 | 0.00 | 0.08 | | osc |
-| band margin at the best code (MHz) | TUNE_ROW | 0 or more | tune |
-| largest terminal voltage (V) | STRESS_ROW | 1.6 or less | tune |
-| tail sideband rejection (dB) | SIDEBAND | | | | 12 or more at tt | sideband |
-| smallest loaded Q, codes 0 to 7, Vctrl 0.1 to 1.1 V | QROW | 6 or more | tank |
+| band margin at the best code (MHz) | 130.6 (code 5) | 140.5 (code 3) | 135.5 (code 2) | 143.1 (code 6) | 0 or more | tune |
+| largest terminal voltage (V) | 1.491 | 1.414 | 1.417 | 1.559 | 1.6 or less | tune |
+| tail sideband rejection (dB) | 36.95 | | | | 12 or more at tt | sideband |
+| smallest loaded Q, codes 0 to 7, Vctrl 0.1 to 1.1 V | 6.86 | 6.90 | | 6.70 | 6 or more (project row) | tank |
 
 The six mismatch samples at tt give band margins from 126.3 to 140.1 MHz. The code step is 102 to 135 MHz and one code spans about 800 MHz of Vctrl tuning. The output power at slow_hot misses the specification and stands in signoff/pending with its attempts in doc/failures.rst. The tuning and noise models and the datasheet are not built yet, and signoff/pending lists them.
 
