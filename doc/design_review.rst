@@ -190,4 +190,4 @@ ff, wcs passives      23.458   0.273       5.8       -2.70        6.74
 
 The oscillator starts and holds its amplitude at every crossing. The output power misses -6 dBm at the first two, with the output_power row. With ss devices and bcs passives code 4 runs 671 MHz above slow_hot, and by the measured step code 7 reaches about 50 MHz short of the band's lower edge, so that crossing is listed in signoff/pending. With ff devices and wcs passives code 0 covers the band by the same estimate. The tune bench was not run at the crossings.
 
-R16, CPU time. `make test` took 39 min 45 s on 8 cores with 193 min of user CPU, while three crossing runs shared the machine for its first 18 min and before the walk's plateau change. The tune bench took 702 to 1183 s a run (74 to 84 ns of walk), osc about 8 min a corner (44 ns), sideband 55 CPU min in its first form (two 115 ns chains) and about 31 min with 85 ns chains, and a bank-bit fault, planted first and caught by function_typical, 418 s for its osc run. It was replaced by the coil-resistance fault on the tank bench, which catches its row in about 30 s. The tank bench takes about 30 s a corner. The per-finger core has 2795 circuit equations against 873 for the first landing, because each rfmode=1 finger adds about 43 in the kit's non-quasi-static card, and that, not the solver, sets the time per step. The CI time of the final state is in the README.
+R16, CPU time. `make test` took 39 min 45 s on 8 cores with 193 min of user CPU, while three crossing runs shared the machine for its first 18 min and before the walk's plateau change. The tune bench took 702 to 1183 s a run (74 to 84 ns of walk), osc about 8 min a corner (44 ns), sideband 55 CPU min in its first form (two 115 ns chains) and about 31 min with 85 ns chains, and a bank-bit fault, planted first and caught by function_typical, 418 s for its osc run. It was replaced by the coil-resistance fault on the tank bench, which catches its row in about 30 s. The tank bench takes about 30 s a corner. The per-finger core has 2795 circuit equations against 873 for the first landing, because each rfmode=1 finger adds about 43 in the kit's non-quasi-static card, and that, not the solver, sets the time per step. The clean-clone `.ci/run` of the final state took 34 min 0 s on 8 cores with 207 min of user CPU, against the 30 min aim, which is missed. Its longest chain was the sideband bench (about 16 min for each configuration's two runs) and the tune walks at slow_cold (1150 s) and fast_cold (983 s), which started in the second batch. On a 2-core machine the same CPU would take about 105 min, inside the 120 min limit with little to spare. Its tune figures were 124.4, 143.8, 142.0 and 135.5 MHz of margin at tt, slow_hot, slow_cold and fast_cold, and 123.5 to 138.5 MHz over the samples.

@@ -50,7 +50,7 @@ The tune walk at slow_cold found each code spanning only about 300 MHz over Vctr
 
 - Attempt 1: 48 um varactors, 8 um coupling capacitors, 220 pH tank. Margin -209 MHz at slow_cold (tune bench).
 - Attempt 2: the same varactors with the 260 pH tank. Margins -119, -115, -108 and -148 MHz at tt, slow_hot, slow_cold and fast_cold, and -168 to -80 MHz over six mismatch samples at tt (signoff run).
-- Attempt 3: 16 one-finger varactors of 4 um a side behind 17 um coupling capacitors, 2.2 um bank LSB, on the extracted core. Margins 130.6, 140.5, 135.5 and 143.1 MHz at tt, slow_hot, slow_cold and fast_cold (codes 5, 3, 2 and 6), and 126.3 to 140.1 MHz over six mismatch samples at tt (make test, with slow_hot and slow_cold from `signoff sim` after the plateau change). Met.
+- Attempt 3: 16 one-finger varactors of 4 um a side behind 17 um coupling capacitors, 2.2 um bank LSB, on the extracted core. Margins 124.4, 143.8, 142.0 and 135.5 MHz at tt, slow_hot, slow_cold and fast_cold (codes 5, 3, 2 and 6), and 123.5 to 138.5 MHz over six mismatch samples at tt (.ci/run in a clean clone). Met.
 
 Run time of the finger-by-finger core
 -------------------------------------
