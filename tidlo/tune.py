@@ -399,10 +399,6 @@ def plateau_readings(run, plateaus):
     return readings
 
 
-def plateau_frequencies(run, plateaus):
-    return {plateau: reading.freq for plateau, reading in plateau_readings(run, plateaus).items()}
-
-
 def by_setting(readings):
     return {(p.code, p.vctrl): reading.freq for p, reading in readings.items()}
 
