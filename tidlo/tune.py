@@ -428,9 +428,10 @@ def alter_lines(plateaus, vdd):
             for source in (*BITS, "vctrl")]
 
 
-def deck(title, plateaus, vdd, header, netlist, control):
+def deck(title, plateaus, vdd, header, netlist, control, enable=None, cards=(), options=()):
     points = pwl_points(plateaus, vdd)
-    enable = [(0.0, 0.0), (T_ENABLE, 0.0), (T_ENABLE + EDGE, vdd)]
+    if enable is None:
+        enable = [(0.0, 0.0), (T_ENABLE, 0.0), (T_ENABLE + EDGE, vdd)]
     lines = [
         title,
         f'.include "{header}"',
@@ -461,10 +462,11 @@ def deck(title, plateaus, vdd, header, netlist, control):
         "cpn outn 0 50f",
         "",
         "inoise 0 xdut.tank_p dc 0 trrandom(2 10p 0 1.7u 0)",
+        *cards,
         "",
         # away from 27 C gear's error estimate on the NQS nodes of the open bank switches
         # cuts the time step about fourfold, even with the circuit idle
-        ".options method=trap reltol=1e-4",
+        " ".join([".options method=trap reltol=1e-4", *options]),
         ".control",
         "set filetype=binary",
         *control,
