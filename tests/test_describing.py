@@ -139,3 +139,12 @@ def test_groszkowski_against_the_lossless_tank():
     expected = -third ** 2 / b3 / (2 * capacitance * v1 ** 2) / (2 * math.pi)
     assert shift < 0
     assert shift == pytest.approx(expected, rel=1e-3)
+
+
+def test_balance_amplitude_on_a_bent_current():
+    # the in-phase current bends over, so a line through the outer drives misses the zero
+    amplitudes = np.array([0.22, 0.28, 0.34])
+    currents = 60e-6 - 2e-3 * (amplitudes - 0.2) ** 2 * 40
+    conductances = currents / amplitudes - 1.8e-3
+    expected = 0.2 + math.sqrt(60e-6 / 80e-3)
+    assert describing.balance_amplitude(amplitudes, conductances, 1.8e-3) == pytest.approx(expected, rel=1e-9)

@@ -38,6 +38,12 @@ def test_read_top():
     assert names == ["xcore", "xbias", "ctp", "xfilter", "xfeedg"]
     assert top.driven[0].split()[-2:] == list(TANK)
 
+    # the common-mode copy joins both tank ends
+    common = {line.split()[0].lower(): line.split() for line in top.common[1:-1]}
+    assert sorted(common) == ["xfeedn", "xfeedp", "xtank"]
+    assert common["xfeedp"][1] == common["xfeedn"][1] == model.COMMON
+    assert top.common[0].split()[1:] == [model.COMMON_CELL, model.COMMON, "vdd"]
+
 
 def test_read_top_without_coil(tmp_path):
     text = (CASES / "tuning_top.spice").read_text()
@@ -61,8 +67,8 @@ def test_plan_moves_vctrl_rarely():
     assert len(settings) == len(segments)
     for amplitude in model.AMPLITUDES:
         assert {(model.REFERENCE_CODE, v, amplitude) for v in model.VCTRLS} <= settings
-        for code in model.bank_codes():
-            assert len([s for s in segments if s.code == code and s.amplitude == amplitude]) == 1
+    for code in (*model.bank_codes(), model.CHECK_CODE):
+        assert len([s for s in segments if s.code == code]) == 1
 
 
 def test_tracks():

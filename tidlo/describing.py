@@ -175,22 +175,34 @@ def crossing(x, y, level=0.0):
     return x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
 
 
+def _through(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or x.shape != y.shape:
+        raise DescribingError("need at least two samples of equal shape")
+    if np.any(np.diff(x) <= 0):
+        raise DescribingError("samples are not increasing")
+    return np.polyfit(x, y, min(2, x.size - 1))
+
+
 def balance_amplitude(amplitudes, conductances, coil_conductance):
     """The amplitude at which the core's conductance cancels the coil's loss conductance,
-    G(A) + Re(1 / (R_s + j w L)) = 0. The in-phase fundamental current G(A) A changes
-    smoothly with A, so it is the quantity interpolated."""
+    G(A) + Re(1 / (R_s + j w L)) = 0. The in-phase fundamental current (G(A) + G_L) A
+    changes smoothly with A, so a parabola through the drives' values is solved for it."""
     amplitudes = np.asarray(amplitudes, dtype=float)
     currents = (np.asarray(conductances, dtype=float) + coil_conductance) * amplitudes
-    return crossing(amplitudes, currents)
+    roots = np.roots(_through(amplitudes, currents))
+    near = crossing(amplitudes, currents)
+    real = [r.real for r in roots if abs(r.imag) <= 1e-9 * abs(r)]
+    if not real:
+        raise DescribingError("no amplitude balances the loss")
+    return min(real, key=lambda r: abs(r - near))
 
 
 def at_amplitude(amplitudes, values, amplitude):
-    """values, sampled at the drive amplitudes, taken at amplitude (linear)."""
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    values = np.asarray(values, dtype=float)
-    k = int(np.clip(np.searchsorted(amplitudes, amplitude) - 1, 0, amplitudes.size - 2))
-    fraction = (amplitude - amplitudes[k]) / (amplitudes[k + 1] - amplitudes[k])
-    return values[k] + fraction * (values[k + 1] - values[k])
+    """values, sampled at the drive amplitudes, taken at amplitude on the parabola (or line)
+    through them."""
+    return float(np.polyval(_through(amplitudes, values), amplitude))
 
 
 # harmonic correction

@@ -20,8 +20,12 @@ CIRCUITS = ROOT / "circuits"
 TOP = "tidlo"
 CORE = "tidlo_core"
 DRIVEN = "tidlo_driven"
+COMMON_CELL = "tidlo_common"
+COMMON = "tank_cm"
 TANK_PORTS = ("tank_p", "tank_n")
 SUPPLY = "vdd"
+
+BENCH_NETS = {"vss": "0"}
 
 CODES = tuple(trim.CODES)
 VCTRLS = (0.1, 0.35, 0.6, 0.85, 1.1)
@@ -29,7 +33,7 @@ F_TARGET = trim.CENTRE
 
 # driven sweeps
 F_DRIVE = trim.CENTRE
-AMPLITUDES = (0.22, 0.34)
+AMPLITUDES = (0.22, 0.28, 0.34)
 HARMONICS = 7
 REFERENCE_CODE = trim.FIRST
 CHECK_CODE = REFERENCE_CODE ^ 7
@@ -37,7 +41,7 @@ WINDOW_PERIODS = 8
 EDGE = 50e-12
 RAMP = 0.3e-9
 SETTLE_FIRST = 2.5e-9
-SETTLE_SLOW = 1.0e-9
+SETTLE_SLOW = 0.7e-9
 SETTLE_FAST = 0.7e-9
 DRIVE_STEP = 0.5e-12
 
@@ -125,9 +129,10 @@ def subckt_params(cell, overrides, outer=None):
 @dataclass
 class Top:
     driven: list
+    common: list
     coil: describing.Coil
     tank: tuple
-    ports: list = field(default_factory=list)
+    supplies: list = field(default_factory=list)
 
 
 def read_top(paths):
@@ -165,7 +170,16 @@ def read_top(paths):
     body = [item for item in top.body if not any(item is r for r in reached)]
     driven = netlist.Subckt(DRIVEN, [*top.ports, *tank], dict(top.params), body, top.where)
     coil = coil_of(cells, reached, tank, set(top.ports) & {SUPPLY} | netlist.GROUND)
-    return Top(driven.lines(), coil, tank, list(top.ports))
+
+    # the same inductor with both tank ends joined carries only the common mode
+    supplies = sorted({n for e in reached for n in e.nodes} & set(top.ports))
+    joined = []
+    for element in reached:
+        copy = Element(element.name, [COMMON if n in tank else n for n in element.nodes], element.model,
+                       dict(element.params), element.rest, element.where)
+        joined.append(copy)
+    common = netlist.Subckt(COMMON_CELL, [COMMON, *supplies], {}, joined, top.where)
+    return Top(driven.lines(), common.lines(), coil, tank, supplies)
 
 
 def _inductive(cells, element, depth=0):
@@ -288,16 +302,16 @@ def bank_codes(reference=REFERENCE_CODE):
 
 def plan_sweep(amplitudes=AMPLITUDES, vctrls=VCTRLS, reference=REFERENCE_CODE, check=CHECK_CODE):
     """The settings of the driven sweep in the order run. At each amplitude the reference
-    code walks Vctrl, and then each bit is flipped alone at the Vctrl reached, so that
-    Vctrl, whose varactor gates settle slowly, moves four times an amplitude. The first
-    amplitude also takes the check code, which flips every bit at once."""
+    code walks Vctrl, so that Vctrl, whose varactor gates settle slowly, moves four times an
+    amplitude. At the middle amplitude each bit is then flipped alone, and all at once for
+    the check code."""
+    middle = amplitudes[len(amplitudes) // 2]
     order = []
     walk = list(vctrls)
-    for number, amplitude in enumerate(amplitudes):
+    for amplitude in amplitudes:
         order += [(reference, vctrl, amplitude) for vctrl in walk]
-        order += [(code, walk[-1], amplitude) for code in bank_codes(reference)]
-        if number == 0:
-            order.append((check, walk[-1], amplitude))
+        if amplitude == middle:
+            order += [(code, walk[-1], amplitude) for code in (*bank_codes(reference), check)]
         walk.reverse()
 
     segments, time, last = [], 0.0, None
@@ -350,6 +364,7 @@ def sweep_deck(top, segments, vdd, header, netlist_path, raw):
         f'.include "{CIRCUITS / "tidlo_bias.spice"}"',
         f'.include "{CIRCUITS / "inductors.spice"}"',
         *top.driven,
+        *top.common,
         "",
         "vdd vdd 0 {vdd}",
         "vrefsup refsup 0 {vdd}",
@@ -365,12 +380,13 @@ def sweep_deck(top, segments, vdd, header, netlist_path, raw):
         _pwl("vvc", "vcin", "0", points["vctrl"]),
         "rvc vcin vctrl 100",
         "",
-        "* differential drive at the tank pins",
+        "* differential drive at the tank pins, common mode through the tank inductor",
         _pwl("vamp", "amp", "0", points["amp"]),
-        f"bdrivep drivep 0 v = v(vdd) + v(amp) * sin({omega} * time)",
-        f"bdriven driven 0 v = v(vdd) - v(amp) * sin({omega} * time)",
+        f"bdrivep drivep {COMMON} v = v(amp) * sin({omega} * time)",
+        f"bdriven driven {COMMON} v = -v(amp) * sin({omega} * time)",
         f"vsensep drivep {p} 0",
         f"vsensen driven {n} 0",
+        f"xcommon {COMMON} {' '.join(BENCH_NETS.get(s, s) for s in top.supplies)} {COMMON_CELL}",
         "",
         f"xdut vdd 0 en iref vctrl b2 b1 b0 outp outn {p} {n} {DRIVEN}",
         "rlp vdd outp 50",
@@ -432,17 +448,18 @@ class Point:
     harmonic_shift: float
 
 
-def _taken(points, code, amplitude):
-    found = [v for (c, v, a) in points if c == code and a == amplitude]
+def _taken(points, code):
+    found = [(v, a) for (c, v, a) in points if c == code]
     if len(found) != 1:
-        raise ModelError(f"code {code} was driven at {len(found)} Vctrl values at {amplitude} V")
+        raise ModelError(f"code {code} was driven at {len(found)} settings, expected one")
     return found[0]
 
 
 def combine(points, code, vctrl, amplitude, reference=REFERENCE_CODE):
-    """The core at (code, vctrl), from the reference code at vctrl plus the change that
-    each differing bit made alone. With the tank pins driven, the bank units and the
-    varactors share no net that moves, so their currents add."""
+    """The core at (code, vctrl, amplitude), from the reference code there plus the change
+    that each differing bit made alone. With the tank pins driven, the bank units and the
+    varactors share no net that moves, so their currents add. The bank's change is taken
+    at one amplitude, its switches being near linear."""
     base = points[(reference, vctrl, amplitude)]
     conductance, susceptance = base.conductance, base.susceptance
     harmonics = list(base.harmonics)
@@ -450,19 +467,19 @@ def combine(points, code, vctrl, amplitude, reference=REFERENCE_CODE):
         if not (code ^ reference) & bit:
             continue
         flipped = reference ^ bit
-        where = _taken(points, flipped, amplitude)
-        alone, before = points[(flipped, where, amplitude)], points[(reference, where, amplitude)]
+        where = _taken(points, flipped)
+        alone, before = points[(flipped, *where)], points[(reference, *where)]
         conductance += alone.conductance - before.conductance
         susceptance += alone.susceptance - before.susceptance
         harmonics = [h + x - y for h, x, y in zip(harmonics, alone.harmonics, before.harmonics)]
     return describing.Describing(base.freq, amplitude, conductance, susceptance, tuple(harmonics))
 
 
-def additivity(points, amplitude=AMPLITUDES[0], check=CHECK_CODE):
+def additivity(points, check=CHECK_CODE):
     """The check code's capacitance as driven less that of the bit sum, in F."""
-    where = _taken(points, check, amplitude)
-    direct = points[(check, where, amplitude)]
-    return direct.capacitance - combine(points, check, where, amplitude).capacitance
+    vctrl, amplitude = _taken(points, check)
+    direct = points[(check, vctrl, amplitude)]
+    return direct.capacitance - combine(points, check, vctrl, amplitude).capacitance
 
 
 def solve(points, code, vctrl, coil, amplitudes=AMPLITUDES):
