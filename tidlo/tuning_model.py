@@ -41,8 +41,8 @@ WINDOW_PERIODS = 8
 EDGE = 50e-12
 RAMP = 0.3e-9
 SETTLE_FIRST = 2.5e-9
-SETTLE_SLOW = 0.7e-9
-SETTLE_FAST = 0.7e-9
+SETTLE_SLOW = 1.0e-9
+SETTLE_FAST = 1.5e-9
 DRIVE_STEP = 0.5e-12
 
 # transistor reference
@@ -715,6 +715,7 @@ def run():
         figures[f"transistor_amplitude_{tag}_v"] = measured.amplitude
         figures[f"harmonic_shift_{tag}_mhz"] = point.harmonic_shift / 1e6
         figures[f"drift_{tag}_mhz"] = measured.drift / 1e6
+        figures[f"envelope_{tag}_pct"] = measured.spread * 100
     write_agreement(folder, rows)
     figures["freq_error_pct"] = max(row[3] for row in rows)
 
