@@ -207,7 +207,7 @@ def at_amplitude(amplitudes, values, amplitude):
 
 # harmonic correction
 
-def groszkowski(freq, amplitude, harmonics, capacitance, coil, conductance=0.0):
+def groszkowski(freq, amplitude, harmonics, capacitance, coil):
     """The frequency shift in Hz from the reactive power of the harmonics.
 
     Harmonic n of the core's current flows into the tank at n w, where the coil and the
@@ -216,7 +216,7 @@ def groszkowski(freq, amplitude, harmonics, capacitance, coil, conductance=0.0):
     fundamental's susceptance B_1(w) must move to -sum |V_n|^2 Im(Y_n) / |V_1|^2, which
     takes the slope of B_1 at w."""
     def total(f):
-        return complex(conductance, 2 * math.pi * f * capacitance) + coil.admittance(f)
+        return 2j * math.pi * f * capacitance + coil.admittance(f)
 
     reactive = 0.0
     for n, current in enumerate(harmonics, start=2):

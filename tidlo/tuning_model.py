@@ -37,16 +37,16 @@ AMPLITUDES = (0.22, 0.28, 0.34)
 HARMONICS = 7
 REFERENCE_CODE = trim.FIRST
 CHECK_CODE = REFERENCE_CODE ^ 7
-WINDOW_PERIODS = 8
+WINDOW_PERIODS = 6
 EDGE = 50e-12
 RAMP = 0.3e-9
-SETTLE_FIRST = 2.5e-9
+SETTLE_FIRST = 2.0e-9
 SETTLE_SLOW = 1.0e-9
 SETTLE_FAST = 1.5e-9
 DRIVE_STEP = 0.5e-12
 
 # transistor reference
-REFERENCE_SETTLE = 3.0e-9
+REFERENCE_SETTLE = 4.0e-9
 REFERENCE_WINDOW = 2.2e-9
 REFERENCE_STEP = 0.4e-12
 KICK = 10e-12
@@ -496,7 +496,7 @@ def solve(points, code, vctrl, coil, amplitudes=AMPLITUDES):
     harmonics = [complex(describing.at_amplitude(levels, [d.harmonics[k].real for d in drives], amplitude),
                          describing.at_amplitude(levels, [d.harmonics[k].imag for d in drives], amplitude))
                  for k in range(len(drives[0].harmonics))]
-    shift = describing.groszkowski(freq, amplitude, harmonics, capacitance, coil, -loss)
+    shift = describing.groszkowski(freq, amplitude, harmonics, capacitance, coil)
     return Point(code, vctrl, freq + shift, amplitude, capacitance, shift)
 
 
