@@ -588,6 +588,8 @@ def fit(folder: Path, header: Path, netlist: Path, vdd: float) -> Fit:
     and the single-ended tank amplitude there (V peak)."""
     folder = Path(folder)
     try:
+        folder.mkdir(parents=True, exist_ok=True)
+        spice.write_spiceinit(folder)
         top = read_top(top_paths(netlist))
         segments = plan_sweep()
         text = sweep_deck(top, segments, vdd, header, netlist, SWEEP_RAW)
@@ -595,7 +597,7 @@ def fit(folder: Path, header: Path, netlist: Path, vdd: float) -> Fit:
         points = read_sweep(folder / SWEEP_RAW, segments, top.tank)
         model = curves(points, top.coil)
         check = additivity(points)
-    except (NetlistError, DescribingError) as error:
+    except (NetlistError, DescribingError, spice.SpiceError, OSError) as error:
         raise ModelError(str(error)) from None
     return choose(model, top.coil, check)
 
