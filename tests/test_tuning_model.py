@@ -99,11 +99,12 @@ def sweep():
 def test_read_sweep(tmp_path, sweep):
     segments, table = sweep
     path = GARBLE["main"](tmp_path / "sweep.raw", table, "whole")
-    points = model.read_sweep(path, segments, TANK)
+    points, levels = model.read_sweep(path, segments, TANK, "x")
     assert len(points) == len(segments)
     for point in points.values():
         assert point.capacitance == pytest.approx(170e-15, rel=1e-4)
         assert point.conductance == pytest.approx(1.5e-3, rel=1e-3)
+    assert all(level == pytest.approx(0.52) for level in levels.values())
 
 
 @pytest.mark.parametrize("how, message", [
@@ -117,13 +118,13 @@ def test_garbled_sweep_fails(tmp_path, sweep, how, message):
     segments, table = sweep
     path = GARBLE["main"](tmp_path / "sweep.raw", table, how)
     with pytest.raises(ModelError, match=message):
-        model.read_sweep(path, segments, TANK)
+        model.read_sweep(path, segments, TANK, "x")
 
 
 def test_missing_sweep_fails(tmp_path, sweep):
     segments, _ = sweep
     with pytest.raises(ModelError, match="no such raw file"):
-        model.read_sweep(tmp_path / "absent.raw", segments, TANK)
+        model.read_sweep(tmp_path / "absent.raw", segments, TANK, "x")
 
 
 # the model on a made-up core

@@ -23,6 +23,7 @@ DRIVEN = "tidlo_driven"
 COMMON_CELL = "tidlo_common"
 COMMON = "tank_cm"
 TANK_PORTS = ("tank_p", "tank_n")
+TAIL_PORT = "x"
 SUPPLY = "vdd"
 
 BENCH_NETS = {"vss": "0"}
@@ -46,7 +47,7 @@ SETTLE_FAST = 1.5e-9
 DRIVE_STEP = 0.5e-12
 
 # transistor reference
-REFERENCE_SETTLE = 4.0e-9
+REFERENCE_SETTLE = 2.0e-9
 REFERENCE_WINDOW = 2.2e-9
 REFERENCE_STEP = 0.4e-12
 KICK = 10e-12
@@ -132,6 +133,7 @@ class Top:
     common: list
     coil: describing.Coil
     tank: tuple
+    tail: str = ""
     supplies: list = field(default_factory=list)
 
 
@@ -150,6 +152,8 @@ def read_top(paths):
     if missing:
         raise ModelError(f"subckt {CORE} has no port {missing[0]}")
     tank = tuple(wiring[port] for port in TANK_PORTS)
+    if TAIL_PORT not in wiring:
+        raise ModelError(f"subckt {CORE} has no port {TAIL_PORT}")
 
     # the tank inductor: the inductor models and wires that the tank nets reach
     stops = set(top.ports) | netlist.GROUND
@@ -179,7 +183,7 @@ def read_top(paths):
                        dict(element.params), element.rest, element.where)
         joined.append(copy)
     common = netlist.Subckt(COMMON_CELL, [COMMON, *supplies], {}, joined, top.where)
-    return Top(driven.lines(), common.lines(), coil, tank, supplies)
+    return Top(driven.lines(), common.lines(), coil, tank, wiring[TAIL_PORT], supplies)
 
 
 def _inductive(cells, element, depth=0):
@@ -397,7 +401,7 @@ def sweep_deck(top, segments, vdd, header, netlist_path, raw):
         ".options method=trap reltol=1e-4 klu",
         ".control",
         "set filetype=binary",
-        f"save v({p}) v({n}) i(vsensep) i(vsensen)",
+        f"save v({p}) v({n}) v(xdut.{top.tail}) i(vsensep) i(vsensen)",
         f"tran {DRIVE_STEP:.6g} {segments[-1].stop:.12g} 0 {DRIVE_STEP:.6g}",
         "rusage all",
         f"write {raw}",
@@ -407,13 +411,15 @@ def sweep_deck(top, segments, vdd, header, netlist_path, raw):
     return "\n".join(lines) + "\n"
 
 
-def read_sweep(path, segments, tank):
-    """The describing function of each segment from the sweep's raw file."""
+def read_sweep(path, segments, tank, tail):
+    """The describing function of each segment from the sweep's raw file, and the mean
+    level of the tail node over its window."""
     try:
         run = rawfile.load(path)
         t = np.real(run["time"])
         vp, vn = run[f"v({tank[0]})"], run[f"v({tank[1]})"]
         ip, in_ = run["i(vsensep)"], run["i(vsensen)"]
+        vx = run[f"v(xdut.{tail})"]
     except rawfile.RawFileError as error:
         raise ModelError(f"driven sweep: {error}") from None
     if t.size < 2 or t[-1] < segments[-1].stop * (1 - 1e-9):
@@ -421,19 +427,21 @@ def read_sweep(path, segments, tank):
                          f"{segments[-1].stop:.4g} s")
     voltage, current = vp - vn, (ip - in_) / 2
 
-    found = {}
+    found, levels = {}, {}
     for segment in segments:
+        key = (segment.code, segment.vctrl, segment.amplitude)
         try:
             v1 = describing.fourier(t, voltage, F_DRIVE, segment.measure_start, WINDOW_PERIODS)
             i_n = describing.fourier(t, current, F_DRIVE, segment.measure_start, WINDOW_PERIODS, HARMONICS)
-        except DescribingError as error:
+            levels[key] = measure.average(t, vx, segment.measure_start, segment.stop)
+        except (DescribingError, measure.MeasureError) as error:
             raise ModelError(f"driven sweep, setting {segment.index}: {error}") from None
         point = describing.describe(F_DRIVE, v1, i_n)
         if abs(point.amplitude - segment.amplitude) > 0.01 * segment.amplitude:
             raise ModelError(f"driven sweep, setting {segment.index}: drive reads {point.amplitude:.4g} V, "
                              f"set {segment.amplitude:.4g} V")
-        found[(segment.code, segment.vctrl, segment.amplitude)] = point
-    return found
+        found[key] = point
+    return found, levels
 
 
 # the model
@@ -446,6 +454,7 @@ class Point:
     amplitude: float
     capacitance: float
     harmonic_shift: float
+    tail: float = 0.0
 
 
 def _taken(points, code):
@@ -482,26 +491,30 @@ def additivity(points, check=CHECK_CODE):
     return direct.capacitance - combine(points, check, vctrl, amplitude).capacitance
 
 
-def solve(points, code, vctrl, coil, amplitudes=AMPLITUDES):
+def solve(points, code, vctrl, coil, levels=None, amplitudes=AMPLITUDES):
     drives = [combine(points, code, vctrl, a) for a in amplitudes]
-    levels = [d.amplitude for d in drives]
+    swings = [d.amplitude for d in drives]
     freq = F_DRIVE
     for _ in range(3):
         loss = coil.admittance(freq).real
-        amplitude = describing.balance_amplitude(levels, [d.conductance for d in drives], loss)
+        amplitude = describing.balance_amplitude(swings, [d.conductance for d in drives], loss)
         if not amplitude > 0:
             raise ModelError(f"code {code}, vctrl {vctrl:g} V: no amplitude balances the loss")
-        capacitance = describing.at_amplitude(levels, [d.capacitance for d in drives], amplitude)
+        capacitance = describing.at_amplitude(swings, [d.capacitance for d in drives], amplitude)
         freq = describing.tank_frequency(capacitance, coil, -loss)
-    harmonics = [complex(describing.at_amplitude(levels, [d.harmonics[k].real for d in drives], amplitude),
-                         describing.at_amplitude(levels, [d.harmonics[k].imag for d in drives], amplitude))
+    harmonics = [complex(describing.at_amplitude(swings, [d.harmonics[k].real for d in drives], amplitude),
+                         describing.at_amplitude(swings, [d.harmonics[k].imag for d in drives], amplitude))
                  for k in range(len(drives[0].harmonics))]
     shift = describing.groszkowski(freq, amplitude, harmonics, capacitance, coil)
-    return Point(code, vctrl, freq + shift, amplitude, capacitance, shift)
+    tail = 0.0
+    if levels:
+        tail = describing.at_amplitude(amplitudes, [levels[(REFERENCE_CODE, vctrl, a)] for a in amplitudes],
+                                       amplitude)
+    return Point(code, vctrl, freq + shift, amplitude, capacitance, shift, tail)
 
 
-def curves(points, coil, codes=CODES, vctrls=VCTRLS):
-    return {(code, vctrl): solve(points, code, vctrl, coil) for code in codes for vctrl in vctrls}
+def curves(points, coil, levels=None, codes=CODES, vctrls=VCTRLS):
+    return {(code, vctrl): solve(points, code, vctrl, coil, levels) for code in codes for vctrl in vctrls}
 
 
 def _cubic(xs, ys, x):
@@ -556,9 +569,10 @@ class Fit:
     curves: dict = field(default_factory=dict, compare=False, repr=False)
     coil: describing.Coil = None
     additivity: float = 0.0
+    tail: str = ""
 
 
-def choose(model, coil, additivity_error=0.0):
+def choose(model, coil, additivity_error=0.0, tail=""):
     points = {code: (model[(code, VCTRLS[0])].freq, model[(code, VCTRLS[-1])].freq) for code in CODES}
     try:
         code, margin = trim.choose_code(points)
@@ -567,7 +581,7 @@ def choose(model, coil, additivity_error=0.0):
     freqs = [model[(code, v)].freq for v in VCTRLS]
     vctrl, kvco = target_vctrl(VCTRLS, freqs)
     amplitude = amplitude_at(VCTRLS, [model[(code, v)].amplitude for v in VCTRLS], vctrl)
-    return Fit(code, vctrl, kvco, amplitude, margin, model, coil, additivity_error)
+    return Fit(code, vctrl, kvco, amplitude, margin, model, coil, additivity_error, tail)
 
 
 # deck inputs
@@ -594,17 +608,17 @@ def fit(folder: Path, header: Path, netlist: Path, vdd: float) -> Fit:
         segments = plan_sweep()
         text = sweep_deck(top, segments, vdd, header, netlist, SWEEP_RAW)
         spice.run(folder, "tuning_sweep", text, [SWEEP_RAW])
-        points = read_sweep(folder / SWEEP_RAW, segments, top.tank)
-        model = curves(points, top.coil)
+        points, levels = read_sweep(folder / SWEEP_RAW, segments, top.tank, top.tail)
+        model = curves(points, top.coil, levels)
         check = additivity(points)
     except (NetlistError, DescribingError, spice.SpiceError, OSError) as error:
         raise ModelError(str(error)) from None
-    return choose(model, top.coil, check)
+    return choose(model, top.coil, check, top.tail)
 
 
 # transistor reference
 
-def reference_deck(code, vctrl, vdd, header, netlist_path, charge, raw):
+def reference_deck(code, vctrl, vdd, header, netlist_path, charge, tail, raw):
     stop = REFERENCE_SETTLE + REFERENCE_WINDOW
     plateau = tune.Plateau(0, code, vctrl, 0.0, stop, REFERENCE_WINDOW)
     control = ["save " + " ".join(tune.TANK),
@@ -617,8 +631,13 @@ def reference_deck(code, vctrl, vdd, header, netlist_path, charge, raw):
     current = charge / KICK
     kick = (f"ikick xdut.tank_n xdut.tank_p pwl(0 0 1p {current:.6g} {KICK - 1e-12:.6g} {current:.6g} "
             f"{KICK:.6g} 0)")
+
+    # the tail node starts at its level in the driven sweep, since the jump of the common
+    # source when the pair starts switching reaches the tail gate through Cgd, and its
+    # filter takes several ns to recover
+    start = f".ic v(xdut.{tail[0]})={tail[1]:.6g}"
     return tune.deck(f"tidlo kicked at code {code}, vctrl {vctrl:g} V", [plateau], vdd, header, netlist_path,
-                     control, enable=[(0.0, vdd)], cards=[kick], options=["klu"])
+                     control, enable=[(0.0, vdd)], cards=[kick, start], options=["klu"])
 
 
 @dataclass(frozen=True)
@@ -630,10 +649,10 @@ class Reference:
     spread: float
 
 
-def transistor(folder, header, netlist_path, vdd, code, vctrl, charge):
+def transistor(folder, header, netlist_path, vdd, code, vctrl, charge, tail):
     tag = f"tuning_ref_v{vctrl:.2f}".replace(".", "p")
     raw = f"{tag}.raw"
-    spice.run(folder, tag, reference_deck(code, vctrl, vdd, header, netlist_path, charge, raw), [raw])
+    spice.run(folder, tag, reference_deck(code, vctrl, vdd, header, netlist_path, charge, tail, raw), [raw])
     run = rawfile.load(folder / raw)
     try:
         t, v = run["time"], run[tune.TANK[0]] - run[tune.TANK[1]]
@@ -707,7 +726,7 @@ def run():
     for vctrl in VCTRLS:
         point = result.curves[(code, vctrl)]
         charge = 2 * point.amplitude * point.capacitance
-        measured = transistor(folder, header, netlist_path, vdd, code, vctrl, charge)
+        measured = transistor(folder, header, netlist_path, vdd, code, vctrl, charge, (result.tail, point.tail))
         error = abs(point.freq - measured.freq) / measured.freq * 100
         rows.append((vctrl, point.freq, measured.freq, error))
         tag = f"v{vctrl:.2f}".replace(".", "p")

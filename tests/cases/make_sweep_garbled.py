@@ -4,11 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-NAMES = ("time", "v(tank_p)", "v(tank_n)", "i(vsensep)", "i(vsensen)")
+NAMES = ("time", "v(tank_p)", "v(tank_n)", "v(xdut.x)", "i(vsensep)", "i(vsensen)")
 STEP = 1e-12
 
 
-def columns(stop, amplitude_at, freq, capacitance, conductance, vdd=1.2):
+def columns(stop, amplitude_at, freq, capacitance, conductance, vdd=1.2, tail=0.52):
     """A lossy linear capacitor across the drive, sampled every STEP up to stop."""
     time = np.arange(0.0, stop + STEP / 2, STEP)
     time[-1] = max(time[-1], stop)
@@ -18,7 +18,7 @@ def columns(stop, amplitude_at, freq, capacitance, conductance, vdd=1.2):
     slope = 2 * np.gradient(amplitude, time) * np.sin(phase) + 2 * amplitude * 2 * math.pi * freq * np.cos(phase)
     current = capacitance * slope + conductance * differential
     return {"time": time, "v(tank_p)": vdd + differential / 2, "v(tank_n)": vdd - differential / 2,
-            "i(vsensep)": current, "i(vsensen)": -current}
+            "v(xdut.x)": np.full(time.size, tail), "i(vsensep)": current, "i(vsensen)": -current}
 
 
 def raw_bytes(table, names=NAMES, points=None):
