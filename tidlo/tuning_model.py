@@ -47,7 +47,7 @@ SETTLE_FAST = 1.5e-9
 DRIVE_STEP = 0.5e-12
 
 # transistor reference
-REFERENCE_SETTLE = 2.0e-9
+REFERENCE_SETTLE = 1.5e-9
 REFERENCE_WINDOW = 2.2e-9
 REFERENCE_STEP = 0.4e-12
 KICK = 10e-12
@@ -242,11 +242,11 @@ def coil_of(cells, elements, tank, grounds, freq=F_TARGET):
         if kind == "r":
             if not value > 0:
                 raise ModelError(f"resistor {name} of the tank inductor is {value} ohm")
-            for a, b, sign in ((ends[0], ends[1], 1), (ends[1], ends[0], 1)):
+            for a, b in (ends, ends[::-1]):
                 if a in index:
-                    matrix[index[a], index[a]] += sign / value
+                    matrix[index[a], index[a]] += 1 / value
                     if b in index:
-                        matrix[index[a], index[b]] -= sign / value
+                        matrix[index[a], index[b]] -= 1 / value
     for name, ends, value in inductors:
         row = branch[name]
         for end, sign in zip(ends, (1, -1)):
@@ -277,7 +277,7 @@ def coil_of(cells, elements, tank, grounds, freq=F_TARGET):
     z = solution[index[tank[0]]] - solution[index[tank[1]]]
     if not (z.real > 0 and z.imag > 0):
         raise ModelError(f"the tank inductor reads {z:.4g} ohm at {freq / 1e9:g} GHz")
-    return describing.Coil(z.real, z.imag / omega)
+    return describing.Coil(float(z.real), float(z.imag / omega))
 
 
 # driven sweep schedule
