@@ -1,8 +1,9 @@
 PYTHON ?= python3
+BUILD ?= build/signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup osc test pytest signoff gmid varactor gds plot clean
+.PHONY: setup osc test pytest signoff gmid varactor gds plot plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -16,6 +17,10 @@ gds:
 
 plot: gds
 	$(PYTHON) layout/plot.py build/gds/tidlo_core.gds doc/plots/tidlo_core_layout.png
+
+# ONLY=startup (or tuning, phase_noise) limits the run to the plots named
+plots:
+	$(PYTHON) doc/plots.py --build $(BUILD) $(if $(ONLY),--only $(ONLY))
 
 pytest:
 	$(PYTHON) -m pytest -q tests
