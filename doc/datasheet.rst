@@ -1,0 +1,402 @@
+Tidlo datasheet
+===============
+
+Tidlo is a 24 GHz LC voltage-controlled oscillator IP for the local-oscillator path of a short-range radar transceiver on IHP SG13G2. It tunes over 24.00 to 24.25 GHz with one analog control (vctrl) and a static three-bit capacitor bank, and drives a differential output into 50 ohm per side.
+
+An NMOS cross-coupled pair of sg13_lv devices sits on a centre-tapped tank to vdd. Inversion-mode PMOS varactors, coupled to the tank through cap_cmim capacitors, tune it from vctrl, and a bank of switched cap_cmim capacitors moves it in steps of about 120 MHz. The tail current comes from a long-channel NMOS mirror. Its noise near 2f0 is kept out of the pair by a 2f0 filter, a cap_cmim capacitor from the tail drain to ground and an inductor from that node to the pair's common source, which resonates with the source capacitance at 2f0. Open-drain NMOS buffers, AC coupled to the tank, drive the outputs.
+
+The drawn part of the IP is the core (tidlo_core). The bias block is not drawn and is simulated from its schematic. The tank and filter inductors are lumped models with a Q of 12 at 24 GHz and 8 at 48 GHz, with estimated feed-wire inductance, and are not drawn.
+
+Block diagram
+-------------
+
+::
+
+                            vdd
+                             | centre tap
+                  tidlo_ltank (model, Q 12)
+                    tank_p       tank_n
+    +------------------ tidlo_core (drawn) -------------------+
+    |  vctrl -> varactors        b2 b1 b0 -> capacitor bank     |
+    |  cross-coupled pair, common source s                      |
+    |  buffers ---------------------------------> outp, outn    |
+    |  tail device (gate vtail), drain x                        |
+    |  2f0 filter capacitor, x to vsst (tied to vss)            |
+    +-----------------------------------------------------------+
+         s --- tidlo_lfilter (model, Q 8) --- x
+
+    en, iref -> tidlo_bias -> vtail, vbuf
+
+Pins
+----
+
+The IP's top level is the subcircuit tidlo, with its pins in the order below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - Positive supply, 1.14 to 1.26 V. The tank's centre tap returns here.
+   * - vss
+     - supply
+     - Ground.
+   * - en
+     - input
+     - Enable, CMOS level. High enables the bias and the oscillator. Low pulls the tail gate and the buffer bias to vss.
+   * - iref
+     - input
+     - Reference current of 250 uA, sunk by the bias block's diode-connected NMOS.
+   * - vctrl
+     - input
+     - Fine tuning, 0.1 to 1.1 V. The frequency falls as vctrl rises, so Kvco is negative.
+   * - b2, b1, b0
+     - input
+     - Static bank code, code = 4 b2 + 2 b1 + b0. A set bit adds capacitance and lowers the frequency.
+   * - outp, outn
+     - output
+     - Open drains of the output buffers, each into an external 50 ohm pull-up to vdd.
+
+The drawn core has these pins as well, which the top level connects:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Pin
+     - Connection in the top level
+   * - tank_p, tank_n
+     - Ends of the tank inductor, through 29 pH of feed wire each.
+   * - s, x
+     - Ends of the 2f0 filter inductor (pair's common source and tail drain), through 30 pH and 24 pH of feed wire.
+   * - vtail, vbuf
+     - Tail gate and buffer gate bias from the bias block.
+   * - vsst
+     - Ground plate of the 2f0 filter capacitor, tied to vss through 5 pH.
+
+Absolute maximum ratings
+------------------------
+
+The kit rates every terminal pair of an sg13_lv device at 1.6 V (VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX and VSB_MAX in its model cards). Every device of the IP is sg13_lv, so the rating bounds both the supply and the swing inside the IP. The tank drains peak at vdd plus the single-ended tank amplitude against a grounded bulk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 36
+
+   * - Parameter
+     - Maximum
+     - Note
+   * - Voltage across any two terminals of an IP device
+     - 1.6 V
+     - Kit rating of sg13_lv
+   * - vdd, or any pin, against vss
+     - 1.6 V
+     - Follows from the device rating
+
+Recommended operating conditions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.14
+     - 1.20
+     - 1.26
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Reference current into iref
+     -
+     - 250
+     -
+     - uA
+   * - vctrl
+     - 0.1
+     -
+     - 1.1
+     - V
+   * - Load on outp and outn, pull-up to vdd
+     -
+     - 50
+     -
+     - ohm
+
+The IP is characterised at four corners, each with the kit's process corner for MOS devices and its resistor, capacitor and bipolar corners as listed. The drawn core's own configuration (tank loaded Q and area) runs tt, slow_hot and fast_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 12 12 20
+
+   * - Corner
+     - MOS
+     - vdd (V)
+     - Temp (C)
+     - Passives
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typical
+   * - slow_hot
+     - ss
+     - 1.14
+     - 105
+     - wcs
+   * - slow_cold
+     - ss
+     - 1.14
+     - -40
+     - wcs
+   * - fast_cold
+     - ff
+     - 1.26
+     - -40
+     - bcs
+
+The crossings of the corners were run outside CI on the osc and tank benches. With ss devices and bcs passives, code 4 runs at 24.57 GHz at 105 C and 1.14 V, and by the measured code step code 7 falls about 50 MHz short of the band's lower edge, so the band is not reached there. The output power also falls below -6 dBm at that crossing (-7.99 dBm) and with ff devices at 105 C and 1.14 V (-6.04 dBm). These cases are open.
+
+The IP has no logic that acts during its run, since the bank pins are static. There is therefore no logic bench and no OpenROAD flow.
+
+Electrical characteristics
+--------------------------
+
+Every transistor figure below comes from the clean-clone CI run of commit 2ee4c1e. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. Figures of the tuning and noise models are estimates, and those models have not been run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 8 8 8 7 12 13
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Basis
+     - Run
+   * - Oscillation frequency
+     - code 4, vctrl 0.6 V
+     - 23.895
+     - 24.035
+     - 24.108
+     - GHz
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Band margin, 23.90 to 24.35 GHz, at the best code
+     - vctrl 0.1 to 1.1 V
+     - 123.5
+     - 124.4
+     - 143.8
+     - MHz
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Tuning span of one code
+     - vctrl 0.1 to 1.1 V, best code
+     - 781
+     - 797
+     - 825
+     - MHz
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Average Kvco
+     - vctrl 0.1 to 1.1 V, best code
+     - -0.825
+     - -0.797
+     - -0.781
+     - GHz/V
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Local Kvco
+     - 24.125 GHz
+     - not yet run
+     - not yet run
+     - not yet run
+     - GHz/V
+     - model estimate
+     - none yet
+   * - Bank code step
+     - vctrl 0.1 and 1.1 V
+     - 102.1
+     - 118.6
+     - 135.3
+     - MHz
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Tuning model frequency error
+     - against the transistors, vctrl 0.1 to 1.1 V
+     - not yet run
+     - not yet run
+     - not yet run
+     - \%
+     - model estimate
+     - none yet
+   * - Phase noise
+     - 1 MHz offset, 24.125 GHz
+     - not yet run
+     - not yet run
+     - not yet run
+     - dBc/Hz
+     - model estimate
+     - none yet
+   * - Phase-noise shares (tank loss, pair, tail, varactor, buffer)
+     - 1 MHz offset, 24.125 GHz
+     - not yet run
+     - not yet run
+     - not yet run
+     - dBc/Hz
+     - model estimate
+     - none yet
+   * - Start-up time to 90 % of final amplitude
+     - from the rising edge of en
+     - 4.98
+     - 5.78
+     - 7.89
+     - ns
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Tank amplitude, single-ended
+     - smaller side
+     - 0.231
+     - 0.268
+     - 0.286
+     - V
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Envelope ripple
+     - last 10 ns of the run
+     - 0.126
+     - 0.141
+     - 0.171
+     - \%
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Output power per side
+     - weaker side, 50 ohm, 50 fF pad
+     - -8.24
+     - -4.70
+     - -2.72
+     - dBm
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Supply power
+     - enabled, buffers and reference included
+     - 13.40
+     - 17.95
+     - 22.24
+     - mW
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Supply current, disabled
+     - en low
+     - 0.003
+     - 0.59
+     - 4.19
+     - uA
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Tail sideband rejection
+     - tone at 2f0 + 250 MHz into x, tt only
+     -
+     - 36.95
+     -
+     - dB
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Largest voltage across device terminals
+     - whole tune walk
+     - 1.413
+     - 1.490
+     - 1.558
+     - V
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Tank loaded Q
+     - codes 0 to 7, vctrl 0.1 to 1.1 V, tt, slow_hot and fast_cold
+     - 6.70
+     - 6.86
+     - 6.90
+     -
+     - extracted core
+     - clean-clone CI, 2ee4c1e
+   * - Core area
+     - tidlo_core bounding box
+     -
+     - 11,510
+     -
+     - um2
+     - layout
+     - clean-clone CI, 2ee4c1e
+
+The output power at slow_hot, -8.24 dBm, misses the specification's -6 dBm, because the tank swings least there and the buffers cannot be widened without loading the tank further. Every other figure that has been run and has a limit meets it. The average Kvco is the frequency change of the best code from vctrl 0.1 to 1.1 V, divided by 1 V. The local Kvco at 24.125 GHz, which a loop designer needs to add the loop filter's noise, will come from the noise model. The tail sideband rejection compares the sideband at f0 + 250 MHz with the filter in place against the same circuit with the filter inductor shorted and the tail capacitor removed.
+
+At each corner one bank code covers 23.90 to 24.35 GHz over the vctrl range. The table gives the code with the largest margin, as the tune bench chose it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 20 20 16
+
+   * - Corner
+     - Code
+     - f at vctrl 1.1 V (GHz)
+     - f at vctrl 0.1 V (GHz)
+     - Margin (MHz)
+   * - tt
+     - 5
+     - 23.678
+     - 24.474
+     - 124.4
+   * - slow_hot
+     - 3
+     - 23.756
+     - 24.557
+     - 143.8
+   * - slow_cold
+     - 2
+     - 23.758
+     - 24.583
+     - 142.0
+   * - fast_cold
+     - 6
+     - 23.692
+     - 24.486
+     - 135.5
+
+The six mismatch samples at tt chose code 4 or 5, with margins from 123.5 to 138.5 MHz.
+
+Start-up
+--------
+
+In simulation the tank envelope grows from a small noise current fed into tank_p, and it reaches 90 % of its final amplitude within 8 ns of the enable edge at every corner. The dots mark the start-up time that the osc bench reports.
+
+.. figure:: plots/startup.png
+   :width: 600
+
+   Differential tank amplitude after en rises at 2 ns, osc bench at each corner (clean-clone CI run of commit 2ee4c1e, extracted core).
+
+The tuning curves of every code at each corner and the phase noise with its shares at tt and the worst corner are plotted by the same script once the model benches exist. Those plots have not been made yet.
+
+Layout
+------
+
+The drawn core measures 228.8 um by 50.3 um, an area of 11,510 um2. It has zero DRC errors and matches its schematic in LVS in the same CI run. The inductors are not part of this area.
+
+.. figure:: plots/tidlo_core_layout.png
+   :width: 600
+
+   The drawn core, tidlo_core.
+
+The plots are regenerated with ``make plots BUILD=build/signoff`` after a signoff run, and ``make plots ONLY=startup`` remakes one of them. The layout plot is remade by ``make plot``.
