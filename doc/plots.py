@@ -102,23 +102,26 @@ def tuning_plot(spec, out):
     figure = Figure(figsize=FIGURE_SIZE)
     axes = figure.subplots(rows, columns, sharex=True, sharey=True, squeeze=False)
     colours = matplotlib.colormaps["tab10"]
+    lines = {}
     for axis, corner in zip(axes.flat, corners):
         axis.axhspan(*BAND_GHZ, color="tab:orange", alpha=0.25, linewidth=0)
         for code in sorted({int(point["code"]) for point in curves[corner]}):
             points = sorted((p for p in curves[corner] if int(p["code"]) == code), key=lambda p: p["vctrl_v"])
-            axis.plot([p["vctrl_v"] for p in points], [p["freq_ghz"] for p in points],
-                      color=colours(code), linewidth=1, label=str(code))
+            lines[code], = axis.plot([p["vctrl_v"] for p in points], [p["freq_ghz"] for p in points],
+                                     color=colours(code), linewidth=1)
         axis.set_title(corner, fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(True, linewidth=0.3)
-        axis.legend(title="code", fontsize=6, title_fontsize=6, ncol=2, loc="upper right")
     for axis in axes.flat[len(corners):]:
         axis.set_visible(False)
     for axis in axes[-1]:
         axis.set_xlabel("Vctrl (V)", fontsize=8)
     for axis in axes[:, 0]:
         axis.set_ylabel("f (GHz)", fontsize=8)
-    figure.tight_layout()
+    codes = sorted(lines)
+    figure.legend([lines[code] for code in codes], [str(code) for code in codes], title="code",
+                  loc="center right", fontsize=7, title_fontsize=7)
+    figure.tight_layout(rect=(0, 0, 0.88, 1))
     save(figure, out / "tuning_curves.png")
 
 
