@@ -208,7 +208,7 @@ def deck(title, includes, subckt, stop, raw, tone_hz=None):
     if tone_hz is not None:
         lines.append(f"itone 0 xdut.x sin(0 {TONE_AMPLITUDE:g} {tone_hz:.9e})")
     lines += [
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-4 klu",
         ".control",
         f"save {TANK_P} {TANK_N} {TAIL}",
         f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",

@@ -464,7 +464,7 @@ def deck(title, plateaus, vdd, header, netlist, control):
         "",
         # away from 27 C gear's error estimate on the NQS nodes of the open bank switches
         # cuts the time step about fourfold, even with the circuit idle
-        ".options method=trap reltol=1e-4",
+        ".options method=trap reltol=1e-4 klu",
         ".control",
         "set filetype=binary",
         *control,
