@@ -36,7 +36,7 @@ inoise 0 xdut.tank_p dc 0 trrandom(2 10p 0 {1.7u*noise_scale} 0)
 .options method=trap reltol=1e-4 klu
 .control
 save v(xdut.tank_p) v(xdut.tank_n) v(outp) v(outn) i(vdd) i(vrefsup) v(xdut.x)
-tran 0.4p 40n 0 0.4p
+tran 0.4p 30n 0 0.4p
 set filetype=binary
 write osc.raw
 
