@@ -428,7 +428,7 @@ def alter_lines(plateaus, vdd):
             for source in (*BITS, "vctrl")]
 
 
-def deck(title, plateaus, vdd, header, netlist, control, enable=None, cards=(), options=()):
+def deck(title, plateaus, vdd, header, netlist, control, enable=None, cards=()):
     points = pwl_points(plateaus, vdd)
     if enable is None:
         enable = [(0.0, 0.0), (T_ENABLE, 0.0), (T_ENABLE + EDGE, vdd)]
@@ -466,7 +466,7 @@ def deck(title, plateaus, vdd, header, netlist, control, enable=None, cards=(), 
         "",
         # away from 27 C gear's error estimate on the NQS nodes of the open bank switches
         # cuts the time step about fourfold, even with the circuit idle
-        " ".join([".options method=trap reltol=1e-4", *options]),
+        ".options method=trap reltol=1e-4 klu",
         ".control",
         "set filetype=binary",
         *control,

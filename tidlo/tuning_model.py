@@ -637,7 +637,7 @@ def reference_deck(code, vctrl, vdd, header, netlist_path, charge, tail, raw):
     # filter takes several ns to recover
     start = f".ic v(xdut.{tail[0]})={tail[1]:.6g}"
     return tune.deck(f"tidlo kicked at code {code}, vctrl {vctrl:g} V", [plateau], vdd, header, netlist_path,
-                     control, enable=[(0.0, vdd)], cards=[kick, start], options=["klu"])
+                     control, enable=[(0.0, vdd)], cards=[kick, start])
 
 
 @dataclass(frozen=True)
