@@ -1,4 +1,5 @@
 import math
+import runpy
 from pathlib import Path
 
 import numpy as np
@@ -116,9 +117,10 @@ def test_worst_corner_rejects_a_missing_value():
         noise_model.worst_corner({})
 
 
-def test_garbled_noise_raw_fails():
-    with pytest.raises((rawfile.RawFileError, NoiseModelError)):
-        noise_model.read_noise(CASES / "noise_garbled.raw", 1, ("tank_p",))
+def test_garbled_noise_raw_fails(tmp_path):
+    garbled = runpy.run_path(str(CASES / "make_noise_garbled.py"))["main"](tmp_path / "noise_garbled.raw")
+    with pytest.raises(rawfile.RawFileError, match="bad value"):
+        noise_model.read_noise(garbled, 1, ("tank_p",))
 
 
 def test_missing_noise_raw_fails(tmp_path):
