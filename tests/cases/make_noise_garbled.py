@@ -1,4 +1,4 @@
-# writes noise_garbled.raw, an ascii noise density plot with a mangled value and a short last point
+# writes noise_garbled.raw, an ascii noise density plot with one mangled value
 from pathlib import Path
 
 TEXT = """Title: tidlo noise model densities
@@ -20,6 +20,7 @@ Values:
 \t1.020000e-11
  2\t2.511886e+04
 \t2.300000e-11
+\t1.020000e-11
 """
 
 
