@@ -50,7 +50,7 @@ def test_isf_of_stepped_sinusoid():
 
     found_phases, gamma = noise_model.isf(edges, times, [CHARGE] * times.size, Q_MAX)
     assert np.allclose(found_phases, phases, atol=1e-3)
-    assert np.allclose(gamma, gamma_true(phases), atol=2e-3)
+    assert np.allclose(gamma, gamma_true(phases), atol=5e-4)
 
 
 def test_isf_sign_of_an_advance():
