@@ -136,3 +136,18 @@ def test_device_names():
     found = noise_model.shares_of(names, shares)
     assert found == {"onoise_n.xdut.xcore.x19.nsg13_lv_pmos": ("varactor", "sg13_lv_pmos"),
                      "onoise_r.xdut.xtank.r1": ("tank", "tidlo_ltank")}
+
+
+def test_signed_sum_finds_opposite_orientation():
+    phases = np.arange(16) * 2 * np.pi / 16
+    first = 1.0 * np.cos(phases)
+    second = 0.4 * np.cos(2 * phases)
+    combined = np.abs(first - second)
+    parts = [np.abs(first) * np.sign(np.cos(phases)), np.abs(second) * np.sign(np.cos(2 * phases))]
+    found = noise_model.signed(parts, combined)
+    assert np.allclose(found, first - second)
+    assert not np.allclose(noise_model.signed(parts, np.abs(first + second)), first - second)
+
+
+def test_signed_sum_of_a_silent_device():
+    assert np.all(noise_model.signed([[0.0] * 4, [0.0] * 4], [0.0] * 4) == 0)

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import itertools
 import math
 import os
 import resource
@@ -74,10 +75,11 @@ class Setting:
 
 
 def operating_point(folder, header, cells, vdd, code=None, vctrl=None, kvco=None):
-    if code is not None:
-        if vctrl is None:
-            raise NoiseModelError("--code needs --vctrl")
-        return Setting(code, vctrl, kvco if kvco is not None else math.nan)
+    given = [value is not None for value in (code, vctrl, kvco)]
+    if any(given):
+        if not all(given):
+            raise NoiseModelError("--code, --vctrl and --kvco go together")
+        return Setting(code, vctrl, kvco)
     try:
         from tidlo import tuning_model
     except ImportError:
@@ -156,13 +158,18 @@ def transient_deck(title, setting, vdd, header, cells, injections, stop, raw):
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(title, setting, vdd, header, cells, states, f0, raw):
+def noise_deck(title, setting, vdd, header, cells, states, weights, f0, raw):
+    """.noise at each state of the forced nodes, into each node alone and into their sum
+    weighted by Gamma over q_max at that phase."""
     lines = bench(title, setting, vdd, header, cells)
     first = states[0]
+    previous = "0"
     for node in FORCED:
         lines += [f"vf_{node} f_{node} 0 {first[node]:.9g}",
                   f"vs_{node} f_{node} {VECTORS[node]} 0",
-                  f"hs_{node} sense_{node} 0 vs_{node} 1"]
+                  f"hs_{node} sense_{node} 0 vs_{node} 1",
+                  f"hw_{node} weighted_{node} {previous} vs_{node} 0"]
+        previous = f"weighted_{node}"
     for node in HELD:
         lines += [f"vf_{node} f_{node} 0 {first[node]:.9g}",
                   f"lf_{node} f_{node} {VECTORS[node]} 1k"]
@@ -170,16 +177,17 @@ def noise_deck(title, setting, vdd, header, cells, states, f0, raw):
 
     # the default sparse solver, since KLU breaks .noise
     control = ["set filetype=binary", "set appendwrite"]
-    for state in states:
+    outputs = [f"sense_{node}" for node in FORCED] + [previous]
+    for state, weight in zip(states, weights):
         control += [f"alter vf_{node} dc = {state[node]:.9g}" for node in (*FORCED, *HELD)]
-        for node in FORCED:
+        control += [f"alter hw_{node} gain = {weight[node]:.9g}" for node in FORCED]
+        for output in outputs:
             # the summary interval of 1 makes ngspice keep each device's contribution
             for sweep in (f"dec 5 {OFFSETS[0]:.6g} {OFFSETS[-1]:.6g} 1",
                           f"lin {HARMONICS} {f0:.9g} {HARMONICS * f0:.9g} 1"):
-                control += [f"noise v(sense_{node}) vnin {sweep}", "setplot noise1",
+                control += [f"noise v({output}) vnin {sweep}", "setplot noise1",
                             f"write {raw} all", "destroy all"]
-    lines += [".options method=trap reltol=1e-4", ".control", *control, "rusage all",
-              ".endc", ".end"]
+    lines += [".control", *control, "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -508,21 +516,43 @@ def node_weights(gamma, q_max, reference):
     return weights
 
 
-def estimate(data, weights, reference, mapping, offsets=OFFSETS):
+def signed(parts, combined):
+    """The weighted sum's magnitudes from .noise, given the sign of the orientation of the
+    device's currents into the nodes that best explains them. parts holds each node's
+    weighted magnitude at every phase."""
+    parts = np.asarray(parts, dtype=float)
+    combined = np.asarray(combined, dtype=float)
+    strength = np.max(np.abs(parts), axis=1)
+    if not strength.max() > 0:
+        return np.zeros_like(combined)
+    keep = np.nonzero(strength > 1e-3 * strength.max())[0]
+    best = None
+    for signs in itertools.product((1.0, -1.0), repeat=keep.size - 1):
+        trial = np.array((1.0, *signs)) @ parts[keep]
+        error = float(np.sum((np.abs(trial) - combined) ** 2))
+        if best is None or error < best[0]:
+            best = (error, trial)
+    return np.where(best[1] >= 0, 1.0, -1.0) * combined
+
+
+def estimate(data, weights, reference, mapping, q_ref, offsets=OFFSETS):
     curves = {share: np.zeros(offsets.size) for share in SHARES}
     resistors = 0.0
+    phases = range(len(data))
     for name, (share, model) in mapping.items():
-        for node in FORCED:
-            low = np.array([[data[p][node][0][name][i] for p in range(PHASES)] for i in range(offsets.size)])
-            high = np.array([[data[p][node][1][name][n] for p in range(PHASES)] for n in range(HARMONICS)])
-            if share == "varactor" and model in RESISTORS:
-                resistors += float(np.sum(low ** 2))
-            white = 0.0
-            for n in range(1, HARMONICS + 1):
-                white += fourier(reference, weights[node] * high[n - 1], HARMONICS)[n] ** 2 / 2
-            for i, offset in enumerate(offsets):
-                c0 = fourier(reference, weights[node] * low[i], 0)[0]
-                curves[share][i] += (c0 ** 2 / 4 + white) / (2 * (2 * np.pi * offset) ** 2)
+        def band(which, index):
+            parts = [[weights[node][p] * data[p][node][which][name][index] for p in phases]
+                     for node in FORCED]
+            combined = [data[p]["sum"][which][name][index] / q_ref for p in phases]
+            return signed(parts, combined)
+
+        if share == "varactor" and model in RESISTORS:
+            resistors += sum(float(data[p]["sum"][0][name][i]) ** 2 for p in phases
+                             for i in range(offsets.size))
+        white = sum(fourier(reference, band(1, n - 1), n)[n] ** 2 / 2 for n in range(1, HARMONICS + 1))
+        for i, offset in enumerate(offsets):
+            c0 = fourier(reference, band(0, i), 0)[0]
+            curves[share][i] += band_density([c0], offset) + white / (2 * (2 * np.pi * offset) ** 2)
     return curves, resistors
 
 
@@ -544,17 +574,21 @@ def write_tables(folder, curves, gamma, offsets=OFFSETS):
 
 
 def noise_stage(folder, setting, vdd, header, cells, settled, injected, shares):
-    text = noise_deck("tidlo noise model densities", setting, vdd, header, cells, injected.states,
-                      settled.f_isf, "noise.raw")
-    spice.run(folder, "noise", text, ["noise.raw"])
-    data = read_noise(folder / "noise.raw", PHASES, FORCED)
-
     reference = np.array(injected.gamma["tank_p"][0])
     weights = node_weights(injected.gamma, settled.q_max, reference)
+
+    # the summing sources carry gamma over q_max in units of the tank's q_max
+    q_ref = settled.q_max["tank_p"]
+    gains = [{node: weights[node][p] * q_ref for node in FORCED} for p in range(PHASES)]
+    text = noise_deck("tidlo noise model densities", setting, vdd, header, cells, injected.states,
+                      gains, settled.f_isf, "noise.raw")
+    spice.run(folder, "noise", text, ["noise.raw"])
+    data = read_noise(folder / "noise.raw", PHASES, (*FORCED, "sum"))
+
     mapping = shares_of(list(data[0][FORCED[0]][0].variables), shares)
     if not mapping:
         raise NoiseModelError("no device noise vector maps to a share")
-    curves, resistors = estimate(data, weights, reference, mapping)
+    curves, resistors = estimate(data, weights, reference, mapping, q_ref)
     if not resistors > 0:
         raise NoiseModelError("the varactor bias resistors make no noise in .noise")
     return curves
