@@ -151,3 +151,18 @@ def test_signed_sum_finds_opposite_orientation():
 
 def test_signed_sum_of_a_silent_device():
     assert np.all(noise_model.signed([[0.0] * 4, [0.0] * 4], [0.0] * 4) == 0)
+
+
+def test_series_drift_adds_a_slow_shift():
+    # each step is followed by a slow phase ramp of 0.002 rad that the local fits miss
+    times = schedule()
+    period = 1 / F0
+    steps = [0.003] * times.size
+    t = np.arange(0, times[-1] + 40 * period, period / 200)
+    phase = 2 * np.pi * F0 * t + START_PHASE
+    for time, step in zip(times, steps):
+        phase += np.where(t >= time, step, 0.0)
+        phase += 0.002 * np.clip((t - time) / (30 * period), 0, 1)
+    edges = measure.crossings(t, AMPLITUDE * np.sin(phase))
+    drift = noise_model.series_drift(edges, times[0], times[-1], 3, times[-1] + 31 * period, 6)
+    assert drift == pytest.approx(times.size * 0.005, rel=2e-3)
