@@ -52,6 +52,7 @@ HARMONICS = 7
 
 SHARES = ("tank", "pair", "tail", "varactor", "buffer")
 RESISTORS = frozenset({"rppd", "rhigh", "rsil"})
+CAPACITORS = frozenset({"cap_cmim", "cap_rfcmim"})
 
 
 class NoiseModelError(Exception):
@@ -360,12 +361,16 @@ def share_map(cells):
             else:
                 share = "tank"
             shares[path] = (share, model)
-        elif model in RESISTORS:
+        elif model in RESISTORS or model in CAPACITORS or element.kind == "r":
+            # the kit's capacitors carry a series resistor, and extraction ties floating
+            # nets to ground through plain resistors
             ends = set(nets[:2])
-            if ends & {"gvp", "gvn"}:
+            if ends & {"gvp", "gvn", "vctrl"}:
                 share = "varactor"
             elif ends & {"gbp", "gbn"}:
                 share = "buffer"
+            elif ends & {"x", "vsst"}:
+                share = "tail"
             else:
                 share = "tank"
             shares[path] = (share, model)
@@ -373,11 +378,12 @@ def share_map(cells):
 
 
 def device_of(vector):
-    """The instance path of a per-device noise vector such as onoise_n.xdut.xcore.x19.nsg13_lv_pmos."""
+    """The element path of a per-device noise vector, xdut.xcore.x19.nsg13_lv_pmos for
+    onoise_n.xdut.xcore.x19.nsg13_lv_pmos; a bench element has none."""
     parts = vector[len("onoise_"):].split(".")
-    if len(parts) < 3:
+    if len(parts) < 2:
         return None
-    return ".".join(parts[1:-1])
+    return ".".join(parts[1:])
 
 
 def totals(names):
@@ -585,9 +591,13 @@ def noise_stage(folder, setting, vdd, header, cells, settled, injected, shares):
     spice.run(folder, "noise", text, ["noise.raw"])
     data = read_noise(folder / "noise.raw", PHASES, (*FORCED, "sum"))
 
-    mapping = shares_of(list(data[0][FORCED[0]][0].variables), shares)
+    names = list(data[0][FORCED[0]][0].variables)
+    mapping = shares_of(names, shares)
     if not mapping:
         raise NoiseModelError("no device noise vector maps to a share")
+    lost = [n for n in totals(names) if (device_of(n) or "").startswith("xdut.") and n not in mapping]
+    if lost:
+        raise NoiseModelError(f"no share for the noise of {', '.join(lost[:5])}")
     curves, resistors = estimate(data, weights, reference, mapping, q_ref)
     if not resistors > 0:
         raise NoiseModelError("the varactor bias resistors make no noise in .noise")
