@@ -591,6 +591,9 @@ def noise_stage(folder, setting, vdd, header, cells, settled, injected, shares):
     spice.run(folder, "noise", text, ["noise.raw"])
     data = read_noise(folder / "noise.raw", PHASES, (*FORCED, "sum"))
 
+    # every generator of every device is in it, about 80 MB a corner
+    (folder / "noise.raw").unlink()
+
     names = list(data[0][FORCED[0]][0].variables)
     mapping = shares_of(names, shares)
     if not mapping:
