@@ -15,7 +15,7 @@ from PIL import Image
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tidlo import measure, osc, rawfile
+from tidlo import measure, noise_model, osc, rawfile
 
 BAND_GHZ = (23.90, 24.35)
 TYPICAL = "tt"
@@ -73,11 +73,6 @@ def row_values(values_path, row):
     return found
 
 
-def worst_corner(figures):
-    """The corner with the highest figure, such as the least negative phase noise."""
-    return max(figures, key=figures.get)
-
-
 def save(figure, path):
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=DPI)
@@ -131,7 +126,7 @@ def phase_noise_plot(spec, out):
     figures = row_values(spec / "values.csv", "phase_noise")
     if TYPICAL not in figures:
         raise PlotError(f"{spec / 'values.csv'}: no phase_noise figure at {TYPICAL}")
-    worst = worst_corner(figures)
+    worst = noise_model.worst_corner(figures)
     corners = [TYPICAL] if worst == TYPICAL else [TYPICAL, worst]
     columns = ("offset_hz", "total") + SHARES
     tables = {corner: numeric_table(spec / "noise_model" / corner / "phase_noise.csv", columns)

@@ -142,16 +142,6 @@ def test_typical_corner_needed(build, tmp_path, capsys):
     assert "no phase_noise figure at tt" in capsys.readouterr().err
 
 
-# worst corner
-
-@pytest.mark.parametrize("figures", [
-    {"tt": -95.1, "slow_hot": -92.4, "fast_cold": -96.0},
-    {"fast_cold": -96.0, "slow_hot": -92.4, "tt": -95.1},
-])
-def test_worst_corner_either_order(figures):
-    assert PLOTS["worst_corner"](figures) == "slow_hot"
-
-
 def test_samples_left_out(build):
     with pytest.raises(PLOTS["PlotError"], match="no figures for the row tuning_coverage"):
         PLOTS["row_values"](spec(build) / "values.csv", "tuning_coverage")

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tidlo import measure, netlist, rawfile, spice, tune
+from tidlo import measure, netlist, rawfile, spice, tune, tuning_model
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -81,11 +81,6 @@ def operating_point(folder, header, cells, vdd, code=None, vctrl=None, kvco=None
         if not all(given):
             raise NoiseModelError("--code, --vctrl and --kvco go together")
         return Setting(code, vctrl, kvco)
-    try:
-        from tidlo import tuning_model
-    except ImportError:
-        raise NoiseModelError("the tuning fit (tidlo.tuning_model) is not available, "
-                              "and no --code and --vctrl were given") from None
     try:
         fit = tuning_model.fit(folder, header, cells, vdd)
     except tuning_model.ModelError as error:
