@@ -62,7 +62,7 @@ def test_dead_plateau_fails():
 LO, HI = tune.VCTRL_LOW, tune.VCTRL_HIGH
 
 # first plateau end, plateau length, vctrl ramp and window of the walk
-FIRST = tune.T_ENABLE + tune.STARTUP
+FIRST = tune.FIRST_PLATEAU
 LENGTH, RAMP, WINDOW = tune.PLATEAU, tune.VCTRL_RAMP, tune.WINDOW
 
 

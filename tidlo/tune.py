@@ -14,8 +14,15 @@ from tidlo import measure, netlist, rawfile, spice, trim
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 
-T_ENABLE = 2e-9
-STARTUP = 18e-9
+# the walk starts kicked, with en high from the start: a differential charge put on the
+# tank in 10 ps from its balance point, so that the first plateau needs no start-up from
+# noise. with the tail already at full current the amplitude overshoots after the kick and
+# settles over about 5 ns, 30 mV above the settled stress at fast_cold in the first ns, so
+# stress_v is searched from 2 ns on, where that overshoot has fallen to 7 mV
+KICK_CHARGE = 30e-15
+KICK = 10e-12
+FIRST_PLATEAU = 8e-9
+STRESS_START = 2e-9
 PLATEAU = 5.5e-9
 WINDOW = 2.5e-9
 EDGE = 50e-12
@@ -104,12 +111,12 @@ def schedule(steps, first_stop, plateau, window):
 
 
 class Walk:
-    """The plateaus of one transient: the start-up at code 0 and Vctrl 0.1 V, where the tank
-    swings furthest, then code 4 at 0.1 V and 1.1 V, then the codes that plan() adds."""
+    """The plateaus of one transient: the kicked start at code 0 and Vctrl 0.1 V, where the
+    tank swings furthest, then code 4 at 0.1 V and 1.1 V, then the codes that plan() adds."""
 
     def __init__(self, plateaus=None):
         if plateaus is None:
-            plateaus = [Plateau(0, 0, VCTRL_LOW, 0.0, T_ENABLE + STARTUP, WINDOW)]
+            plateaus = [Plateau(0, 0, VCTRL_LOW, 0.0, FIRST_PLATEAU, WINDOW)]
         self.plateaus = list(plateaus)
 
     @classmethod
@@ -428,10 +435,16 @@ def alter_lines(plateaus, vdd):
             for source in (*BITS, "vctrl")]
 
 
+def kick_card(charge=KICK_CHARGE):
+    current = charge / KICK
+    return (f"ikick xdut.tank_n xdut.tank_p pwl(0 0 1p {current:.6g} {KICK - 1e-12:.6g} {current:.6g} "
+            f"{KICK:.6g} 0)")
+
+
 def deck(title, plateaus, vdd, header, netlist, control, enable=None, cards=()):
     points = pwl_points(plateaus, vdd)
     if enable is None:
-        enable = [(0.0, 0.0), (T_ENABLE, 0.0), (T_ENABLE + EDGE, vdd)]
+        enable = [(0.0, vdd)]
     lines = [
         title,
         f'.include "{header}"',
@@ -637,7 +650,7 @@ def run():
         (folder / name).unlink(missing_ok=True)
     _save_state(folder, {"vdd": vdd, "plateaus": walk.to_json()})
     control = walk_control(walk, folder, saves, "tune.raw")
-    text = deck("tidlo tune walk", walk.plateaus, vdd, header, netlist, control)
+    text = deck("tidlo tune walk", walk.plateaus, vdd, header, netlist, control, cards=[kick_card()])
     result = simulate(folder, "tune", text, ["tune.raw"])
 
     state, walk, _ = _load_state(folder)
@@ -646,7 +659,7 @@ def run():
     if not state.get("done"):
         raise TuneError(f"the walk stopped after {state.get('decisions', 0)} decisions without finishing")
     readings = plateau_readings(result, walk.plateaus)
-    peak = stress_peak(result, devices, T_ENABLE)
+    peak = stress_peak(result, devices, STRESS_START)
     figures = walk_figures(walk, readings, peak)
     print(f"tune: stress_v across {peak.device} {'-'.join(peak.nets)} at {peak.time * 1e9:.3f} ns, "
           f"{plateau_at(walk.plateaus, peak.time).where}", file=sys.stderr)
@@ -654,12 +667,12 @@ def run():
     # long run at one code
     if code_long is not None:
         steps = [(code_long, VCTRL_LOW), (code_long, VCTRL_HIGH)]
-        long_plateaus = schedule(steps, T_ENABLE + STARTUP + LONG_PLATEAU, LONG_PLATEAU, LONG_WINDOW)
+        long_plateaus = schedule(steps, FIRST_PLATEAU + LONG_PLATEAU, LONG_PLATEAU, LONG_WINDOW)
         title = f"tidlo tune long run at code {code_long}"
         control = ["save " + " ".join(TANK),
                    f"tran {MAX_STEP:.6g} {long_plateaus[-1].stop:.6g} 0 {MAX_STEP:.6g}",
                    "write tune_long.raw"]
-        text = deck(title, long_plateaus, vdd, header, netlist, control)
+        text = deck(title, long_plateaus, vdd, header, netlist, control, cards=[kick_card()])
         long_run = simulate(folder, "tune_long", text, ["tune_long.raw"])
         t, v = _tank(long_run)
         frequencies = by_setting(readings)
