@@ -24,7 +24,7 @@ The tank bench found a loaded Q of 6.0 to 6.3 with rfmode=1 at a 220 pH tank, ag
 Tank amplitude over corners
 ---------------------------
 
-The tank amplitude at code 4 fell from 0.33 V per side at fast_cold to 0.23 V at slow_hot. Beyond about half a threshold voltage of swing the pair's conducting device enters triode every cycle and loads the tank, and the threshold drops when hot. The tail current that gives 0.23 V at slow_hot gives 0.33 V at fast_cold, where 0.34 V is the stress limit. Cause: a fixed tail current against a swing limit that moves with the threshold. Fix: none yet. The tail is set at 25 units so that fast_cold stays inside the stress limit, and slow_hot carries the low amplitude.
+The tank amplitude at code 4 fell from 0.33 V per side at fast_cold to 0.23 V at slow_hot. Beyond about half a threshold voltage of swing the pair's conducting device enters triode every cycle and loads the tank, and the threshold drops when hot. The tail current that gives 0.23 V at slow_hot gives 0.33 V at fast_cold, where 0.34 V is the stress limit. Cause: a fixed tail current against a swing limit that moves with the threshold. Fix: none. The tail current is set so that fast_cold stays inside the stress limit (then 25 units of 4 um, now 11 fingers of 17 um at about 2.75 mA), and slow_hot carries the low amplitude.
 
 Output power at slow_hot
 ------------------------

@@ -441,10 +441,8 @@ def kick_card(charge=KICK_CHARGE):
             f"{KICK:.6g} 0)")
 
 
-def deck(title, plateaus, vdd, header, netlist, control, enable=None, cards=()):
+def deck(title, plateaus, vdd, header, netlist, control, cards=()):
     points = pwl_points(plateaus, vdd)
-    if enable is None:
-        enable = [(0.0, vdd)]
     lines = [
         title,
         f'.include "{header}"',
@@ -458,7 +456,7 @@ def deck(title, plateaus, vdd, header, netlist, control, enable=None, cards=()):
         "iref refsup iref 250u",
         "rref refsup iref 100k",
         "",
-        _source("ven", "enin", "0", enable),
+        f"ven enin 0 {vdd:g}",
         "ren enin en 1k",
     ]
     for bit in BITS:

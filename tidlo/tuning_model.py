@@ -50,7 +50,6 @@ DRIVE_STEP = 0.5e-12
 REFERENCE_SETTLE = 1.5e-9
 REFERENCE_WINDOW = 2.2e-9
 REFERENCE_STEP = 0.4e-12
-KICK = 10e-12
 
 SWEEP_RAW = "tuning_sweep.raw"
 CURVES_CSV = "tuning_curves.csv"
@@ -628,16 +627,14 @@ def reference_deck(code, vctrl, vdd, header, netlist_path, charge, tail, raw):
 
     # the kick is a differential charge put on the tank in 10 ps from its balance point, so
     # that it swings about VDD from the start and the varactor gates keep their bias
-    current = charge / KICK
-    kick = (f"ikick xdut.tank_n xdut.tank_p pwl(0 0 1p {current:.6g} {KICK - 1e-12:.6g} {current:.6g} "
-            f"{KICK:.6g} 0)")
+    kick = tune.kick_card(charge)
 
     # the tail node starts at its level in the driven sweep, since the jump of the common
     # source when the pair starts switching reaches the tail gate through Cgd, and its
     # filter takes several ns to recover
     start = f".ic v(xdut.{tail[0]})={tail[1]:.6g}"
     return tune.deck(f"tidlo kicked at code {code}, vctrl {vctrl:g} V", [plateau], vdd, header, netlist_path,
-                     control, enable=[(0.0, vdd)], cards=[kick, start])
+                     control, cards=[kick, start])
 
 
 @dataclass(frozen=True)
