@@ -2,7 +2,6 @@ import argparse
 import csv
 import itertools
 import math
-import os
 import resource
 import sys
 from dataclasses import dataclass
@@ -57,13 +56,6 @@ CAPACITORS = frozenset({"cap_cmim", "cap_rfcmim"})
 
 class NoiseModelError(Exception):
     pass
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise NoiseModelError(f"{name} is not set")
-    return value
 
 
 # operating point
@@ -626,18 +618,8 @@ def figures_of(setting, settled, injected, curves, offsets=OFFSETS):
 # bench
 
 def run(options):
-    folder = Path(_environment("SIGNOFF_DIR")).resolve()
-    header = Path(_environment("SIGNOFF_HEADER")).resolve()
-    cells = Path(_environment("SIGNOFF_NETLIST")).resolve()
-    try:
-        vdd = float(_environment("SIGNOFF_VDD"))
-    except ValueError:
-        raise NoiseModelError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    for path in (header, cells):
-        if not path.is_file():
-            raise NoiseModelError(f"{path} not found")
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.write_spiceinit(folder, _environment("PDK_ROOT"))
+    bench = spice.bench_environment(NoiseModelError)
+    folder, header, cells, vdd = bench.folder, bench.header, bench.netlist, bench.vdd
     shares = share_map(cells)
 
     setting = operating_point(folder, header, cells, vdd, options.code, options.vctrl, options.kvco)

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -9,6 +10,41 @@ FAILURE = re.compile(r"\berror\b|timestep too small|transient op started|aborted
 
 class SpiceError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Bench:
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+
+
+def bench_environment(error=SpiceError):
+    """The run folder, header, cell netlist and supply that signoff gives a command bench,
+    with the folder made and its start-up file written; error is raised on anything missing."""
+    def required(name):
+        value = os.environ.get(name)
+        if not value:
+            raise error(f"{name} is not set")
+        return value
+
+    folder = Path(required("SIGNOFF_DIR")).resolve()
+    header = Path(required("SIGNOFF_HEADER")).resolve()
+    netlist = Path(required("SIGNOFF_NETLIST")).resolve()
+    try:
+        vdd = float(required("SIGNOFF_VDD"))
+    except ValueError:
+        raise error(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise error(f"{path} not found")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        write_spiceinit(folder, required("PDK_ROOT"))
+    except SpiceError as problem:
+        raise error(str(problem)) from None
+    return Bench(folder, header, netlist, vdd)
 
 
 def write_spiceinit(folder, pdk_root=None):

@@ -412,13 +412,6 @@ def by_setting(readings):
 
 # deck and run
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise TuneError(f"{name} is not set")
-    return value
-
-
 def _pairs(points):
     return [f"{t:.12g} {v:.6g}" for t, v in points]
 
@@ -622,25 +615,14 @@ def walk_figures(walk, readings, peak):
 
 
 def run():
-    folder = Path(_environment("SIGNOFF_DIR")).resolve()
-    header = Path(_environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(_environment("SIGNOFF_NETLIST")).resolve()
-    try:
-        vdd = float(_environment("SIGNOFF_VDD"))
-    except ValueError:
-        raise TuneError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    for path in (header, netlist):
-        if not path.is_file():
-            raise TuneError(f"{path} not found")
+    bench = spice.bench_environment(TuneError)
+    folder, header, netlist, vdd = bench.folder, bench.header, bench.netlist, bench.vdd
     code_long = long_code()
 
     # the devices of the core that is simulated, schematic or extracted
     devices = core_devices([CIRCUITS / "tidlo.spice", netlist])
     nets = sorted({net for device in devices for net in device.terminals if net is not None})
     saves = list(TANK) + [vector(net) for net in nets if vector(net) not in TANK]
-
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.write_spiceinit(folder, _environment("PDK_ROOT"))
 
     # walk
     walk = Walk.first()

@@ -1,7 +1,6 @@
 import ast
 import csv
 import math
-import os
 import re
 import resource
 import sys
@@ -683,26 +682,9 @@ def write_agreement(folder, rows):
             writer.writerow([f"{vctrl:.2f}", f"{model / 1e9:.6f}", f"{measured / 1e9:.6f}", f"{error:.4f}"])
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"{name} is not set")
-    return value
-
-
 def run():
-    folder = Path(_environment("SIGNOFF_DIR")).resolve()
-    header = Path(_environment("SIGNOFF_HEADER")).resolve()
-    netlist_path = Path(_environment("SIGNOFF_NETLIST")).resolve()
-    try:
-        vdd = float(_environment("SIGNOFF_VDD"))
-    except ValueError:
-        raise ModelError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    for path in (header, netlist_path):
-        if not path.is_file():
-            raise ModelError(f"{path} not found")
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.write_spiceinit(folder, _environment("PDK_ROOT"))
+    bench = spice.bench_environment(ModelError)
+    folder, header, netlist_path, vdd = bench.folder, bench.header, bench.netlist, bench.vdd
 
     result = fit(folder, header, netlist_path, vdd)
     write_curves(folder, result.curves)
