@@ -25,10 +25,16 @@ plots:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, and each log is printed once every run has ended
 signoff:
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-		signoff run $$config | tee build/signoff.$$(basename $$config .toml).log || status=1; \
-		tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	@mkdir -p build
+	@status=0; pids=""; for config in $(SIGNOFF_CONFIGS); do \
+		signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		log=build/signoff.$$(basename $$config .toml).log; cat $$log; \
+		tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
 test: pytest
