@@ -3,7 +3,7 @@ BUILD ?= build/signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup osc test pytest signoff gmid varactor gds plot plots clean
+.PHONY: setup osc test pytest signoff gmid varactor gds plot plots characteristics clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -21,6 +21,10 @@ plot: gds
 # ONLY=startup (or tuning, phase_noise) limits the run to the plots named
 plots:
 	$(PYTHON) doc/plots.py --build $(BUILD) $(if $(ONLY),--only $(ONLY))
+
+# RUN names the run in the table, for example RUN="clean-clone CI run of commit 1d428e5"
+characteristics:
+	$(PYTHON) doc/characteristics.py --build $(BUILD) --run "$(RUN)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -174,172 +174,11 @@ The IP has no logic that acts during its run, since the bank pins are static. Th
 Electrical characteristics
 --------------------------
 
-Every transistor figure below comes from the clean-clone CI run of commit 2ee4c1e. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. Figures of the tuning and noise models are estimates, and those models have not been run yet.
+Every figure below comes from the RUNNAME. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. The tuning and noise models are estimates, made at the code and vctrl of 24.125 GHz that the tuning model picks at each corner. The table is generated from the run's outputs by doc/characteristics.py (``make characteristics``).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 24 20 8 8 8 7 12 13
+.. include:: characteristics.rst
 
-   * - Parameter
-     - Conditions
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Basis
-     - Run
-   * - Oscillation frequency
-     - code 4, vctrl 0.6 V
-     - 23.895
-     - 24.035
-     - 24.108
-     - GHz
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Band margin, 23.90 to 24.35 GHz, at the best code
-     - vctrl 0.1 to 1.1 V
-     - 123.5
-     - 124.4
-     - 143.8
-     - MHz
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Tuning span of one code
-     - vctrl 0.1 to 1.1 V, best code
-     - 781
-     - 797
-     - 825
-     - MHz
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Average Kvco
-     - vctrl 0.1 to 1.1 V, best code
-     - -0.825
-     - -0.797
-     - -0.781
-     - GHz/V
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Local Kvco
-     - 24.125 GHz
-     - not yet run
-     - not yet run
-     - not yet run
-     - GHz/V
-     - model estimate
-     - none yet
-   * - Bank code step
-     - vctrl 0.1 and 1.1 V
-     - 102.1
-     - 118.6
-     - 135.3
-     - MHz
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Tuning model frequency error
-     - against the transistors, vctrl 0.1 to 1.1 V
-     - not yet run
-     - not yet run
-     - not yet run
-     - \%
-     - model estimate
-     - none yet
-   * - Phase noise
-     - 1 MHz offset, 24.125 GHz
-     - not yet run
-     - not yet run
-     - not yet run
-     - dBc/Hz
-     - model estimate
-     - none yet
-   * - Phase-noise shares (tank loss, pair, tail, varactor, buffer)
-     - 1 MHz offset, 24.125 GHz
-     - not yet run
-     - not yet run
-     - not yet run
-     - dBc/Hz
-     - model estimate
-     - none yet
-   * - Start-up time to 90 % of final amplitude
-     - from the rising edge of en
-     - 4.98
-     - 5.78
-     - 7.89
-     - ns
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Tank amplitude, single-ended
-     - smaller side
-     - 0.231
-     - 0.268
-     - 0.286
-     - V
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Envelope ripple
-     - last 10 ns of the run
-     - 0.126
-     - 0.141
-     - 0.171
-     - \%
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Output power per side
-     - weaker side, 50 ohm, 50 fF pad
-     - -8.24
-     - -4.70
-     - -2.72
-     - dBm
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Supply power
-     - enabled, buffers and reference included
-     - 13.40
-     - 17.95
-     - 22.24
-     - mW
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Supply current, disabled
-     - en low
-     - 0.003
-     - 0.59
-     - 4.19
-     - uA
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Tail sideband rejection
-     - tone at 2f0 + 250 MHz into x, tt only
-     -
-     - 36.95
-     -
-     - dB
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Largest voltage across device terminals
-     - whole tune walk
-     - 1.413
-     - 1.490
-     - 1.558
-     - V
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Tank loaded Q
-     - codes 0 to 7, vctrl 0.1 to 1.1 V, tt, slow_hot and fast_cold
-     - 6.70
-     - 6.86
-     - 6.90
-     -
-     - extracted core
-     - clean-clone CI, 2ee4c1e
-   * - Core area
-     - tidlo_core bounding box
-     -
-     - 11,510
-     -
-     - um2
-     - layout
-     - clean-clone CI, 2ee4c1e
+The drawn core's area is 11,510 um2 (tidlo_core's configuration in the same run).
 
 The output power at slow_hot, -8.24 dBm, misses the specification's -6 dBm, because the tank swings least there and the buffers cannot be widened without loading the tank further. Every other figure that has been run and has a limit meets it. The average Kvco is the frequency change of the best code from vctrl 0.1 to 1.1 V, divided by 1 V. The local Kvco at 24.125 GHz, which a loop designer needs to add the loop filter's noise, will come from the noise model. The tail sideband rejection compares the sideband at f0 + 250 MHz with the filter in place against the same circuit with the filter inductor shorted and the tail capacitor removed.
 

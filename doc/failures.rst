@@ -86,3 +86,8 @@ Varactor stress at Vctrl steps
 ------------------------------
 
 The first tune walk at tt printed stress_v = 1.659 V, between a varactor gate and its n-well, 0.15 ns after a Vctrl step. The walk moved vctrl by 1 V in 50 ps, and the varactor channel coupled the step into the gate node, which its 1.5 kohm bias resistor restores only after about 0.25 ns. Outside the steps the largest terminal voltage was 1.514 V, on the pair's drains. Cause: a bench edge far faster than any loop filter drives. Fix: the walk ramps vctrl over 1 ns, while the bits keep their 50 ps edges.
+
+Stress at the kicked start of the tune walk
+-------------------------------------------
+
+The tune walk was changed to start from a differential charge kick with en high from time zero, which shortens the walk from 84 to 72 ns. Its first runs printed stress_v = 1.463 V at slow_cold and 1.437 V at slow_hot with an 80 fC kick, and 1.450 V at slow_cold and 1.588 V at fast_cold with a 30 fC kick, each within 0.6 ns of the kick, against 1.416, 1.413 and 1.558 V in the settled walk. With the tail already at full current the tank amplitude overshoots after the kick and settles over about 5 ns, a transient that the start-up from the enable edge does not have. Cause: the bench's own start. Fix: stress_v is searched from 2 ns on, where the overshoot at fast_cold has fallen to 7 mV above the settled figure (1.565 V against 1.558 V, read from the same run), so the figure stays on the safe side (`signoff sim signoff/tidlo.toml tune --corner fast_cold --samples 0`).
