@@ -135,7 +135,7 @@ Recommended operating conditions
      -
      - ohm
 
-The IP is characterised at four corners, each with the kit's process corner for MOS devices and its resistor, capacitor and bipolar corners as listed. The drawn core's own configuration (tank loaded Q and area) runs tt, slow_hot and fast_cold.
+The IP is characterised at four corners, each with the kit's process corner for MOS devices and its resistor, capacitor and bipolar corners as listed. The drawn core's own configuration runs the tank bench at tt, slow_hot and fast_cold and the noise model at tt.
 
 .. list-table::
    :header-rows: 1
@@ -174,47 +174,77 @@ The IP has no logic that acts during its run, since the bank pins are static. Th
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the RUNNAME. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. The tuning and noise models are estimates, made at the code and vctrl of 24.125 GHz that the tuning model picks at each corner. The table is generated from the run's outputs by doc/characteristics.py (``make characteristics``).
+Every figure below comes from the clean-clone CI run of commit 1d428e5. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. The tuning and noise models are estimates, made at the code and vctrl of 24.125 GHz that the tuning model picks at each corner. The table is generated from the run's outputs by doc/characteristics.py (``make characteristics``).
 
 .. include:: characteristics.rst
 
 The drawn core's area is 11,510 um2 (tidlo_core's configuration in the same run).
 
-The output power at slow_hot, -8.24 dBm, misses the specification's -6 dBm, because the tank swings least there and the buffers cannot be widened without loading the tank further. Every other figure that has been run and has a limit meets it. The average Kvco is the frequency change of the best code from vctrl 0.1 to 1.1 V, divided by 1 V. The local Kvco at 24.125 GHz, which a loop designer needs to add the loop filter's noise, will come from the noise model. The tail sideband rejection compares the sideband at f0 + 250 MHz with the filter in place against the same circuit with the filter inductor shorted and the tail capacitor removed.
+The output power at slow_hot, -8.24 dBm, misses the specification's -6 dBm, because the tank swings least there and the buffers cannot be widened without loading the tank further. Every other figure with a limit meets it. The average Kvco is the frequency change of the best code from vctrl 0.1 to 1.1 V, divided by 1 V. The local Kvco is the tuning model's slope at the vctrl of 24.125 GHz, -1.74 to -1.92 GHz/V over the corners, and a loop designer adds the loop filter's noise through it. The tail sideband rejection compares the sideband at f0 + 250 MHz with the filter in place against the same circuit with the filter inductor shorted and the tail capacitor removed. The sideband with the filter in place, -90.2 dBc, is near what the simulator resolves on the carrier at reltol 1e-4, so the rejection is a lower bound of the filter's effect rather than a precise figure.
 
-At each corner one bank code covers 23.90 to 24.35 GHz over the vctrl range. The table gives the code with the largest margin, as the tune bench chose it.
+At each corner one bank code covers 23.90 to 24.35 GHz over the vctrl range. The table gives the code with the largest margin as the tune bench chose it, and the code and vctrl of 24.125 GHz as the tuning model found them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 20 20 16
+   :widths: 16 10 18 18 14 12 12
 
    * - Corner
      - Code
      - f at vctrl 1.1 V (GHz)
      - f at vctrl 0.1 V (GHz)
      - Margin (MHz)
+     - Model code
+     - vctrl of 24.125 GHz (V)
    * - tt
      - 5
      - 23.678
-     - 24.474
-     - 124.4
+     - 24.475
+     - 124.6
+     - 5
+     - 0.484
    * - slow_hot
      - 3
      - 23.756
      - 24.557
      - 143.8
+     - 3
+     - 0.540
    * - slow_cold
      - 2
      - 23.758
      - 24.583
-     - 142.0
+     - 142.2
+     - 2
+     - 0.621
    * - fast_cold
      - 6
      - 23.692
      - 24.486
-     - 135.5
+     - 135.9
+     - 6
+     - 0.480
 
-The six mismatch samples at tt chose code 4 or 5, with margins from 123.5 to 138.5 MHz.
+The six mismatch samples at tt chose code 4 or 5, with margins from 123.6 to 138.4 MHz.
+
+Tuning
+------
+
+The tuning model drives the extracted core with differential sinusoids, finds its amplitude by energy balance and its frequency from the zero of the tank admittance with the coil's resistance, the feed inductance and the harmonic correction. Against the transistors at the model's code and five vctrl points it differs by 0.058 to 0.091 % over the corners (limit 0.5 %). The curves are the model's, an estimate.
+
+.. figure:: plots/tuning_curves.png
+   :width: 600
+
+   Frequency of every bank code against vctrl at each corner, tuning model (estimate) on the extracted core, clean-clone CI run of commit 1d428e5. The shaded band is 23.90 to 24.35 GHz.
+
+Phase noise
+-----------
+
+The noise model takes the impulse sensitivity function from charge steps at 16 phases of the cycle at tank_p, s, x and the varactor gate, and each device's noise from .noise at the terminal voltages of those phases. Its estimate at 1 MHz offset and 24.125 GHz is -98.5 dBc/Hz at tt and -95.5 dBc/Hz at slow_hot, the worst corner, against -90 dBc/Hz, and it meets the -97 dBc/Hz stretch figure at tt. The pair takes the largest share at every corner. Every figure of the noise model is an estimate.
+
+.. figure:: plots/phase_noise.png
+   :width: 600
+
+   Phase noise against offset with its shares at tt and at the worst corner, noise model (estimate) on the extracted core, clean-clone CI run of commit 1d428e5.
 
 Start-up
 --------
@@ -224,9 +254,7 @@ In simulation the tank envelope grows from a small noise current fed into tank_p
 .. figure:: plots/startup.png
    :width: 600
 
-   Differential tank amplitude after en rises at 2 ns, osc bench at each corner (clean-clone CI run of commit 2ee4c1e, extracted core).
-
-The tuning curves of every code at each corner and the phase noise with its shares at tt and the worst corner are plotted by the same script once the model benches exist. Those plots have not been made yet.
+   Differential tank amplitude after en rises at 2 ns, osc bench at each corner (clean-clone CI run of commit 1d428e5, extracted core).
 
 Layout
 ------

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading and hand calculation against
      - AC sweeps at the quiescent point miss the large-signal capacitance of the pair and the inductor's series resistance, several times the 0.5 % that the model may differ.
      - serious
      - Describing-function model from driven sweeps, with the inductor resistance and the harmonic correction.
-     - Comes with the tuning model, which is not built yet (listed in signoff/pending).
+     - tests/test_describing.py (R-L in parallel with C at Q 12, -0.347 %, and a step C(V)); tuning_model at every corner on the extracted core, 0.058 to 0.091 % against the transistors.
    * - R3
      - A search with one start-up a code needs 100 to 270 ns, a plateau read too early sees a growing amplitude, and a failed .meas keeps the last code's value.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading and hand calculation against
      - The noise model needs the code and Vctrl of 24.125 GHz, which only the tuning model makes, and three codes reach it at Kvco from 0.5 to 2 GHz/V.
      - serious
      - The noise model repeats the tuning fit, picks the code by the tune rule, and fails if its transient runs more than 0.5 % off.
-     - tests/test_trim.py for the rule; the rest comes with the noise model, not built yet.
+     - tests/test_trim.py for the rule; noise_model at every corner, whose ISF transients ran 0.06 to 0.15 % from 24.125 GHz at the tune bench's codes.
    * - R5
      - With vsst open the operating point is singular, f0 moves between the two configurations, and 40 ns runs give 40 MHz bins.
      - serious
@@ -40,13 +40,13 @@ The plan was reviewed before design work by reading and hand calculation against
    * - R6
      - A kick at the enable edge decays long before the tail has gain, so the symmetric circuit starts from round-off.
      - serious
-     - A seeded trrandom current at tank_p in every oscillator bench for the whole run.
+     - A seeded trrandom current at tank_p in every oscillator bench for the whole run. The tune walk and the model benches now start from a differential charge kick with en high.
      - osc at slow_cold with the noise current raised tenfold.
    * - R7
      - The phase-noise budget used Q 10 and the average Kvco.
      - minor
      - Loaded Q 8.5, steepest Kvco, bias resistors of 2 kohm or less.
-     - Comes with the noise model, not built yet.
+     - noise_model prints the local Kvco (-1.74 to -1.92 GHz/V) beside the varactor share (-103.0 to -106.8 dBc/Hz).
    * - R8
      - Buffer Miller loading and the pair's output conductance take the loaded Q below 9.
      - minor
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading and hand calculation against
      - One code spanned 300 to 370 MHz against the 450 MHz window plus a 270 to 350 MHz step.
      - serious
      - 16 one-finger varactors of 4 um a side behind 17 um coupling capacitors, 2.2 um bank LSB.
-     - tune at every corner and six mismatch samples on the extracted core, margins 126 to 143 MHz.
+     - tune at every corner and six mismatch samples on the extracted core, margins 123.6 to 143.8 MHz.
    * - R15
      - Larger coupling puts the varactor gate near 1.55 V from the well at fast_cold and slows its bias to about 1 ns.
      - serious
@@ -95,12 +95,12 @@ The plan was reviewed before design work by reading and hand calculation against
    * - R16
      - The first landing's CI took 43 min and 203 CPU minutes, and the per-finger core has many more devices.
      - serious
-     - Shortened walk, trapezoidal integration for the slowdown away from 27 C, tail of 11 fingers, shorter osc and sideband runs, the sideband's two configurations side by side.
-     - CPU time of each bench, below. CI misses the 30 min aim on 8 cores.
+     - Shortened walk started from a kick, trapezoidal integration for the slowdown away from 27 C, KLU for the transients, tail of 11 fingers, shorter osc and sideband runs, the sideband's configurations and the two signoff configurations side by side.
+     - CPU time of each bench, below. CI misses the 30 min aim on 8 cores (34 min 13 s).
    * - R17
      - The shortened walk might miss the setting of largest swing.
      - minor
-     - The start-up plateau is code 0 at Vctrl 0.1 V.
+     - The first plateau is code 0 at Vctrl 0.1 V, searched from 2 ns after the kick.
      - tune prints stress_plateau, stress_code and stress_vctrl_v.
    * - R18
      - The first landing's steps were 66 to 85 % of the LSB's on-capacitance.
@@ -111,7 +111,7 @@ The plan was reviewed before design work by reading and hand calculation against
      - At 250 ohm the first landing's 6.25 mA would swing past the stress limit at fast_cold.
      - minor
      - Tail of 11 fingers of 17 um, about 2.75 mA, with the reference drawn as one tail finger.
-     - stress_v at fast_cold (1.559 V) and the tank bench's loss table.
+     - stress_v at fast_cold (1.565 V) and the tank bench's loss table.
 
 Runs
 ----
@@ -191,3 +191,36 @@ ff, wcs passives      23.458   0.273       5.8       -2.70        6.74
 The oscillator starts and holds its amplitude at every crossing. The output power misses -6 dBm at the first two, with the output_power row. With ss devices and bcs passives code 4 runs 671 MHz above slow_hot, and by the measured step code 7 reaches about 50 MHz short of the band's lower edge, so that crossing is listed in signoff/pending. With ff devices and wcs passives code 0 covers the band by the same estimate. The tune bench was not run at the crossings.
 
 R16, CPU time. `make test` took 39 min 45 s on 8 cores with 193 min of user CPU, while three crossing runs shared the machine for its first 18 min and before the walk's plateau change. The tune bench took 702 to 1183 s a run (74 to 84 ns of walk), osc about 8 min a corner (44 ns), sideband 55 CPU min in its first form (two 115 ns chains) and about 31 min with 85 ns chains, and a bank-bit fault, planted first and caught by function_typical, 418 s for its osc run. It was replaced by the coil-resistance fault on the tank bench, which catches its row in about 30 s. The tank bench takes about 30 s a corner. The per-finger core has 2795 circuit equations against 873 for the first landing, because each rfmode=1 finger adds about 43 in the kit's non-quasi-static card, and that, not the solver, sets the time per step. The clean-clone `.ci/run` of the final state took 34 min 0 s on 8 cores with 207 min of user CPU, against the 30 min aim, which is missed. Its longest chain was the sideband bench (about 16 min for each configuration's two runs) and the tune walks at slow_cold (1150 s) and fast_cold (983 s), which started in the second batch. On a 2-core machine the same CPU would take about 105 min, inside the 120 min limit with little to spare. Its tune figures were 124.4, 143.8, 142.0 and 135.5 MHz of margin at tt, slow_hot, slow_cold and fast_cold, and 123.5 to 138.5 MHz over the samples.
+
+Runs of the models
+------------------
+
+These figures come from the clean-clone CI run of commit 1d428e5, on the extracted core. Every noise-model figure is an estimate.
+
+R2 and R4, tuning_model and noise_model at every corner. The noise model repeats the fit and ran its ISF transient at the same code and Vctrl as the tuning model at each corner.
+
+==========  ====  ========  ===========  ==========  ========  ==========
+Corner      Code  Vctrl, V  Kvco, GHz/V  Error, %    f_isf     PN, dBc/Hz
+==========  ====  ========  ===========  ==========  ========  ==========
+tt          5     0.484     -1.88        0.079       24.160    -98.5
+slow_hot    3     0.540     -1.81        0.058       24.146    -95.5
+slow_cold   2     0.621     -1.74        0.091       24.141    -96.3
+fast_cold   6     0.480     -1.92        0.088       24.158    -100.2
+==========  ====  ========  ===========  ==========  ========  ==========
+
+The tuning model chose the tune bench's code at every corner. Its largest difference is at Vctrl 0.6 V at three corners and at 1.1 V at slow_hot, where it runs 14 to 22 MHz low, and at Vctrl 0.1 V it agrees within 3 MHz. The noise model's transient runs 15 to 35 MHz above 24.125 GHz, inside its 0.5 % bound (121 MHz).
+
+R7, the shares at 1 MHz (dBc/Hz, estimates):
+
+==========  =======  =======  =======  ========  =======
+Corner      Tank     Pair     Tail     Varactor  Buffer
+==========  =======  =======  =======  ========  =======
+tt          -105.0   -102.5   -107.1   -105.4    -113.1
+slow_hot    -101.2   -99.7    -104.1   -103.0    -111.5
+slow_cold   -103.4   -100.8   -102.3   -103.6    -113.0
+fast_cold   -107.1   -104.1   -109.1   -106.8    -114.2
+==========  =======  =======  =======  ========  =======
+
+The pair takes the largest share at every corner. Two slips of the 2f0 filter were simulated at tt with `signoff sim` while the third planted fault was chosen: the filter inductor written as 15 pH for 150 pH moved the estimate from -98.5 to -98.2 dBc/Hz (tail share -107.1 to -105.9), and the vsst feed written as 50 pH for 5 pH moved it to -97.9 dBc/Hz (tail share -105.6). Neither fails a row, so in this estimate noise near 2f0 adds little to the tail share while the tail capacitor holds x near ground. The tail gate filter resistor written 20 um long for 2 um raised the tail share to -97.6 dBc/Hz at tt and the estimate to -87.2 dBc/Hz at slow_hot, and that slip is the planted fault of the tail-share row. Two other slips stopped the fit at slow_hot, where no amplitude balanced the loss (feed-wire resistance ten times too high, and the reference diode twice too wide), so they would crash the bench rather than fail a row.
+
+R16, CPU time. The clean-clone `.ci/run` of commit 1d428e5 took 34 min 13 s on 8 cores with 223 min of user CPU, against the 30 min aim, which is missed. Since the previous CI run the transient benches solve with KLU, which took about 0.7 of the sparse solver's CPU for the same osc and tune figures, and the osc bench runs to 30 ns. The tune walk starts from a kick and is 72 ns long (61 ns where the walk needs fewer codes), and took 461 to 748 s a run. The two models add 81 min of CPU, 26 min for tuning_model at four corners and 55 min for noise_model at four corners, at tt in tidlo_core.toml and in its fault run, because each repeats the driven sweep of the fit (about 3 min) and the noise model adds a 30 ns ISF transient. signoff started the six tune samples and two noise-model corners first and the four tune corners last, and the spec group of tidlo.toml took 2043 s. On a 2-core machine the same CPU would take about 112 min, inside the 120 min limit with little to spare. With KLU the sideband bench read -90.2 dBc with the filter and -49.6 dBc without it, 40.6 dB of rejection against 36.95 dB with the sparse solver. The filtered sideband is near what reltol 1e-4 resolves on the carrier, so the rejection figure is a lower bound of the filter's effect rather than a precise one, and it clears the 12 dB row either way.

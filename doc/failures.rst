@@ -36,7 +36,7 @@ The output power at slow_hot misses the specification's -6 dBm. The buffers see 
 - Attempt 3: 36 um buffers with a 260 pH tank. -12.3 dBm, tank amplitude 0.14 V (30 ns transient).
 - Attempt 4: 30 um buffers, 16 um tail units, 25 units. -8.55 dBm, tank amplitude 0.23 V (osc bench, slow_hot).
 
-The drawn core gives -8.23 dBm at slow_hot with a tank amplitude of 0.231 V (make test). No attempt was spent on the row in that change.
+The drawn core gives -8.24 dBm at slow_hot with a tank amplitude of 0.231 V (clean-clone CI run of commit 1d428e5). No attempt was spent on the row since the core was drawn.
 
 Tune plateaus after the first code switch
 -----------------------------------------
@@ -91,3 +91,8 @@ Stress at the kicked start of the tune walk
 -------------------------------------------
 
 The tune walk was changed to start from a differential charge kick with en high from time zero, which shortens the walk from 84 to 72 ns. Its first runs printed stress_v = 1.463 V at slow_cold and 1.437 V at slow_hot with an 80 fC kick, and 1.450 V at slow_cold and 1.588 V at fast_cold with a 30 fC kick, each within 0.6 ns of the kick, against 1.416, 1.413 and 1.558 V in the settled walk. With the tail already at full current the tank amplitude overshoots after the kick and settles over about 5 ns, a transient that the start-up from the enable edge does not have. Cause: the bench's own start. Fix: stress_v is searched from 2 ns on, where the overshoot at fast_cold has fallen to 7 mV above the settled figure (1.565 V against 1.558 V, read from the same run), so the figure stays on the safe side (`signoff sim signoff/tidlo.toml tune --corner fast_cold --samples 0`).
+
+CI time with the models
+-----------------------
+
+With the tuning and noise models, the third fault and the tail-share row, the clean-clone `.ci/run` of commit 1d428e5 took 34 min 13 s on 8 cores and 223 min of user CPU, against the 30 min aim. KLU for the transients, a 30 ns osc run and a kicked tune walk had cut the earlier benches from about 215 to about 142 CPU minutes, and the models added 81. Each rfmode=1 finger of the kit's RF card is a non-quasi-static PSP instance with its substrate network, and the core's 57 of them set the time of every step. Cause: the per-finger core with two models that each repeat a driven sweep of it. Fix: none yet. Fewer and wider varactor fingers would cut the device count, but need a new varactor, a retrim of the fixed capacitor and a new tuning check. The aim stays in signoff/pending.
