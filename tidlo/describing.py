@@ -161,12 +161,7 @@ def tank_frequency(capacitance, coil, conductance=0.0, low=1e9, high=200e9):
 def crossing(x, y, level=0.0):
     """The x at which y, sampled at increasing x, reaches level: linear between the two
     samples around it, or past an end from the end's two samples."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.size < 2 or x.shape != y.shape:
-        raise DescribingError("need at least two samples of equal shape")
-    if np.any(np.diff(x) <= 0):
-        raise DescribingError("samples are not increasing")
+    x, y = _samples(x, y)
     y = y - level
     index = np.nonzero(np.sign(y[:-1]) != np.sign(y[1:]))[0]
     k = int(index[0]) if index.size else (0 if abs(y[0]) < abs(y[-1]) else x.size - 2)
@@ -175,13 +170,18 @@ def crossing(x, y, level=0.0):
     return x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
 
 
-def _through(x, y):
+def _samples(x, y):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if x.size < 2 or x.shape != y.shape:
         raise DescribingError("need at least two samples of equal shape")
     if np.any(np.diff(x) <= 0):
         raise DescribingError("samples are not increasing")
+    return x, y
+
+
+def _through(x, y):
+    x, y = _samples(x, y)
     return np.polyfit(x, y, min(2, x.size - 1))
 
 

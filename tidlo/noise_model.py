@@ -83,36 +83,8 @@ def operating_point(folder, header, cells, vdd, code=None, vctrl=None, kvco=None
 # decks
 
 def bench(title, setting, vdd, header, cells):
-    lines = [
-        title,
-        f'.include "{header}"',
-        f'.include "{cells}"',
-        f'.include "{CIRCUITS / "tidlo_bias.spice"}"',
-        f'.include "{CIRCUITS / "inductors.spice"}"',
-        f'.include "{CIRCUITS / "tidlo.spice"}"',
-        "",
-        "vdd vdd 0 {vdd}",
-        "vrefsup refsup 0 {vdd}",
-        "iref refsup iref 250u",
-        "rref refsup iref 100k",
-        f"ven enin 0 {vdd:g}",
-        "ren enin en 1k",
-    ]
-    for bit in tune.BITS:
-        lines += [f"{tune.SOURCES[bit]} {bit}in 0 {tune.bit_level(setting.code, bit, vdd):g}",
-                  f"r{bit} {bit}in {bit} 1k"]
-    lines += [
-        f"vvc vcin 0 {setting.vctrl:.6g}",
-        "rvc vcin vctrl 100",
-        "",
-        f"xdut {' '.join(tune.BENCH_PINS)} tidlo",
-        "",
-        "rlp vdd outp 50",
-        "rln vdd outn 50",
-        "cpp outp 0 50f",
-        "cpn outn 0 50f",
-    ]
-    return lines
+    bits = {bit: f"{tune.SOURCES[bit]} {bit}in 0 {tune.bit_level(setting.code, bit, vdd):g}" for bit in tune.BITS}
+    return tune.bench_lines(title, vdd, header, cells, bits, f"vvc vcin 0 {setting.vctrl:.6g}")
 
 
 def pulses(times, charges):

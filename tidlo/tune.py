@@ -434,8 +434,9 @@ def kick_card(charge=KICK_CHARGE):
             f"{KICK:.6g} 0)")
 
 
-def deck(title, plateaus, vdd, header, netlist, control, cards=()):
-    points = pwl_points(plateaus, vdd)
+def bench_lines(title, vdd, header, netlist, bits, vctrl):
+    """The whole oscillator with the bench's sources and loads: bits maps b2, b1 and b0 to
+    the source lines that drive them, vctrl is the line of the vctrl source."""
     lines = [
         title,
         f'.include "{header}"',
@@ -453,9 +454,9 @@ def deck(title, plateaus, vdd, header, netlist, control, cards=()):
         "ren enin en 1k",
     ]
     for bit in BITS:
-        lines += [_source(SOURCES[bit], f"{bit}in", "0", points[bit]), f"r{bit} {bit}in {bit} 1k"]
-    lines += [
-        _source(SOURCES["vctrl"], "vcin", "0", points["vctrl"]),
+        lines += [bits[bit], f"r{bit} {bit}in {bit} 1k"]
+    return lines + [
+        vctrl,
         "rvc vcin vctrl 100",
         "",
         f"xdut {' '.join(BENCH_PINS)} tidlo",
@@ -464,6 +465,15 @@ def deck(title, plateaus, vdd, header, netlist, control, cards=()):
         "rln vdd outn 50",
         "cpp outp 0 50f",
         "cpn outn 0 50f",
+    ]
+
+
+def deck(title, plateaus, vdd, header, netlist, control, cards=()):
+    points = pwl_points(plateaus, vdd)
+    bits = {bit: _source(SOURCES[bit], f"{bit}in", "0", points[bit]) for bit in BITS}
+    vctrl = _source(SOURCES["vctrl"], "vcin", "0", points["vctrl"])
+    lines = bench_lines(title, vdd, header, netlist, bits, vctrl)
+    lines += [
         "",
         "inoise 0 xdut.tank_p dc 0 trrandom(2 10p 0 1.7u 0)",
         *cards,
