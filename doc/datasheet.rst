@@ -135,7 +135,7 @@ Recommended operating conditions
      -
      - ohm
 
-The IP is characterised at four corners, each with the kit's process corner for MOS devices and its resistor, capacitor and bipolar corners as listed. The drawn core's own configuration runs the tank bench at tt, slow_hot and fast_cold and the noise model at tt.
+The IP is characterised at four corners, each with the kit's process corner for MOS devices and its resistor, capacitor and bipolar corners as listed. The drawn core's own configuration runs the tank bench and the tune walk at all four corners and the noise model at tt.
 
 .. list-table::
    :header-rows: 1

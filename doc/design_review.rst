@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading and hand calculation against
      - One code spanned 300 to 370 MHz against the 450 MHz window plus a 270 to 350 MHz step.
      - serious
      - 16 one-finger varactors of 4 um a side behind 17 um coupling capacitors, 2.2 um bank LSB.
-     - tune at every corner and six mismatch samples on the extracted core, margins 123.6 to 143.8 MHz.
+     - tune at every corner (project row tuning_coverage_corners) and six mismatch samples (tuning_coverage) on the extracted core, margins 123.6 to 143.8 MHz.
    * - R15
      - Larger coupling puts the varactor gate near 1.55 V from the well at fast_cold and slows its bias to about 1 ns.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reading and hand calculation against
      - The first landing's CI took 43 min and 203 CPU minutes, and the per-finger core has many more devices.
      - serious
      - Shortened walk started from a kick, trapezoidal integration for the slowdown away from 27 C, KLU for the transients, tail of 11 fingers, shorter osc and sideband runs, the sideband's configurations and the two signoff configurations side by side.
-     - CPU time of each bench, below. CI misses the 30 min aim on 8 cores (34 min 13 s).
+     - CPU time of each bench, below. The clean-clone CI run of b4fa2db took 27 min 51 s on 8 cores.
    * - R17
      - The shortened walk might miss the setting of largest swing.
      - minor
@@ -224,3 +224,5 @@ fast_cold   -107.1   -104.1   -109.1   -106.8    -114.2
 The pair takes the largest share at every corner. Two slips of the 2f0 filter were simulated at tt with `signoff sim` while the third planted fault was chosen: the filter inductor written as 15 pH for 150 pH moved the estimate from -98.5 to -98.2 dBc/Hz (tail share -107.1 to -105.9), and the vsst feed written as 50 pH for 5 pH moved it to -97.9 dBc/Hz (tail share -105.6). Neither fails a row, so in this estimate noise near 2f0 adds little to the tail share while the tail capacitor holds x near ground. The tail gate filter resistor written 20 um long for 2 um raised the tail share to -97.6 dBc/Hz at tt and the estimate to -87.2 dBc/Hz at slow_hot, and that slip is the planted fault of the tail-share row. Two other slips stopped the fit at slow_hot, where no amplitude balanced the loss (feed-wire resistance ten times too high, and the reference diode twice too wide), so they would crash the bench rather than fail a row.
 
 R16, CPU time. The clean-clone `.ci/run` of commit 1d428e5 took 34 min 13 s on 8 cores with 223 min of user CPU, against the 30 min aim, which is missed. Since the previous CI run the transient benches solve with KLU, which took about 0.7 of the sparse solver's CPU for the same osc and tune figures, and the osc bench runs to 30 ns. The tune walk starts from a kick and is 72 ns long (61 ns where the walk needs fewer codes), and took 461 to 748 s a run. The two models add 81 min of CPU, 26 min for tuning_model at four corners and 55 min for noise_model at four corners, at tt in tidlo_core.toml and in its fault run, because each repeats the driven sweep of the fit (about 3 min) and the noise model adds a 30 ns ISF transient. signoff started the six tune samples and two noise-model corners first and the four tune corners last, and the spec group of tidlo.toml took 2043 s. On a 2-core machine the same CPU would take about 112 min, inside the 120 min limit with little to spare. With KLU the sideband bench read -90.2 dBc with the filter and -49.6 dBc without it, 40.6 dB of rejection against 36.95 dB with the sparse solver. The filtered sideband is near what reltol 1e-4 resolves on the carrier, so the rejection figure is a lower bound of the filter's effect rather than a precise one, and it clears the 12 dB row either way.
+
+The clean-clone `.ci/run` of cafc180 took 33 min 3 s with the same order. The tune walk's corner runs and stress_v then moved to signoff/tidlo_core.toml, with a project row on the band margin at every corner, because the locked tuning_coverage row runs its samples at tt only. That configuration runs beside the whole circuit's, so the corner walks start at once. The clean-clone `.ci/run` of b4fa2db took 27 min 51 s on 8 cores with 206 min of user CPU, and every figure came out as in the run of 1d428e5. On a 2-core machine that CPU would take about 103 min, an estimate that was not run.

@@ -95,4 +95,4 @@ The tune walk was changed to start from a differential charge kick with en high 
 CI time with the models
 -----------------------
 
-With the tuning and noise models, the third fault and the tail-share row, the clean-clone `.ci/run` of commit 1d428e5 took 34 min 13 s on 8 cores and 223 min of user CPU, against the 30 min aim. KLU for the transients, a 30 ns osc run and a kicked tune walk had cut the earlier benches from about 215 to about 142 CPU minutes, and the models added 81. Each rfmode=1 finger of the kit's RF card is a non-quasi-static PSP instance with its substrate network, and the core's 57 of them set the time of every step. Cause: the per-finger core with two models that each repeat a driven sweep of it. Fix: none yet. Fewer and wider varactor fingers would cut the device count, but need a new varactor, a retrim of the fixed capacitor and a new tuning check. The aim stays in signoff/pending.
+With the tuning and noise models, the third fault and the tail-share row, the clean-clone `.ci/run` of commit 1d428e5 took 34 min 13 s on 8 cores and 223 min of user CPU, against the 30 min aim. KLU for the transients, a 30 ns osc run and a kicked tune walk had cut the earlier benches from about 215 to about 142 CPU minutes, and the models added 81. Each rfmode=1 finger of the kit's RF card is a non-quasi-static PSP instance with its substrate network, and the core's 57 of them set the time of every step. signoff started the four tune corner walks, the longest runs, after the runs of every locked row. Cause: the per-finger core with two models that each repeat a driven sweep of it, and the longest runs started last. Fix: the tune corner runs and their rows moved to signoff/tidlo_core.toml, which runs beside the whole circuit's configuration, and the clean-clone `.ci/run` of b4fa2db took 27 min 51 s with 206 min of user CPU.

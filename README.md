@@ -18,7 +18,7 @@ Tidlo is a 24 GHz LC voltage-controlled oscillator for the local-oscillator path
 
 ## Results
 
-Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. signoff's table labels the osc rows as met or missed on the schematic, although the cells.spice of those runs holds the extracted core beside the bias schematic. The figures come from the clean-clone CI run of commit 1d428e5, whose `signoff run signoff/tidlo.toml` ends in SIGNOFF OPEN, not PASS, because of output_power in signoff/pending, and whose `signoff run signoff/tidlo_core.toml` ends in SIGNOFF PASS. The model figures are estimates.
+Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. signoff's table labels the osc rows as met or missed on the schematic, although the cells.spice of those runs holds the extracted core beside the bias schematic. The figures come from the clean-clone CI run of commit 1d428e5, and the later runs of cafc180 and b4fa2db gave the same figures. In each run `signoff run signoff/tidlo.toml` ends in SIGNOFF OPEN, not PASS, because of output_power in signoff/pending, and `signoff run signoff/tidlo_core.toml` ends in SIGNOFF PASS. Since b4fa2db the tune walk's corner runs, with the rows stress_v and tuning_coverage_corners (the band margin at every corner), sit in signoff/tidlo_core.toml, while the locked tuning_coverage row judges the six mismatch samples at tt. The model figures are estimates.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The six mismatch samples at tt give band margins from 123.6 to 138.4 MHz at code
 
 The drawn core is 228.8 um by 50.3 um, 11,510 um2, with zero DRC errors and an LVS match (signoff/tidlo_core.toml). Its plot is doc/plots/tidlo_core_layout.png, made by `make plot`. The IP has no logic that acts during its run (the bank pins are static), so there is no logic bench or OpenROAD flow.
 
-That `.ci/run` took 34 min 13 s on 8 cores with 223 min of user CPU, which misses the 30 min aim, and on a 2-core machine the same CPU would take about 112 min. The CPU time of each bench in that run:
+The clean-clone `.ci/run` of 1d428e5 took 34 min 13 s on 8 cores with 223 min of user CPU, because signoff started the four tune corners last. With those runs in the core's configuration, which runs beside the whole circuit's, the clean-clone `.ci/run` of b4fa2db took 27 min 51 s on 8 cores with 206 min of user CPU, inside the 30 min aim. On a 2-core machine that CPU would take about 103 min, against the 120 min limit; this is estimated from the CPU time, not run. The CPU time of each bench in the run of 1d428e5:
 
 | Bench | Runs | CPU a run | Total |
 |---|---|---|---|
