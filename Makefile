@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-osc:
+osc: gds
 	signoff sim signoff/tidlo.toml osc --corner tt
 
 # always redrawn (a second), so that a patched copy never keeps a stale GDS

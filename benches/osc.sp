@@ -35,7 +35,9 @@ inoise 0 xdut.tank_p dc 0 trrandom(2 10p 0 {1.7u*noise_scale} 0)
 * the open bank switches cuts the time step about fourfold, even with the circuit idle
 .options method=trap reltol=1e-4 klu
 .control
+* the coil's series resistors carry the tail current from the centre tap
 save v(xdut.tank_p) v(xdut.tank_n) v(outp) v(outn) i(vdd) i(vrefsup) v(xdut.x)
+save @r.xdut.xtank.r1[i] @r.xdut.xtank.r2[i]
 tran 0.4p 30n 0 0.4p
 set filetype=binary
 write osc.raw

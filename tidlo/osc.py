@@ -41,7 +41,19 @@ def figures(run, off=None):
         out[f"pout_{side}_dbm"] = measure.dbm(peak, R_LOAD)
     out["pout_min_dbm"] = min(out["pout_p_dbm"], out["pout_n_dbm"])
 
+    # dc currents, rectified buffer current included
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    for side in ("p", "n"):
+        drain = measure.average(t, run[f"v(out{side})"], window_start, stop)
+        out[f"ibuf_{side}_ma"] = (vdd - drain) / R_LOAD * 1e3
+    out["ibuf_min_ma"] = min(out["ibuf_p_ma"], out["ibuf_n_ma"])
+    out["ibuf_max_ma"] = max(out["ibuf_p_ma"], out["ibuf_n_ma"])
+
+    # R1 runs from the tank_p half into the centre tap, R2 from the tap to the tank_n half
+    coil_p = measure.average(t, run["i(@r.xdut.xtank.r1[i])"], window_start, stop)
+    coil_n = measure.average(t, run["i(@r.xdut.xtank.r2[i])"], window_start, stop)
+    out["itail_ma"] = (coil_n - coil_p) * 1e3
+
     supply = measure.average(t, run["i(vdd)"], window_start, stop)
     reference = measure.average(t, run["i(vrefsup)"], window_start, stop)
     out["power_mw"] = -vdd * (supply + reference) * 1e3
