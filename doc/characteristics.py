@@ -67,6 +67,8 @@ ROWS = (
     Row("Tank amplitude, single-ended", "smaller side", "osc", "swing_v", "V", "extracted core", 3),
     Row("Envelope ripple", "last 10 ns of the run", "osc", "ripple_pct", "%", "extracted core", 2),
     Row("Output power per side", "weaker side, 50 ohm, 50 fF pad", "osc", "pout_min_dbm", "dBm", "extracted core", 2),
+    Row("Buffer DC current per side", "smaller side, oscillating", "osc", "ibuf_min_ma", "mA", "extracted core", 2),
+    Row("Tail current", "oscillating", "osc", "itail_ma", "mA", "extracted core", 2),
     Row("Supply power", "enabled, buffers and reference included", "osc", "power_mw", "mW", "extracted core", 2),
     Row("Supply current, disabled", "en low", "osc", "disabled_ua", "uA", "extracted core", 2),
     Row("Tail sideband rejection", "tone at 2f0 + 250 MHz into x", "sideband", "rejection_db", "dB",
