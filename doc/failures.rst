@@ -38,6 +38,15 @@ The output power at slow_hot misses the specification's -6 dBm. The buffers see 
 
 The drawn core gives -8.24 dBm at slow_hot with a tank amplitude of 0.231 V (clean-clone CI run of commit 1d428e5). No attempt was spent on the row since the core was drawn.
 
+The fifth attempt changed the buffer and its bias together. The buffer current had followed the corner (4.20 mA a side at slow_hot, 6.93 mA at fast_cold for a 6 mA design, clean-clone CI run of 9040827), because the 1.25 um diode replica differed from the buffer's 6 um fingers. The replica became exactly one buffer finger fed 1 mA through a 1:4 PMOS mirror, and the buffer eight 6 um fingers a side. Each step below is osc at slow_hot on the first drawn core, extracted with capacitance only:
+
+- 5a, eight plain fingers and a 80/1 um mirror. -7.80 dBm with 0.172 V of tank swing, below the 0.2 V row. About 0.9 mS of each buffer gate's 1.5 mS of tank loading is the Miller term, the drain swing on the pad capacitance fed back through Cgd, and the slow_hot swing falls about 0.1 V per mS of added load. The mirror also left saturation with vbuf at 0.91 V.
+- 5b, six plain fingers. -7.46 dBm at 0.214 V of swing. A plain common-source stage trades its own tank loading against its drive, and about -7.3 dBm is its ceiling at slow_hot.
+- 5c, eight fingers with a 3.2 um cap_cmim from each gate to the other side's drain (neutralization), the two Metal4 cross lines side by side. 0.265 V of swing but -8.40 dBm, because the adjacent lines put 49 fF between outp and outn. The lines 1.24 um apart gave -5.95 dBm, and 3 um apart and no longer than needed -5.60 dBm.
+- 5d, 14 um coupling capacitors and a 160/1 um mirror. -5.31 dBm, but 1.01 % of envelope ripple, because 800 um2 of mirror gate settled vbuf slowly after enable. A 160/0.5 um mirror gave -5.19 dBm and 0.39 % of ripple.
+
+With 5d the buffer current stayed within 7.74 to 9.72 mA over the four corners and the crossings fast_hot_low and slow_fast_passives (8.7 mA design, -11 to +12 %), and the output power was -2.41, -5.19, -2.70 and -0.98 dBm at tt, slow_hot, slow_cold and fast_cold, and -4.11 and -5.40 dBm at the two crossings. The loaded Q rose to 7.33 to 7.62, since the neutralized gates take 0.18 to 0.35 mS of the tank against 0.46 mS before. The larger gates lowered every code by about 0.8 GHz, which the tank coil takes back (below).
+
 Tune plateaus after the first code switch
 -----------------------------------------
 
@@ -96,3 +105,17 @@ CI time with the models
 -----------------------
 
 With the tuning and noise models, the third fault and the tail-share row, the clean-clone `.ci/run` of commit 1d428e5 took 34 min 13 s on 8 cores and 223 min of user CPU, against the 30 min aim. KLU for the transients, a 30 ns osc run and a kicked tune walk had cut the earlier benches from about 215 to about 142 CPU minutes, and the models added 81. Each rfmode=1 finger of the kit's RF card is a non-quasi-static PSP instance with its substrate network, and the core's 57 of them set the time of every step. signoff started the four tune corner walks, the longest runs, after the runs of every locked row. Cause: the per-finger core with two models that each repeat a driven sweep of it, and the longest runs started last. Fix: the tune corner runs and their rows moved to signoff/tidlo_core.toml, which runs beside the whole circuit's configuration, and the clean-clone `.ci/run` of b4fa2db took 27 min 51 s with 206 min of user CPU.
+
+Bank step for the passive crossings
+-----------------------------------
+
+The bank was widened so that code 7 covers the band with ss devices and bcs passives and code 0 with ff devices and wcs passives. Three tries failed first, each on the first drawn core with the earlier buffers:
+
+- LSB caps of 2.85 um, two 6.8 um switch fingers and a 1.9 um fixed capacitor gave a 210 MHz step in the tank bench at tt, but code 4 at Vctrl 0.6 V fell 280 MHz. The wider switch's off-state junction capacitance sits in series with each bank capacitor at every code. 2.7 um caps with two 6 um fingers gave 194 MHz.
+- With a 2.0 um fixed capacitor code 4 ran at 23.974 GHz on osc at tt, below the 24.00 GHz of function_typical, because the trim had been set low for margin at slow_fast_passives. The LSB went to 2.75 um with 6.1 um fingers and the fixed capacitor to 1.65 um.
+- The tune walk at slow_hot then failed with an envelope varying 1.01 % against 1 % on its plateau after a two-bit code change, since the larger bank dips the amplitude by about 30 % and takes about 3.5 ns to settle. The plateaus went from 5.5 to 6 ns, with the envelope limit unchanged.
+
+Redrawn core with its wiring resistance
+---------------------------------------
+
+The first redrawn core did not oscillate at tt with its resistance extracted (64 uV of swing against 0.194 V with capacitance only). Magic counts 9 ohm for each via from Via1 to Via4, and single vias put about 39 ohm on each varactor and buffer gate pad, 17 ohm on each pair drain and 31 ohm on each pair gate. An AC admittance check of the extracted tank gave +0.105 mS of net conductance with resistance against -1.83 mS without. Cause: RF connections drawn with single vias. Fix: via arrays on every RF connection, Metal2 and Metal3 along each pair finger, three gate contacts a finger, and larger s, x and bank stacks, which brought the net conductance to -0.27 mS. The same round found the vss exit from the buffers' strap at about 0.53 ohm of via stack, 8.5 mV at 16 mA, so the vss pin is now labelled on the strap itself, and a vsst stack of 30 vias a level at 0.9 ohm, so the stack was stretched under the filter capacitor to 111 vias a level. The wider straps and via arrays also lowered the capacitance-only frequency from 24.03 to 23.48 GHz.
