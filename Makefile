@@ -3,13 +3,17 @@ BUILD ?= build/signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup osc test pytest signoff gmid varactor gds plot plots characteristics clean
+.PHONY: setup osc wiring test pytest signoff gmid varactor gds plot plots characteristics clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 osc: gds
 	signoff sim signoff/tidlo.toml osc --corner tt
+
+# osc at tt with the core's wiring resistance extracted, outside CI
+wiring: gds
+	signoff sim benches/wiring.toml osc --corner tt --out build/wiring
 
 # always redrawn (a second), so that a patched copy never keeps a stale GDS
 gds:

@@ -11,19 +11,19 @@ XMn2 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn3 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn4 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 
-* tail, 11 reference fingers of 17 um (2.75 mA)
+* tail, 11 reference fingers of 17 um (2.75 mA), sources on the filter cap's plate (vsst)
 * fewer, wider fingers keep the extracted device count low
-XMt1 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt2 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt3 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt4 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt5 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt6 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt7 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt8 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt9 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt10 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt11 x vtail vss vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt1 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt2 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt3 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt4 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt5 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt6 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt7 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt8 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt9 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt10 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt11 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 
 * 2f0 filter capacitor, 3 ohm at 48 GHz
 XCt x vsst cap_cmim w=36u l=36u
@@ -69,7 +69,7 @@ XMvn16 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XCvc vctrl vss cap_cmim w=18u l=18u
 
 * fixed tank capacitance, differential, trims code 4 to the band centre
-XCfix tank_p tank_n cap_cmim w=3.3u l=3.3u
+XCfix tank_p tank_n cap_cmim w=1.9u l=1.9u
 
 * bank, 4:2:1
 Xbit0 vdd vss b0 tank_p tank_n tidlo_bank_unit
@@ -80,31 +80,39 @@ Xbit2b vdd vss b2 tank_p tank_n tidlo_bank_unit
 Xbit2c vdd vss b2 tank_p tank_n tidlo_bank_unit
 Xbit2d vdd vss b2 tank_p tank_n tidlo_bank_unit
 
-* output buffers, 6 mA each from vbuf, five 6 um fingers a side
-* the coupling cap is 5x the buffer's gate so that most of the tank swing reaches it
+* output buffers, 8 mA each from vbuf, eight 6 um fingers a side
+* the coupling cap is 3.5x the buffer's gate; a larger one passes more of the buffer's
+* miller loss back to the tank, against the loaded Q of 6 at fast_cold
 XCbp tank_p gbp cap_cmim w=12u l=12u
 XCbn tank_n gbn cap_cmim w=12u l=12u
-XRbp gbp vbuf vss rppd w=0.5u l=8u
-XRbn gbn vbuf vss rppd w=0.5u l=8u
+XRbp gbp vbuf vss rppd w=0.5u l=12u
+XRbn gbn vbuf vss rppd w=0.5u l=12u
 XMbp1 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbp2 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbp3 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbp4 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbp5 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp6 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp7 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp8 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbn1 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbn2 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbn3 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbn4 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbn5 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn6 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn7 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn8 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 .ends tidlo_core
 
-* one LSB: cmim, switch, cmim, about 150 MHz of step
+* one LSB: cmim, switch, cmim
 .subckt tidlo_bank_unit vdd vss bit tank_p tank_n
-XCa tank_p da cap_cmim w=2.2u l=2.2u
-XCb tank_n db cap_cmim w=2.2u l=2.2u
+XCa tank_p da cap_cmim w=2.85u l=2.85u
+XCb tank_n db cap_cmim w=2.85u l=2.85u
 
-* switch on-resistance scaled with the caps, one 8 um finger
-XMsw da gate db vss sg13_lv_nmos w=8u l=0.13u ng=1 pre_layout=0 rfmode=1
+* switch on-resistance scaled with the caps, two 6.8 um fingers
+XMsw1 da gate db vss sg13_lv_nmos w=6.8u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMsw2 da gate db vss sg13_lv_nmos w=6.8u l=0.13u ng=1 pre_layout=0 rfmode=1
 XRg bit gate vss rppd w=0.5u l=10u
 XRa bitb da vss rppd w=0.5u l=10u
 XRb bitb db vss rppd w=0.5u l=10u

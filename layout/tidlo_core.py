@@ -10,22 +10,20 @@ SIZES = {
     "pair": dict(w=7.0, l=0.13, fingers=4),
     "tail": dict(w=17.0, l=0.5, fingers=11),
     "var": dict(w=4.0, l=0.13, rows=2, per_row=8),
-    "buf": dict(w=6.0, l=0.13, fingers=5),
-    "sw": dict(w=8.0, l=0.13, fingers=1),
+    "buf": dict(w=6.0, l=0.13, fingers=8),
+    "sw": dict(w=6.8, l=0.13, fingers=2),
     "inv_p": dict(w=0.6, l=0.13),
     "inv_n": dict(w=0.3, l=0.13),
     "c_tail": (36.0, 36.0),
     "c_var": (17.0, 17.0),
     "c_vc": (18.0, 18.0),
-    "c_fix": (3.3, 3.3),
+    "c_fix": (1.9, 1.9),
     "c_buf": (12.0, 12.0),
-    "c_bank": (2.2, 2.2),
+    "c_bank": (2.85, 2.85),
     "r_var": (0.5, 3.0),
-    "r_buf": (0.5, 8.0),
+    "r_buf": (0.5, 12.0),
     "r_bank": (0.5, 10.0),
-    "bank_left": ["Xbit2a", "Xbit1a", "Xbit2b"],
-    "bank_middle": ["Xbit0"],
-    "bank_right": ["Xbit2c", "Xbit1b", "Xbit2d"],
+    "bank": ["Xbit2a", "Xbit2b", "Xbit2c", "Xbit2d", "Xbit1a", "Xbit1b", "Xbit0"],
 }
 
 GRID = 0.005
@@ -43,17 +41,14 @@ METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 VIAS = [("V1", 0.19, 0.29, 0.05), ("V2", 0.19, 0.29, 0.05), ("V3", 0.19, 0.29, 0.05),
         ("V4", 0.19, 0.29, 0.05), ("TV1", 0.42, 0.42, 0.42), ("TV2", 0.9, 1.06, 0.5)]
 
-# control lines, bottom to top
-LINES = ["vbuf", "vctrl", "b0", "b1", "b2", "vdd", "vss"]
+# half gap between the tank plates, inner edge of the device halves, bank row pitch
+GAP = 1.1
+INNER = 1.2
+PITCH = 8.6
 
 
 def snap(v):
     return round(round(v / GRID) * GRID, 4)
-
-
-def line_y(net):
-    k = LINES.index(net)
-    return 0.2 + 0.5 * k, 0.46 + 0.5 * k
 
 
 def make_pcells(specs):
@@ -136,11 +131,6 @@ class Drawing:
         for i in range(i0, i1):
             self.vias(METALS[i], x0, y0, x1, y1, ex, ey)
 
-    def drop(self, net, x, y_top):
-        y0, y1 = line_y(net)
-        self.rect("M3", x - 0.15, y0, x + 0.15, y_top)
-        self.vias("M2", x - 0.15, y0, x + 0.15, y1, ex=0.0, ey=0.035)
-
 
 def mos_geometry(x0, y0, w, l, ng):
     pitch = l + 0.38
@@ -196,313 +186,202 @@ def place_cap(d, dev, key, xc, yc):
     return (x0, y0, x0 + w, y0 + l), (x0 + t[0], y0 + t[1], x0 + t[2], y0 + t[3])
 
 
-RC = 17.0
-TRUNK = {"vdd": -16.0, "vss": -15.25, "b2": -14.5, "b1": -13.75, "b0": -13.0}
-TW = 0.175
-HU = 12.2
 
 
-def draw_bank_stack(d, dev, centre, y_base, units, upper_side, tm2_top, tm1_top, upper_band):
+def width_of(dev):
+    return mos_geometry(0, 0, dev["w"], dev["l"], dev.get("fingers", dev.get("per_row", 1)))[2][2]
+
+
+class Lanes:
+    def __init__(self, x_inverter):
+        self.b0, self.b1, self.b2 = x_inverter - 7.0, x_inverter - 7.75, x_inverter - 8.5
+        self.vss = x_inverter - 10.5
+        self.vdd = x_inverter - 12.5
+        self.vctrl = x_inverter - 15.0
+
+
+def draw_bank_unit(d, dev, inst, yb, lanes):
     S = SIZES
-    d.ox = centre
-    L_rb = S["r_bank"][1]
-    top = y_base + HU * len(units)
-    for name in TRUNK:
-        d.drop(name, TRUNK[name], top)
+    sw, cb, rl = S["sw"], S["c_bank"][0], S["r_bank"][1]
+    xc = cb / 2 + 1.2
+    x_in = xc + cb / 2 + 0.9
+    nx0 = -(x_in + rl + 0.56) - 3.0
+    bit = "b" + inst[4]
 
-    def tap(net, y, x_to, layer="M1"):
-        x = TRUNK[net]
-        d.stack(layer, "M3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        d.rect(layer, min(x - 0.2, x_to), y - 0.15, max(x + 0.2, x_to), y + 0.15)
+    # switch, even strips da to the left cap, odd strips db to the right one
+    sx0, sy0 = snap(-width_of(sw) / 2), yb + 0.8
+    strips, gates, _ = mos_geometry(sx0, sy0, sw["w"], sw["l"], sw["fingers"])
+    d.place(dev["sw_dev"], sx0, sy0)
+    sy1 = sy0 + sw["w"]
+    gbar = gate_bar(d, gates, sy0, "bottom")
+    bar = (sy1 + 0.3, sy1 + 0.6)
+    for k, st in enumerate(strips):
+        if k % 2 == 0:
+            strap(d, st, sy0, sy1, top="M2", m2=(sy0 + 0.05, bar[1]))
+        else:
+            strap(d, st, sy0, sy1, top="M3", m3=(sy0 + 0.05, bar[1]))
+    d.rect("M2", -x_in - 0.15, bar[0], max(st[1] for st in strips[::2]), bar[1])
+    d.rect("M3", min(st[0] for st in strips[1::2]), bar[0], x_in + 0.15, bar[1])
 
-    cb_w, cb_l = S["c_bank"]
-    pad = max(1.9, cb_w, cb_l) / 2
-    for u, inst in enumerate(units):
-        bit = "b" + inst[4]
-        yb = y_base + u * HU
+    # caps on the plates
+    cy = sum(bar) / 2
+    pad = max(1.9, cb) / 2
+    for side, lo in ((-1, "M2"), (1, "M3")):
+        place_cap(d, dev, "c_bank", side * xc, cy)
+        d.rect("TM1", side * xc - pad, cy - pad, side * xc + pad, cy + pad)
+        d.vias("TM1", side * xc - pad, cy - pad, side * xc + pad, cy + pad)
+        d.stack(lo, "M5", side * xc - 0.3, bar[0] - 0.15, side * xc + 0.3, bar[1] + 0.15)
 
-        # resistors
-        g_l, g_r = rppd_rotated(d, dev["r_bank"], -0.6, yb + 0.5, L_rb)
-        a_l, a_r = rppd_rotated(d, dev["r_bank"], -2.2, yb + 1.9, L_rb)
-        b_l, b_r = rppd_rotated(d, dev["r_bank"], 2.2 + L_rb, yb + 1.9, L_rb)
+    # resistors
+    g_l, g_r = rppd_rotated(d, dev["r_bank"], -x_in - 0.28, yb + 0.2, rl)
+    a_l, a_r = rppd_rotated(d, dev["r_bank"], -x_in - 0.28, yb + 2.0, rl)
+    b_l, b_r = rppd_rotated(d, dev["r_bank"], x_in + rl + 0.28, yb + 2.0, rl)
+    d.rect("M1", g_r[0] - 0.15, gbar[1], gbar[0], gbar[3])
+    contact_pad(d, a_r[0], a_r[1])
+    d.rect("M2", a_r[0] - 0.15, a_r[1], a_r[0] + 0.15, bar[1])
+    contact_pad(d, b_l[0], b_l[1], hi="M3")
+    d.rect("M3", b_l[0] - 0.15, b_l[1], b_l[0] + 0.15, bar[1])
 
-        # switch
-        sw = S["sw"]
-        width = mos_geometry(0, 0, sw["w"], sw["l"], sw["fingers"])[2][2]
-        sx0, sy0 = snap(-width / 2), yb + 3.4
-        s_strips, s_gates, _ = mos_geometry(sx0, sy0, sw["w"], sw["l"], sw["fingers"])
-        d.place(dev["sw_dev"], sx0, sy0)
-        sy1 = sy0 + sw["w"]
-        gbar = gate_bar(d, s_gates, sy0, "bottom")
-        d.rect("M1", g_r[0] - 0.13, g_r[1] - 0.23, g_r[0] + 0.13, gbar[3])
-        d.rect("M1", g_r[0] - 0.13, gbar[1], gbar[2], gbar[3])
-        da_y = (sy1 + 0.3, sy1 + 0.6)
-        for k, st in enumerate(s_strips):
-            if k % 2 == 0:
-                strap(d, st, sy0, sy1, top="M2", m2=(sy0 + 0.05, da_y[1]))
-            else:
-                strap(d, st, sy0, sy1, top="M3", m3=(sy0 + 0.05, da_y[1]))
+    # bitb on Metal4 under the switch
+    bb = (yb + 1.2, yb + 1.5)
+    dx = (nx0 + 0.53, nx0 + 0.79)
+    d.rect("M4", dx[0] - 0.02, bb[0], b_r[0] + 0.15, bb[1])
+    for end in (a_l, b_r):
+        contact_pad(d, end[0], end[1], hi="M4")
+        d.rect("M4", end[0] - 0.15, bb[0], end[0] + 0.15, end[1])
 
-        # da to XCa, db to XCb
-        d.rect("M2", -RC - 0.3, da_y[0], s_strips[0][1], da_y[1])
-        contact_pad(d, a_r[0], a_r[1])
-        d.rect("M2", a_r[0] - 0.15, a_r[1], a_r[0] + 0.15, da_y[1])
-        d.rect("M3", s_strips[1][0], da_y[0], RC + 0.3, da_y[1])
-        contact_pad(d, b_l[0], b_l[1], hi="M3")
-        d.rect("M3", b_l[0] - 0.15, b_l[1], b_l[0] + 0.15, da_y[1])
+    # inverter
+    ny0, py0 = yb + 3.3, yb + 5.4
+    d.place(dev["inv_n"], nx0, ny0)
+    d.place(dev["inv_p"], nx0, py0)
+    wn, wp = S["inv_n"]["w"], S["inv_p"]["w"]
+    gx = nx0 + 0.34
+    d.rect("GatPoly", gx, ny0 + wn + 0.18, gx + 0.13, py0 - 0.18)
+    gc = gx + 0.065
+    d.rect("GatPoly", gc - 0.15, yb + 4.3, gc + 0.15, yb + 4.7)
+    d.rect("Cont", gc - 0.08, yb + 4.42, gc + 0.08, yb + 4.58)
+    d.rect("M1", gc - 0.18, yb + 4.35, gc + 0.18, yb + 4.65)
+    d.stack("M1", "M2", dx[0], ny0 - 0.05, dx[1], ny0 + wn + 0.05, ex=0.035)
+    d.stack("M1", "M2", dx[0], py0, dx[1], py0 + wp, ex=0.035)
+    d.rect("M2", dx[0] - 0.02, bb[0] - 0.1, dx[1] + 0.02, py0 + wp)
+    d.stack("M2", "M4", dx[0] - 0.02, bb[0] - 0.1, dx[1] + 0.02, bb[1] + 0.1, ex=0.05)
+    sx = (nx0 + 0.02, nx0 + 0.28)
+    d.rect("M1", sx[0], ny0, sx[1], ny0 + wn)
+    d.rect("M1", sx[0], py0, sx[1], py0 + wp)
 
-        # bank caps
-        cyc = sum(da_y) / 2
-        for side in (-1, 1):
-            place_cap(d, dev, "c_bank", side * RC, cyc)
-            d.rect("TM1", side * RC - pad, cyc - pad, side * RC + pad, cyc + pad)
-            d.stack("M2" if side < 0 else "M3", "M5", side * RC - 0.3, da_y[0] - 0.15,
-                    side * RC + 0.3, da_y[1] + 0.15)
-            if side != upper_side:
-                d.vias("TM1", side * RC - pad, cyc - pad, side * RC + pad, cyc + pad)
+    # taps and control lines
+    d.place(dev["ptap_bank"], nx0 - 2.6, yb + 3.06)
+    d.place(dev["ntap_bank"], nx0 - 1.6, yb + 5.2)
+    d.rect("NWell", nx0 - 1.84, yb + 4.96, nx0 + 1.12, yb + 6.44)
 
-        # bitb
-        bb_y = (yb + 1.35, yb + 1.6)
-        d.rect("M2", a_l[0] - 0.15, bb_y[0], b_r[0] + 0.15, bb_y[1])
-        for end in (a_l, b_r):
-            contact_pad(d, end[0], end[1])
-            d.rect("M2", end[0] - 0.15, bb_y[0], end[0] + 0.15, end[1])
+    def tap(x, y, x_to):
+        d.stack("M1", "M3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        d.rect("M1", min(x - 0.2, x_to), y - 0.15, max(x + 0.2, x_to), y + 0.15)
 
-        # inverter
-        nx0, ny0 = -6.0, yb + 3.3
-        px0, py0 = -6.0, yb + 5.4
-        d.place(dev["inv_n"], nx0, ny0)
-        d.place(dev["inv_p"], px0, py0)
-        wn, wp = S["inv_n"]["w"], S["inv_p"]["w"]
-        gx = nx0 + 0.34
-        d.rect("GatPoly", gx, ny0 + wn + 0.18, gx + 0.13, py0 - 0.18)
-        gc = gx + 0.065
-        d.rect("GatPoly", gc - 0.15, yb + 4.3, gc + 0.15, yb + 4.7)
-        d.rect("Cont", gc - 0.08, yb + 4.42, gc + 0.08, yb + 4.58)
-        d.rect("M1", gc - 0.18, yb + 4.35, gc + 0.18, yb + 4.65)
-        dx = (nx0 + 0.58 - 0.05, nx0 + 0.58 + 0.21)
-        d.stack("M1", "M2", dx[0], ny0 - 0.05, dx[1], ny0 + wn + 0.05, ex=0.035)
-        d.stack("M1", "M2", dx[0], py0, dx[1], py0 + wp, ex=0.035)
-        d.rect("M2", dx[0] - 0.02, bb_y[0], dx[1] + 0.02, py0 + wp)
-        sx = (nx0 + 0.07 - 0.05, nx0 + 0.07 + 0.21)
-        d.rect("M1", sx[0], ny0, sx[1], ny0 + wn)
-        d.rect("M1", sx[0], py0, sx[1], py0 + wp)
+    tap(lanes.vss, yb + 3.45, sx[1])
+    tap(lanes.vdd, yb + 5.7, sx[1])
+    tap(getattr(lanes, bit), yb + 4.5, gc)
+    tap(getattr(lanes, bit), g_l[1], g_l[0] + 0.15)
+    contact_pad(d, g_l[0], g_l[1], lo="M1", hi="M1")
 
-        # taps
-        d.place(dev["ptap_bank"], -8.6, yb + 3.06)
-        d.place(dev["ntap_bank"], -7.6, yb + 5.2)
-        d.rect("NWell", -7.84, yb + 4.96, px0 + 0.81 + 0.31, yb + 6.44)
-        tap("vss", yb + 3.45, sx[1])
-        tap("vdd", yb + 5.7, sx[1])
-        tap(bit, yb + 4.5, gc)
-        tap(bit, g_l[1], g_l[0] + 0.15)
-        contact_pad(d, g_l[0], g_l[1], lo="M1", hi="M1")
-
-        # Inner nets carry schematic names, or the extracted switch would lose its rfmode=1.
-        inner = inst.lower() + "/"
-        d.label("M1", inner + "gate", g_r[0], (g_r[1] + gbar[1]) / 2)
-        d.label("M2", inner + "da", -RC + 1.0, sum(da_y) / 2)
-        d.label("M3", inner + "db", RC - 1.0, sum(da_y) / 2)
-        d.label("M2", inner + "bitb", 0.0, sum(bb_y) / 2)
-
-    # cap columns
-    y_cap0 = y_base + 3.4 + S["sw"]["w"] + 0.45 - pad
-    xu, xl = upper_side * RC, -upper_side * RC
-    d.rect("TM1", xu - 1.2, y_cap0, xu + 1.2, tm1_top)
-    d.vias("TM1", xu - 1.2, upper_band[0], xu + 1.2, upper_band[1])
-    d.rect("TM2", xl - 1.2, y_cap0, xl + 1.2, tm2_top)
-    d.ox = 0.0
-    return top
+    # Inner nets carry schematic names, or the extracted switch would lose its rfmode=1.
+    inner = inst.lower() + "/"
+    d.label("M1", inner + "gate", -1.0, sum(gbar[1::2]) / 2)
+    d.label("M2", inner + "da", -1.2, cy)
+    d.label("M3", inner + "db", 1.2, cy)
+    d.label("M4", inner + "bitb", -8.0, sum(bb) / 2)
+    return cy + max(pad, cb / 2 + 0.6)
 
 
-def draw_side(d, dev, side, out, upper_band, x_inner):
+def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     S = SIZES
-    m = side
+    vr, bf = S["var"], S["buf"]
+    cvw, cvl = S["c_var"]
+    cbw, cbl = S["c_buf"]
 
     def hrect(layer, a, b, y0, y1):
         d.rect(layer, m * a, y0, m * b, y1)
 
-    def place_at(key, a, width, y):
-        d.place(dev[key], a if m > 0 else -a - width, y)
-        return a if m > 0 else -a - width
+    def left_x(width):
+        return -INNER - width if m < 0 else INNER
 
-    cvw, cvl = S["c_var"]
-    cbw, cbl = S["c_buf"]
-    vr = S["var"]
-    bf = S["buf"]
-    vw_x = mos_geometry(0, 0, vr["w"], vr["l"], vr["per_row"])[2][2]
-    bw_x = mos_geometry(0, 0, bf["w"], bf["l"], bf["fingers"])[2][2]
+    def gate_column(gb, y0, edge):
+        hrect("M1", min(abs(gb[0]), abs(gb[2])), edge + 0.88, gb[1], gb[3])
+        hrect("M1", edge + 0.28, edge + 0.88, y0 - 0.65, gb[3])
+        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.65, m * (edge + 0.88), y0 - 0.05)
 
-    # varactors
-    a_in = x_inner + 2.6
-    v_edge = a_in + vw_x
-    var_cx = v_edge + 0.88 + cvw / 2 + 0.55
-    v_rows = [21.4 + r * 5.6 for r in range(vr["rows"])]
-    place_cap(d, dev, "c_var", m * var_cx, v_rows[0] - 1.0 + cvl / 2)
-    plate = var_cx - cvw / 2 - 0.6
-    for y0 in v_rows:
-        x0 = place_at("var_row", a_in, vw_x, y0)
+    # varactor rows
+    vw = width_of(vr)
+    v_edge = INNER + vw
+    rows = [r0 + 5.6 * k for k in range(vr["rows"])]
+    for y0 in rows:
+        x0 = left_x(vw)
+        d.place(dev["var_row"], x0, y0)
         v_strips, v_gates, _ = mos_geometry(x0, y0, vr["w"], vr["l"], vr["per_row"])
-        gb = gate_bar(d, v_gates, y0, "bottom")
-        hrect("M1", min(abs(gb[0]), abs(gb[2])), v_edge + 0.88, gb[1], gb[3])
-        hrect("M1", v_edge + 0.28, v_edge + 0.88, y0 - 0.65, gb[3])
-        d.stack("M1", "M5", m * (v_edge + 0.28), y0 - 0.65, m * (v_edge + 0.88), y0 - 0.05)
-        hrect("M5", v_edge + 0.3, plate + 0.05, y0 - 0.65, y0 - 0.05)
+        gate_column(gate_bar(d, v_gates, y0, "bottom"), y0, v_edge)
         for st in v_strips:
             strap(d, st, y0, y0 + vr["w"], top="M2", m2=(y0 + 0.05, y0 + vr["w"] + 0.6))
-        hrect("M2", a_in - 0.03, v_edge + 0.03, y0 + vr["w"] + 0.3, y0 + vr["w"] + 0.6)
-    vtop = v_rows[-1] + vr["w"]
+        hrect("M2", INNER - 0.03, v_edge + 0.03, y0 + vr["w"] + 0.3, y0 + vr["w"] + 0.6)
+        xc = m * (INNER + vw / 2)
+        d.vias("M2", xc - 0.3, y0 + vr["w"] + 0.3, xc + 0.3, y0 + vr["w"] + 0.6, ex=0.05, ey=0.055)
+    top = rows[-1] + vr["w"] + 0.3
+    d.rect("M3", m * (INNER + vw / 2) - 0.3, rows[0] + vr["w"] + 0.3, m * (INNER + vw / 2) + 0.3, top)
 
-    # vctrl
-    xc_v = m * (a_in + vw_x / 2)
-    top_bar = vtop + 0.6
-    for y0 in v_rows:
-        d.vias("M2", xc_v - 0.3, y0 + vr["w"] + 0.3, xc_v + 0.3, y0 + vr["w"] + 0.6, ex=0.05, ey=0.055)
-    d.rect("M3", xc_v - 0.3, v_rows[0] + vr["w"] + 0.3, xc_v + 0.3, top_bar)
-    hrect("M3", a_in - 1.05, a_in + vw_x / 2 + 0.3, top_bar - 0.3, top_bar)
-    d.drop("vctrl", m * (a_in - 0.9), top_bar)
-
-    # n-well and tap
-    hrect("NWell", a_in - 2.9, v_edge + 0.31, v_rows[0] - 0.31, vtop + 0.31)
-    xt = m * (a_in - 2.1)
-    d.place(dev["ntap_var"], xt - 0.5, v_rows[0])
-    d.stack("M1", "M3", xt - 0.35, v_rows[0] + 0.3, xt + 0.35, v_rows[0] + 0.9)
-    d.drop("vdd", xt, v_rows[0] + 0.9)
-
-    # gate resistor under the cap
-    rx = m * (plate + 2.35) - 0.25
-    ry = v_rows[1] - 3.63
-    d.place(dev["r_var"], rx, ry)
-    top_c = ry + S["r_var"][1] + 0.28
-    d.stack("M1", "M5", rx - 0.05, top_c - 0.3, rx + 0.55, top_c + 0.3)
-    contact_pad(d, rx + 0.25, ry - 0.28, hi="M3", half=0.15, half_y=0.25)
-    d.drop("vss", rx + 0.25, ry - 0.28)
-
-    # buffer cap
-    _, btm1 = place_cap(d, dev, "c_buf", m * var_cx, 4.0 + cbl / 2)
-    d.rect("TM1", m * var_cx - 3.0, btm1[1], m * var_cx + 3.0, upper_band[1])
-    d.vias("TM1", m * var_cx - 3.0, upper_band[0], m * var_cx + 3.0, upper_band[1])
-    bplate = var_cx - cbw / 2 - 0.6
+    # coupling cap, gate resistor to vss under it
+    x_cap = v_edge + 1.2
+    place_cap(d, dev, "c_var", m * (x_cap + cvw / 2), r0 - 0.2 + cvl / 2)
+    cap_tm1 = (x_cap + 0.665, r0 + 0.465, x_cap + cvw - 0.665, r0 - 0.2 + cvl - 0.665)
+    d.vias("TM1", m * cap_tm1[0], cap_tm1[1], m * cap_tm1[2], cap_tm1[3])
+    rx = m * (v_edge + 3.0) - 0.25
+    d.place(dev["r_var"], rx, r0 + 0.8)
+    yb = r0 + 0.8 - 0.28
+    d.stack("M1", "M5", rx - 0.05, yb - 0.3, rx + 0.55, yb + 0.3)
+    yt = r0 + 0.8 + S["r_var"][1] + 0.28
+    contact_pad(d, rx + 0.25, yt)
+    d.rect("M2", rx + 0.1, yt, rx + 0.4, vss_bar[1])
 
     # buffer
-    by0 = 6.2
+    bw = width_of(bf)
+    b_edge = INNER + bw
     by1 = by0 + bf["w"]
-    b_in = bplate - 2.2 - bw_x
-    x0 = place_at("buf_dev", b_in, bw_x, by0)
+    x0 = left_x(bw)
+    d.place(dev["buf_dev"], x0, by0)
     b_strips, b_gates, _ = mos_geometry(x0, by0, bf["w"], bf["l"], bf["fingers"])
-    gb = gate_bar(d, b_gates, by0, "bottom")
-    hrect("M1", min(abs(gb[0]), abs(gb[2])), bplate - 0.7, gb[1], gb[3])
-    hrect("M1", bplate - 1.3, bplate - 0.7, by0 - 0.65, gb[3])
-    d.stack("M1", "M5", m * (bplate - 1.3), by0 - 0.65, m * (bplate - 0.7), by0 - 0.05)
-    hrect("M5", bplate - 0.8, bplate + 0.05, by0 - 0.65, by0 - 0.05)
-    vss_bar = (by1 + 0.3, by1 + 0.7)
-    out_bar = (by1 + 1.0, by1 + 1.4)
+    gate_column(gate_bar(d, b_gates, by0, "bottom"), by0, b_edge)
+    out_bar = (by1 + 3.6, by1 + 4.8)
     for k, st in enumerate(b_strips):
         if k % 2 == 0:
             strap(d, st, by0, by1, top="M2", m2=(by0 + 0.05, vss_bar[1]))
         else:
             strap(d, st, by0, by1, top="M3", m3=(by0 + 0.05, out_bar[1]))
-    ox = (min(b_strips[0][0], b_strips[-1][0]), max(b_strips[0][1], b_strips[-1][1]))
+            d.vias("M3", st[0], out_bar[0], st[1], out_bar[1], ex=0.035, ey=0.05)
+    odd = b_strips[1::2]
+    ox = (min(min(s) for s in odd), max(max(s) for s in odd))
     d.rect("M3", ox[0], out_bar[0], ox[1], out_bar[1])
-    d.label("M3", out, (ox[0] + ox[1]) / 2, sum(out_bar) / 2)
-    hrect("M2", b_in - 1.0, b_in + bw_x + 0.03, vss_bar[0], vss_bar[1])
-    xs = m * (b_in - 0.7)
-    d.drop("vss", xs, vss_bar[1])
-    d.vias("M2", xs - 0.15, vss_bar[0], xs + 0.15, vss_bar[1], ex=0.0, ey=0.05)
+    d.rect("M4", ox[0], out_bar[0], ox[1], out_bar[1])
+    d.label("M4", "outn" if m < 0 else "outp", sum(ox) / 2, sum(out_bar) / 2)
 
-    # buffer tap
-    d.place(dev["ptap_buf"], m * (b_in + bw_x / 2) - 1.5, by0 - 1.9)
-    ptap_m1 = (by0 - 1.9 + 0.09, by0 - 1.9 + 0.69)
-    hrect("M1", b_in - 0.85, b_in + bw_x / 2 + 1.4, ptap_m1[0], ptap_m1[1])
-    d.stack("M1", "M3", xs - 0.15, ptap_m1[0], xs + 0.15, ptap_m1[1], ex=0.0, ey=0.05)
+    x_cap = b_edge + 1.2
+    place_cap(d, dev, "c_buf", m * (x_cap + cbw / 2), by0 - 1.0 + cbl / 2)
+    d.vias("TM1", m * (x_cap + 0.665), by0 - 0.335, m * (x_cap + cbw - 0.665), by0 - 1.665 + cbl)
 
-    # bias resistor
-    rx = m * (b_in - 2.0) - 0.25
-    d.place(dev["r_buf"], rx, by0 + 0.4)
-    d.rect("M1", rx + 0.02, gb[1], rx + 0.48, by0 + 0.4 - 0.13)
-    hrect("M1", b_in - 2.0 - 0.25, min(abs(gb[0]), abs(gb[2])), gb[1], gb[3])
-    vbuf_y = by0 + 0.4 + S["r_buf"][1] + 0.28
-    contact_pad(d, rx + 0.25, vbuf_y, hi="M3", half=0.15, half_y=0.25)
-    d.drop("vbuf", rx + 0.25, vbuf_y)
-    return var_cx + cvw / 2 + 0.6
+    # bias resistor under the cap, vbuf down its outer end
+    rl = S["r_buf"][1]
+    inner_x = b_edge + 1.1
+    if m < 0:
+        r_in, r_out = rppd_rotated(d, dev["r_buf"], -inner_x - 0.28, by1 + 5.4, rl)[::-1]
+    else:
+        r_in, r_out = rppd_rotated(d, dev["r_buf"], inner_x + rl + 0.28, by1 + 5.4, rl)
+    d.stack("M1", "M5", r_in[0] - 0.3, r_in[1] - 0.3, r_in[0] + 0.3, r_in[1] + 0.3)
+    contact_pad(d, r_out[0], r_out[1], hi="M3")
+    d.rect("M3", r_out[0] - 0.15, vbuf_y[0], r_out[0] + 0.15, r_out[1])
+    d.stack("M3", "M4", r_out[0] - 0.3, vbuf_y[0], r_out[0] + 0.3, vbuf_y[1])
+    return x_cap + cbw + 0.6, r_out[0], top
 
 
-def draw(out_path):
+def draw_pair(d, dev, yp):
     S = SIZES
-    tail_w = mos_geometry(0, 0, S["tail"]["w"], S["tail"]["l"], S["tail"]["fingers"])[2][2]
-    specs = {
-        "pair_finger": ("nmos", dict(w=f"{S['pair']['w']}u", l=f"{S['pair']['l']}u", ng="1")),
-        "tail_dev": ("nmos", dict(w=f"{S['tail']['w'] * S['tail']['fingers']:g}u", l=f"{S['tail']['l']}u",
-                                  ng=str(S["tail"]["fingers"]))),
-        "var_row": ("pmos", dict(w=f"{S['var']['w'] * S['var']['per_row']:g}u", l=f"{S['var']['l']}u",
-                                 ng=str(S["var"]["per_row"]))),
-        "buf_dev": ("nmos", dict(w=f"{S['buf']['w'] * S['buf']['fingers']:g}u", l=f"{S['buf']['l']}u",
-                                 ng=str(S["buf"]["fingers"]))),
-        "sw_dev": ("nmos", dict(w=f"{S['sw']['w'] * S['sw']['fingers']:g}u", l=f"{S['sw']['l']}u",
-                                ng=str(S["sw"]["fingers"]))),
-        "inv_p": ("pmos", dict(w=f"{S['inv_p']['w']}u", l=f"{S['inv_p']['l']}u", ng="1")),
-        "inv_n": ("nmos", dict(w=f"{S['inv_n']['w']}u", l=f"{S['inv_n']['l']}u", ng="1")),
-        "r_var": ("rppd", dict(w=f"{S['r_var'][0]}u", l=f"{S['r_var'][1]}u")),
-        "r_buf": ("rppd", dict(w=f"{S['r_buf'][0]}u", l=f"{S['r_buf'][1]}u")),
-        "r_bank": ("rppd", dict(w=f"{S['r_bank'][0]}u", l=f"{S['r_bank'][1]}u")),
-        "ntap_bank": ("ntap1", dict(w="1u", l="1u")),
-        "ptap_bank": ("ptap1", dict(w="0.78u", l="0.78u")),
-        "ptap_tail": ("ptap1", dict(w=f"{tail_w - 0.4:.2f}u", l="0.78u")),
-        "ptap_buf": ("ptap1", dict(w="3u", l="0.78u")),
-        "ntap_var": ("ntap1", dict(w="1u", l=f"{5.6 * (S['var']['rows'] - 1) + S['var']['w']:g}u")),
-    }
-    for key in ("c_tail", "c_var", "c_vc", "c_fix", "c_buf", "c_bank"):
-        specs[key] = ("cmim", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
-
-    dev = make_pcells(specs)
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    top = lib.new_cell("tidlo_core")
-    for c in dev.values():
-        lib.add(c)
-    d = Drawing(top)
-
-    # rail bands
-    lower = (38.5, 43.3)
-    upper = (45.5, 50.3)
-    y_top = upper[1]
-    col = (7.2, 9.2)
-
-    # tail
-    tl = S["tail"]
-    tx0, ty0 = snap(-tail_w / 2), 5.2
-    t_strips, t_gates, t_act = mos_geometry(tx0, ty0, tl["w"], tl["l"], tl["fingers"])
-    d.place(dev["tail_dev"], tx0, ty0)
-    ty1 = ty0 + tl["w"]
-    xb = (1.0, 3.0)
-    d.stack("M4", "M5", t_act[0] + 0.05, xb[0], 10.0, xb[1])
-    d.rect("M5", 2.0, 0.0, 5.0, xb[1])
-    d.label("M5", "x", 3.5, 0.5)
-    ptx = snap((tail_w - 0.4) / 2)
-    d.place(dev["ptap_tail"], -ptx, 3.6)
-    vy = line_y("vss")
-    d.rect("M2", t_act[0] - 0.2, vy[0], t_act[2] + 0.2, 4.5)
-    d.vias("M1", -ptx + 0.12, 3.69, ptx - 0.12, 4.29)
-    for k, st in enumerate(t_strips):
-        if k % 2 == 0:
-            strap(d, st, ty0, ty1, top="M2", m2=(vy[0], ty1 - 0.05))
-        else:
-            strap(d, st, ty0, ty1, top="M3", m3=(xb[0], ty1 - 0.05))
-            d.vias("M3", st[0], xb[0], st[1], xb[1], ex=0.035, ey=0.05)
-    bar = gate_bar(d, t_gates, ty1, "top")
-    d.label("M1", "vtail", 0.0, (bar[1] + bar[3]) / 2)
-
-    # XCt beside the tail
-    ct_w, ct_l = S["c_tail"]
-    ct_mim, ct_tm1 = place_cap(d, dev, "c_tail", 11.5 + ct_w / 2, 2.0 + ct_l / 2)
-    d.vias("M5", 8.0, xb[0], 10.0, xb[1])
-    d.rect("TM1", 8.0, xb[0], ct_tm1[0] + 2.5, ct_tm1[1] + 2.5)
-    vx = (ct_mim[0] + ct_mim[2]) / 2
-    d.rect("M5", vx - 2.0, 0.0, vx + 2.0, ct_mim[1])
-    d.label("M5", "vsst", vx, 0.5)
-
-    # cross-coupled pair, ABBABAAB
     pr = S["pair"]
-    yp = ty1 + 1.8
     n_f = 2 * pr["fingers"]
     pitch = 1.5
     span_x = (n_f - 1) * pitch + 0.81
@@ -537,7 +416,8 @@ def draw(out_path):
             d.rect("M1", gc - 0.13, gB[0], gc + 0.13, yp - 0.2)
     xmin, xmax = -span_x / 2 - 0.1, span_x / 2 + 0.1
 
-    # tank columns
+    # drains and cross-coupled gates up to the plates, tank_p on the left
+    col = (7.2, 9.2)
     d.rect("M1", -col[1], gB[0], xmax, gB[1])
     d.stack("M1", "M4", -col[1], gB[0], -col[0], gB[1] + 0.3)
     d.rect("M2", xmin, gA[0], col[1], gA[1])
@@ -545,67 +425,168 @@ def draw(out_path):
     d.rect("M4", -col[1], dP[0], xmax, dP[1])
     d.rect("M4", xmin, dN[0], col[1], dN[1])
     for x in (-1, 1):
-        d.stack("M4", "TM1", x * col[0], gA[0] - 0.3, x * col[1], upper[1] - 0.2)
-        d.vias("TM1", x * col[0], upper[0], x * col[1], upper[1] - 0.2)
-
-    # s down the axis
+        d.stack("M4", "TM1", x * col[0], gA[0] - 0.3, x * col[1], dN[1])
+        d.rect("TM1", x * col[0], dN[1], x * col[1], dN[1] + 2.2)
     d.rect("M4", xmin, sb[0], xmax, sb[1])
     d.stack("M4", "TM2", -1.2, yp - 3.8, 1.2, sb[1])
-    d.rect("TM2", -1.2, 0.0, 1.2, yp - 3.8)
-    d.label("TM2", "s", 0.0, 1.0)
+    return col, dN[1]
 
-    # tank pins
-    d.label("TM2", "tank_p", -sum(col) / 2, y_top - 1.0)
-    d.label("TM2", "tank_n", sum(col) / 2, y_top - 1.0)
 
-    # XCfix under the crossing
-    fl = S["c_fix"][1]
-    fix_mim, _ = place_cap(d, dev, "c_fix", 0.0, lower[0] + fl / 2 - 0.5)
-    d.rect("M5", fix_mim[2] + 0.5, fix_mim[1] - 0.6, col[0], fix_mim[1] + 0.4)
-    d.rect("TM1", -5.4, fix_mim[1] - 0.6, 5.4, fix_mim[3] + 0.6)
-    d.rect("TM1", -5.4, lower[0], -3.2, upper[1] - 0.2)
-    d.vias("TM1", -5.4, upper[0], -3.0, upper[1] - 0.2)
-    d.vias("TM1", 3.0, lower[0], 5.4, lower[1])
+def draw(out_path):
+    S = SIZES
+    tail_w = width_of(S["tail"])
+    var_h = 5.6 * (S["var"]["rows"] - 1) + S["var"]["w"]
+    specs = {
+        "pair_finger": ("nmos", dict(w=f"{S['pair']['w']}u", l=f"{S['pair']['l']}u", ng="1")),
+        "tail_dev": ("nmos", dict(w=f"{S['tail']['w'] * S['tail']['fingers']:g}u", l=f"{S['tail']['l']}u",
+                                  ng=str(S["tail"]["fingers"]))),
+        "var_row": ("pmos", dict(w=f"{S['var']['w'] * S['var']['per_row']:g}u", l=f"{S['var']['l']}u",
+                                 ng=str(S["var"]["per_row"]))),
+        "buf_dev": ("nmos", dict(w=f"{S['buf']['w'] * S['buf']['fingers']:g}u", l=f"{S['buf']['l']}u",
+                                 ng=str(S["buf"]["fingers"]))),
+        "sw_dev": ("nmos", dict(w=f"{S['sw']['w'] * S['sw']['fingers']:g}u", l=f"{S['sw']['l']}u",
+                                ng=str(S["sw"]["fingers"]))),
+        "inv_p": ("pmos", dict(w=f"{S['inv_p']['w']}u", l=f"{S['inv_p']['l']}u", ng="1")),
+        "inv_n": ("nmos", dict(w=f"{S['inv_n']['w']}u", l=f"{S['inv_n']['l']}u", ng="1")),
+        "ntap_bank": ("ntap1", dict(w="1u", l="1u")),
+        "ptap_bank": ("ptap1", dict(w="0.78u", l="0.78u")),
+        "ptap_tail": ("ptap1", dict(w=f"{tail_w - 0.4:.2f}u", l="0.78u")),
+        "ptap_buf": ("ptap1", dict(w=f"{2 * (INNER + width_of(S['buf'])) - 0.4:.2f}u", l="0.78u")),
+        "ntap_var": ("ntap1", dict(w="1u", l=f"{var_h:g}u")),
+    }
+    for key in ("r_var", "r_buf", "r_bank"):
+        specs[key] = ("rppd", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
+    for key in ("c_tail", "c_var", "c_vc", "c_fix", "c_buf", "c_bank"):
+        specs[key] = ("cmim", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
 
-    # bit0 unit and XCvc
-    c0 = -29.5
-    draw_bank_stack(d, dev, c0, lower[0] - HU - 0.2, S["bank_middle"], -1,
-                    lower[1], upper[1] - 0.2, (upper[0], upper[1] - 0.2))
-    vc_mim, vc_tm1 = place_cap(d, dev, "c_vc", -30.0, 4.2 + S["c_vc"][1] / 2)
-    isl = (vc_mim[2] + 0.9, vc_mim[2] + 2.9)
-    iy = (vc_mim[1] + 2.0, vc_mim[1] + 4.0)
-    d.rect("TM1", vc_tm1[2] - 0.5, iy[0], isl[1], iy[1])
-    d.stack("M3", "M5", isl[0], iy[0], isl[1], iy[1])
-    d.vias("M5", isl[0], iy[0], isl[1], iy[1], ex=0.42, ey=0.42)
-    d.drop("vctrl", (isl[0] + isl[1]) / 2, iy[0] + 0.5)
-    d.stack("M3", "M5", vc_mim[0] + 0.4, vc_mim[1] + 0.1, vc_mim[0] + 1.0, vc_mim[1] + 0.7)
-    d.drop("vss", vc_mim[0] + 0.7, vc_mim[1] + 0.4)
+    dev = make_pcells(specs)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = lib.new_cell("tidlo_core")
+    for c in dev.values():
+        lib.add(c)
+    d = Drawing(top)
+    bottom = -15.6
 
-    # bank stacks
-    c1 = -68.9
-    y_bank = 3.6
-    draw_bank_stack(d, dev, c1, y_bank, S["bank_left"], -1,
-                    lower[1], upper[1] - 0.2, (upper[0], upper[1] - 0.2))
-    draw_bank_stack(d, dev, -c1, y_bank, S["bank_right"], 1,
-                    lower[1], upper[1] - 0.2, (upper[0], upper[1] - 0.2))
-    x_lower = -c1 - RC + 2.0
+    # tail, sources on vsst straight into the filter cap's bottom plate
+    tl = S["tail"]
+    tx0, ty0 = snap(-tail_w / 2), 6.0
+    t_strips, t_gates, t_act = mos_geometry(tx0, ty0, tl["w"], tl["l"], tl["fingers"])
+    d.place(dev["tail_dev"], tx0, ty0)
+    ty1 = ty0 + tl["w"]
+    xb, sb = (0.6, 2.2), (2.6, 4.2)
+    for k, st in enumerate(t_strips):
+        if k % 2 == 0:
+            strap(d, st, ty0, ty1, top="M2", m2=(sb[0], ty1 - 0.05))
+        else:
+            strap(d, st, ty0, ty1, top="M3", m3=(xb[0], ty1 - 0.05))
+            d.vias("M3", st[0], xb[0], st[1], xb[1], ex=0.035, ey=0.05)
+    bar = gate_bar(d, t_gates, ty1, "top")
+    d.label("M1", "vtail", 0.0, (bar[1] + bar[3]) / 2)
+    ptx = snap((tail_w - 0.4) / 2)
+    d.place(dev["ptap_tail"], -ptx, 4.4)
 
-    # varactors and buffers
-    for side, out in ((-1, "outn"), (1, "outp")):
-        outer = draw_side(d, dev, side, out, (upper[0], upper[1] - 0.2), -c1 + RC + 2.5)
+    ct_w, ct_l = S["c_tail"]
+    ct_x0 = 7.0
+    ct_y0 = ty0 + 15.0 - ct_l
+    place_cap(d, dev, "c_tail", ct_x0 + ct_w / 2, ct_y0 + ct_l / 2)
+    d.rect("M2", t_act[0] - 0.2, sb[0], ct_x0 + 5.0, sb[1])
+    d.stack("M2", "M5", ct_x0, sb[0], ct_x0 + 5.0, sb[1])
+    d.rect("M3", t_act[0] + 0.05, xb[0], ct_x0 - 1.0, xb[1])
+    d.rect("M4", t_act[0] + 0.05, xb[0], ct_x0 - 1.0, xb[1])
+    d.stack("M4", "TM1", ct_x0 - 4.0, xb[0], ct_x0 - 1.0, xb[1])
+    d.rect("TM1", ct_x0 - 4.0, xb[0], ct_x0 + 2.0, sb[1] + 0.2)
+    d.rect("M4", -4.5, bottom, -2.5, xb[1])
+    d.label("M4", "x", -3.5, bottom + 0.5)
+    d.label("M5", "vsst", ct_x0 + 2.0, ct_y0 - 0.1)
+    bottom = min(bottom, ct_y0 - 0.6)
 
-    # The rails cross on the axis so that both sides of the core see them in the same order.
-    d.rect("TM2", -outer, upper[0], -3.0, upper[1])
-    d.rect("TM2", -1.0, upper[0], outer, upper[1])
-    d.rect("TM2", -1.0, lower[0], 1.0, upper[1])
-    d.rect("TM2", -x_lower, lower[0], 1.0, lower[1])
-    d.rect("TM2", 3.0, lower[0], x_lower, lower[1])
+    # pair above the tail, s down the axis
+    yp = ty1 + 1.8
+    col, drain_top = draw_pair(d, dev, yp)
+    d.rect("TM2", -1.2, bottom, 1.2, yp - 3.8)
+    d.label("TM2", "s", 0.0, bottom + 0.5)
+    plate_y0 = yp - 1.0 + 2.0
 
-    # control lines
-    for net in LINES:
-        y0, y1 = line_y(net)
-        d.rect("M2", -outer, y0, outer, y1)
-        d.label("M2", net, -outer + 1.0, (y0 + y1) / 2)
+    # varactors, fixed cap and buffers, one half each side
+    r0 = drain_top + 1.3
+    vss_bar = None
+    by0 = r0 - 0.2 + S["c_var"][1] + 0.6 + 0.3 + 1.6
+    by1 = by0 + S["buf"]["w"]
+    vss_bar = (by1 + 0.3, by1 + 3.3)
+    vbuf_y = (r0 + var_h + 3.4, r0 + var_h + 4.4)
+    x_inverter = -(S["c_bank"][0] * 1.5 + 2.1 + S["r_bank"][1] + 0.56) - 3.0
+    lanes = Lanes(x_inverter)
+    for m in (-1, 1):
+        outer, vbuf_x, vtop = draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar)
+    d.rect("M3", -(INNER + width_of(S["var"]) / 2) - 0.3, vtop, INNER + width_of(S["var"]) / 2 + 0.3, vtop + 2.0)
+    d.rect("NWell", -(INNER + width_of(S["var"]) + 0.31), r0 - 0.31, INNER + width_of(S["var"]) + 0.31, r0 + var_h + 0.31)
+    d.place(dev["ntap_var"], -0.5, r0)
+    vdd_y = (r0 + var_h - 0.8, r0 + var_h - 0.2)
+    d.stack("M1", "M4", -0.4, vdd_y[0], 0.4, vdd_y[1])
+    d.rect("M4", lanes.vdd - 0.4, vdd_y[0], 0.4, vdd_y[1])
+    d.stack("M3", "M4", lanes.vdd - 0.4, vdd_y[0], lanes.vdd + 0.4, vdd_y[1])
+    d.rect("M4", -vbuf_x - 0.3, vbuf_y[0], vbuf_x + 0.3, vbuf_y[1])
+    d.label("M4", "vbuf", -vbuf_x, sum(vbuf_y) / 2)
+
+    fw = S["c_fix"][0]
+    fy = vtop + 2.0 + 1.0 + max(1.0, fw / 2)
+    fix_mim, _ = place_cap(d, dev, "c_fix", -GAP - 0.25 - fw / 2, fy)
+    half = max(1.0, fw / 2)
+    d.rect("TM1", -GAP - 0.2 - max(2.0, fw), fy - half, -GAP - 0.2, fy + half)
+    d.vias("TM1", -GAP - 0.2 - max(2.0, fw), fy - half, -GAP - 0.2, fy + half)
+    d.rect("M5", fix_mim[0] - 0.6, fy - half, GAP + 2.5, fy + half)
+    d.stack("M5", "TM1", GAP + 0.5, fy - half, GAP + 2.5, fy + half)
+    d.vias("TM1", GAP + 0.5, fy - half, GAP + 2.5, fy + half)
+
+    # buffers' shared source strap, the vss pin
+    bw = INNER + width_of(S["buf"])
+    d.place(dev["ptap_buf"], -bw + 0.2, by0 - 1.9)
+    d.rect("M1", -0.4, by0 - 1.81, 0.4, vss_bar[0])
+    for layer in ("M1", "M2"):
+        d.rect(layer, lanes.vss - 0.6, vss_bar[0], -lanes.vss, vss_bar[1])
+    d.vias("M1", -bw, vss_bar[0], bw, vss_bar[1])
+    d.stack("M2", "M3", lanes.vss - 0.6, vss_bar[0], lanes.vss + 0.6, vss_bar[1])
+    d.label("M2", "vss", 0.0, sum(vss_bar) / 2)
+
+    # bank rows above the buffers
+    yb0 = by1 + 7.0
+    y_top = yb0
+    for k, inst in enumerate(S["bank"]):
+        y_top = draw_bank_unit(d, dev, inst, yb0 + k * PITCH, lanes)
+    for name in ("b0", "b1", "b2"):
+        x = getattr(lanes, name)
+        d.rect("M3", x - 0.15, yb0, x + 0.15, y_top)
+        d.label("M3", name, x, yb0 + 0.5)
+    d.rect("M3", lanes.vdd - 0.4, vdd_y[0], lanes.vdd + 0.4, y_top)
+    d.label("M3", "vdd", lanes.vdd, vdd_y[1] + 2.0)
+
+    # vss lane down to the tail's bulk tap and XCvc
+    d.rect("M3", lanes.vss - 0.6, 4.4, lanes.vss + 0.6, y_top)
+    d.stack("M1", "M3", lanes.vss - 0.6, 4.54, lanes.vss + 0.6, 5.04)
+    d.rect("M1", lanes.vss - 0.6, 4.54, -ptx + 0.5, 5.04)
+    vc = S["c_vc"][0]
+    vc_mim, _ = place_cap(d, dev, "c_vc", -7.0 - vc / 2, 3.0 + S["c_vc"][1] / 2)
+    d.stack("M3", "M5", vc_mim[0] - 0.6, 11.0, vc_mim[0] + 0.4, 13.0)
+    d.rect("M3", lanes.vss - 0.6, 11.0, vc_mim[0] + 0.4, 13.0)
+
+    # vctrl from XCvc up the left edge to the varactor strap
+    d.rect("TM1", vc_mim[0] - 3.4, 14.0, vc_mim[0] + 1.0, 16.0)
+    d.stack("M4", "TM1", vc_mim[0] - 3.4, 14.0, vc_mim[0] - 1.4, 16.0)
+    vy = (vtop + 0.5, vtop + 1.5)
+    d.rect("M4", lanes.vctrl - 0.5, 14.5, vc_mim[0] - 1.4, 15.5)
+    d.rect("M4", lanes.vctrl - 0.5, 14.5, lanes.vctrl + 0.5, vy[1])
+    d.rect("M4", lanes.vctrl - 0.5, vy[0], -2.0, vy[1])
+    d.stack("M3", "M4", -(INNER + width_of(S["var"]) / 2) - 0.3, vy[0], -2.0, vy[1])
+    d.label("M4", "vctrl", lanes.vctrl, 30.0)
+
+    # tank plates, pins at the outer corners beside the pair
+    plate_top = y_top + 0.5
+    d.rect("TM2", -outer - 0.1, plate_y0, -GAP, plate_top)
+    d.rect("TM2", GAP, plate_y0, outer + 0.1, plate_top)
+    for x in (-1, 1):
+        d.vias("TM1", x * col[0], plate_y0, x * col[1], drain_top)
+    d.label("TM2", "tank_p", -outer + 1.0, plate_y0 + 1.0)
+    d.label("TM2", "tank_n", outer - 1.0, plate_y0 + 1.0)
 
     os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
     lib.write_gds(out_path)
