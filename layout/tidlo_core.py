@@ -230,7 +230,7 @@ def draw_bank_unit(d, dev, inst, yb, lanes):
         place_cap(d, dev, "c_bank", side * xc, cy)
         d.rect("TM1", side * xc - pad, cy - pad, side * xc + pad, cy + pad)
         d.vias("TM1", side * xc - pad, cy - pad, side * xc + pad, cy + pad)
-        d.stack(lo, "M5", side * xc - 0.3, bar[0] - 0.15, side * xc + 0.3, bar[1] + 0.15)
+        d.stack(lo, "M5", side * xc - 0.5, bar[0] - 0.6, side * xc + 0.5, bar[1] + 0.6)
 
     # resistors
     g_l, g_r = rppd_rotated(d, dev["r_bank"], -x_in - 0.28, yb + 0.2, rl)
@@ -307,8 +307,7 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
 
     def gate_column(gb, y0, edge):
         hrect("M1", min(abs(gb[0]), abs(gb[2])), edge + 0.88, gb[1], gb[3])
-        hrect("M1", edge + 0.28, edge + 0.88, y0 - 0.65, gb[3])
-        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.65, m * (edge + 0.88), y0 - 0.05)
+        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.65, m * (edge + 1.78), y0 + 2.35)
 
     # varactor rows
     vw = width_of(vr)
@@ -321,18 +320,18 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
         gate_column(gate_bar(d, v_gates, y0, "bottom"), y0, v_edge)
         for st in v_strips:
             strap(d, st, y0, y0 + vr["w"], top="M2", m2=(y0 + 0.05, y0 + vr["w"] + 0.6))
-        hrect("M2", INNER - 0.03, v_edge + 0.03, y0 + vr["w"] + 0.3, y0 + vr["w"] + 0.6)
-        xc = m * (INNER + vw / 2)
-        d.vias("M2", xc - 0.3, y0 + vr["w"] + 0.3, xc + 0.3, y0 + vr["w"] + 0.6, ex=0.05, ey=0.055)
+        for layer in ("M2", "M3"):
+            hrect(layer, INNER - 0.03, v_edge + 0.03, y0 + vr["w"] + 0.3, y0 + vr["w"] + 1.1)
+        d.vias("M2", m * INNER, y0 + vr["w"] + 0.3, m * v_edge, y0 + vr["w"] + 1.1)
     top = rows[-1] + vr["w"] + 0.3
-    d.rect("M3", m * (INNER + vw / 2) - 0.3, rows[0] + vr["w"] + 0.3, m * (INNER + vw / 2) + 0.3, top)
+    d.rect("M3", m * (INNER + vw / 2) - 0.6, rows[0] + vr["w"] + 0.3, m * (INNER + vw / 2) + 0.6, top)
 
     # coupling cap, gate resistor to vss under it
     x_cap = v_edge + 1.2
     place_cap(d, dev, "c_var", m * (x_cap + cvw / 2), r0 - 0.2 + cvl / 2)
     cap_tm1 = (x_cap + 0.665, r0 + 0.465, x_cap + cvw - 0.665, r0 - 0.2 + cvl - 0.665)
     d.vias("TM1", m * cap_tm1[0], cap_tm1[1], m * cap_tm1[2], cap_tm1[3])
-    rx = m * (v_edge + 3.0) - 0.25
+    rx = m * (v_edge + 4.0) - 0.25
     d.place(dev["r_var"], rx, r0 + 0.8)
     yb = r0 + 0.8 - 0.28
     d.stack("M1", "M5", rx - 0.05, yb - 0.3, rx + 0.55, yb + 0.3)
@@ -376,7 +375,7 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     contact_pad(d, r_out[0], r_out[1], hi="M3")
     d.rect("M3", r_out[0] - 0.15, vbuf_y[0], r_out[0] + 0.15, r_out[1])
     d.stack("M3", "M4", r_out[0] - 0.3, vbuf_y[0], r_out[0] + 0.3, vbuf_y[1])
-    return x_cap + cbw + 0.6, r_out[0], top
+    return max(v_edge + 1.2 + cvw, x_cap + cbw) + 0.6, r_out[0], top
 
 
 def draw_pair(d, dev, yp):
@@ -389,20 +388,20 @@ def draw_pair(d, dev, yp):
     yt = yp + pr["w"]
     gB = (yp - 1.0, yp - 0.7)
     gA = (yp - 1.6, yp - 1.3)
-    sb = (yp - 1.6, yp - 1.0)
-    dP = (yt + 0.5, yt + 1.1)
-    dN = (yt + 1.5, yt + 2.1)
+    sb = (yp - 2.1, yp - 1.0)
+    dP = (yt + 0.5, yt + 1.6)
+    dN = (yt + 1.9, yt + 3.0)
     for i, kind in enumerate(pattern):
         x0 = snap(-span_x / 2 + i * pitch)
         strips, gates, _ = mos_geometry(x0, yp, pr["w"], pr["l"], 1)
         d.place(dev["pair_finger"], x0, yp)
         s_st, d_st = (strips[0], strips[1]) if i < n_f // 2 else (strips[1], strips[0])
 
-        # Metal3 only where the strap turns off the finger, to keep s and the tank apart.
-        strap(d, s_st, yp, yt, top="M3", v2=(yp + 0.1, yp + 1.2), m3=(sb[0], yp + 1.25))
+        # Metal2 and Metal3 run the whole finger, because each of Magic's vias counts 9 ohm.
+        strap(d, s_st, yp, yt, top="M3", m3=(sb[0], yt - 0.05))
         d.vias("M3", s_st[0], sb[0], s_st[1], sb[1], ex=0.035, ey=0.05)
         bus = dP if kind == "A" else dN
-        strap(d, d_st, yp, yt, top="M3", v2=(yt - 1.2, yt - 0.1), m3=(yt - 1.25, bus[1]))
+        strap(d, d_st, yp, yt, top="M3", m3=(yp + 0.05, bus[1]))
         d.vias("M3", d_st[0], bus[0], d_st[1], bus[1], ex=0.035, ey=0.05)
 
         gc = (gates[0][0] + gates[0][1]) / 2
@@ -478,7 +477,7 @@ def draw(out_path):
         if k % 2 == 0:
             strap(d, st, ty0, ty1, top="M2", m2=(sb[0], ty1 - 0.05))
         else:
-            strap(d, st, ty0, ty1, top="M3", m3=(xb[0], ty1 - 0.05))
+            strap(d, st, ty0, ty1, top="M3", v2=(ty0 + 0.1, ty1 - 0.7), m3=(xb[0], ty1 - 0.6))
             d.vias("M3", st[0], xb[0], st[1], xb[1], ex=0.035, ey=0.05)
     bar = gate_bar(d, t_gates, ty1, "top")
     d.label("M1", "vtail", 0.0, (bar[1] + bar[3]) / 2)
@@ -489,7 +488,7 @@ def draw(out_path):
     ct_x0 = 7.0
     ct_y0 = ty0 + 15.0 - ct_l
     place_cap(d, dev, "c_tail", ct_x0 + ct_w / 2, ct_y0 + ct_l / 2)
-    d.rect("M2", t_act[0] - 0.2, sb[0], ct_x0 + 5.0, sb[1])
+    d.stack("M1", "M2", t_act[0] - 0.2, sb[0], ct_x0 + 5.0, sb[1])
     d.stack("M2", "M5", ct_x0, sb[0], ct_x0 + 5.0, sb[1])
     d.rect("M3", t_act[0] + 0.05, xb[0], ct_x0 - 1.0, xb[1])
     d.rect("M4", t_act[0] + 0.05, xb[0], ct_x0 - 1.0, xb[1])
@@ -505,7 +504,7 @@ def draw(out_path):
     col, drain_top = draw_pair(d, dev, yp)
     d.rect("TM2", -1.2, bottom, 1.2, yp - 3.8)
     d.label("TM2", "s", 0.0, bottom + 0.5)
-    plate_y0 = yp - 1.0 + 2.0
+    plate_y0 = yp + 1.05
 
     # varactors, fixed cap and buffers, one half each side
     r0 = drain_top + 1.3
@@ -548,8 +547,16 @@ def draw(out_path):
     d.stack("M2", "M3", lanes.vss - 0.6, vss_bar[0], lanes.vss + 0.6, vss_bar[1])
     d.label("M2", "vss", 0.0, sum(vss_bar) / 2)
 
+    # The strap climbs to TopMetal1 on the axis and leaves by the left edge, so that the
+    # buffers' current reaches the vss grid outside the plates with under 2 mV of drop.
+    tm1_y = (by1 + 6.6, by1 + 13.4)
+    d.stack("M2", "TM1", -1.4, vss_bar[0], 1.4, tm1_y[0] - 0.2)
+    d.rect("TM1", -1.4, vss_bar[0], 1.4, tm1_y[1])
+    d.rect("TM1", lanes.vctrl - 0.5, tm1_y[0], 0.82, tm1_y[1])
+    d.label("TM1", "vss", lanes.vctrl, sum(tm1_y) / 2)
+
     # bank rows above the buffers
-    yb0 = by1 + 7.0
+    yb0 = by1 + 9.0
     y_top = yb0
     for k, inst in enumerate(S["bank"]):
         y_top = draw_bank_unit(d, dev, inst, yb0 + k * PITCH, lanes)
