@@ -9,7 +9,7 @@ from tidlo.sideband import BenchError
 
 CASES = Path(__file__).parent / "cases"
 TOP = (CASES / "sideband_top.spice").read_text()
-CORE_PINS = netlist.read(TOP).cell("tidlo_core").ports
+CORE = netlist.read(TOP).cell("tidlo_core")
 
 F0 = 24.1e9
 TONE = 2 * F0 + 250e6
@@ -48,22 +48,33 @@ def tone_time():
 
 
 def test_filter_off_edit():
-    off = sideband.filter_off(TOP, CORE_PINS)
+    off = sideband.filter_off(TOP, CORE)
     lines = [line for _, line in netlist.logical_lines(off)]
     parts = instances(off)
 
-    assert lines[0].split()[:2] == [".subckt", "tidlo_filter_off"]
-    assert lines[0].split()[2:] == ["vdd", "vss", "en", "outp", "outn"]
-    assert lines[-1] == ".ends tidlo_filter_off"
+    assert lines[0].split() == [".subckt", "tidlo_core_nocap", "vdd", "vss", "tank_p", "tank_n", "s", "x", "vsst"]
+    assert "C1 x vsst 2p" not in lines
+    assert "R3 s x 10" in lines
+    assert ".ends tidlo_core_nocap" in lines
+    top = lines[lines.index(".ends tidlo_core_nocap") + 1:]
+    assert top[0].split()[:2] == [".subckt", "tidlo_filter_off"]
+    assert top[0].split()[2:] == ["vdd", "vss", "en", "outp", "outn"]
+    assert top[-1] == ".ends tidlo_filter_off"
     assert "tidlo_lfilter" not in off
     assert parts["vfilter"] == ["Vfilter", "lf_s", "lf_x", "0"]
-    assert parts["xfeedg"] == ["Xfeedg", "plate", "tail", "tidlo_lwire", "lw=10p"]
+    assert parts["xfeedg"] == ["Xfeedg", "plate", "vss", "tidlo_lwire", "lw=10p"]
     assert parts["xfeedx"] == ["Xfeedx", "tail", "lf_x", "tidlo_lwire", "lw=10p"]
-    assert parts["xcore"][-3:] == ["tail", "plate", "tidlo_core"]
+    assert parts["xcore"][-3:] == ["tail", "plate", "tidlo_core_nocap"]
+
+
+def test_core_without_filter_cap_fails():
+    core = netlist.read(TOP.replace("C1 x vsst 2p\n", "")).cell("tidlo_core")
+    with pytest.raises(BenchError, match="no capacitor between x and vsst"):
+        sideband.filter_off(TOP, core)
 
 
 def test_filter_off_leaves_top_alone():
-    sideband.filter_off(TOP, CORE_PINS)
+    sideband.filter_off(TOP, CORE)
     assert "Xfilter lf_s lf_x tidlo_lfilter" in TOP
     assert instances(TOP)["xfeedg"][1:3] == ["plate", "vss"]
 
@@ -71,25 +82,25 @@ def test_filter_off_leaves_top_alone():
 def test_missing_filter_instance_fails():
     text = TOP.replace("Xfilter lf_s lf_x tidlo_lfilter\n", "")
     with pytest.raises(BenchError, match="tidlo_lfilter"):
-        sideband.filter_off(text, CORE_PINS)
+        sideband.filter_off(text, CORE)
 
 
 def test_missing_feed_wire_fails():
     text = TOP.replace("Xfeedg plate vss tidlo_lwire lw=10p\n", "")
     with pytest.raises(BenchError, match="Xfeedg"):
-        sideband.filter_off(text, CORE_PINS)
+        sideband.filter_off(text, CORE)
 
 
 def test_feed_wire_off_the_plate_fails():
     text = TOP.replace("Xfeedg plate vss", "Xfeedg common vss")
     with pytest.raises(BenchError, match="plate"):
-        sideband.filter_off(text, CORE_PINS)
+        sideband.filter_off(text, CORE)
 
 
 def test_missing_top_fails():
     text = TOP.replace(".subckt tidlo vdd", ".subckt tidlo_other vdd")
     with pytest.raises(BenchError, match="no subckt tidlo"):
-        sideband.filter_off(text, CORE_PINS)
+        sideband.filter_off(text, CORE)
 
 
 @pytest.mark.parametrize("beat", [250e6, 249.4e6, 251.7e6])

@@ -20,6 +20,7 @@ TANK_P = "v(xdut.tank_p)"
 TANK_N = "v(xdut.tank_n)"
 TAIL = "v(xdut.x)"
 OFF_NAME = "tidlo_filter_off"
+OFF_CORE = "tidlo_core_nocap"
 
 # sources, loads and start-up noise as in benches/osc.sp
 BENCH = """\
@@ -58,21 +59,20 @@ def cell(text, name):
         raise BenchError(str(error)) from None
 
 
-def filter_off(top, core_pins):
+def filter_off(top, core):
     tidlo = cell(top, "tidlo")
     if "vss" not in tidlo.ports:
         raise BenchError("subckt tidlo has no vss pin")
     for pin in ("x", "vsst"):
-        if pin not in core_pins:
+        if pin not in core.ports:
             raise BenchError(f"subckt tidlo_core has no {pin} pin")
 
     cores = tidlo.instances_of("tidlo_core")
     if len(cores) != 1:
         raise BenchError(f"subckt tidlo has {len(cores)} tidlo_core instances, expected one")
-    if len(cores[0].nodes) != len(core_pins):
-        raise BenchError(f"tidlo_core instance has {len(cores[0].nodes)} nodes for {len(core_pins)} pins")
-    core = dict(zip(core_pins, cores[0].nodes))
-    tail, plate = core["x"], core["vsst"]
+    if len(cores[0].nodes) != len(core.ports):
+        raise BenchError(f"tidlo_core instance has {len(cores[0].nodes)} nodes for {len(core.ports)} pins")
+    plate = dict(zip(core.ports, cores[0].nodes))["vsst"]
     body = list(tidlo.body)
 
     # filter inductor shorted
@@ -84,19 +84,26 @@ def filter_off(top, core_pins):
         raise BenchError(f"filter instance {shorted.name} has {len(shorted.nodes)} nodes, expected two")
     body[body.index(shorted)] = Element(f"V{shorted.name[1:]}", list(shorted.nodes), rest="0")
 
-    # tail capacitor plate tied to x
+    # the tail's return stays on vss
     feeds = [item for item in tidlo.elements if item.name.lower() == "xfeedg"]
     if len(feeds) != 1:
         raise BenchError("subckt tidlo has no feed wire Xfeedg")
-    feed = feeds[0]
-    if sorted(feed.nodes) != sorted([plate, "vss"]):
-        raise BenchError(f"feed wire {feed.name} runs between {' '.join(feed.nodes)}, expected {plate} and vss")
-    nodes = list(feed.nodes)
-    nodes[nodes.index("vss")] = tail
-    body[body.index(feed)] = Element(feed.name, nodes, feed.model, dict(feed.params))
+    if sorted(feeds[0].nodes) != sorted([plate, "vss"]):
+        raise BenchError(f"feed wire {feeds[0].name} runs between {' '.join(feeds[0].nodes)}, "
+                         f"expected {plate} and vss")
 
-    off = Subckt(OFF_NAME, tidlo.ports, tidlo.params, body)
-    return "\n".join(off.lines()) + "\n"
+    # The tail's sources share vsst with the filter cap's bottom plate, so shorting the cap
+    # would short the tail; the cap is taken out of a copy of the core instead.
+    caps = [item for item in core.elements if sorted(item.nodes[:2]) == ["vsst", "x"]]
+    if not caps:
+        raise BenchError("subckt tidlo_core has no capacitor between x and vsst")
+    kept = [item for item in core.body if not any(item is cap for cap in caps)]
+    instance = cores[0]
+    body[body.index(instance)] = Element(instance.name, list(instance.nodes), OFF_CORE, dict(instance.params))
+
+    lines = Subckt(OFF_CORE, core.ports, core.params, kept).lines()
+    lines += Subckt(OFF_NAME, tidlo.ports, tidlo.params, body).lines()
+    return "\n".join(lines) + "\n"
 
 
 def fit_window(stop, beat, span=FIT_SPAN):
@@ -240,7 +247,6 @@ def run_bench():
         raise BenchError(str(error)) from None
     if "tidlo_core" not in cells.subckts:
         raise BenchError(f"{cell_netlist}: no subckt tidlo_core")
-    core_pins = cells.subckts["tidlo_core"].ports
 
     # the cell netlist carries only the core, so the bias comes from its schematic
     includes = [header, cell_netlist]
@@ -256,7 +262,7 @@ def run_bench():
 
     # off copy of the top
     off_copy = folder / f"{OFF_NAME}.spice"
-    off_copy.write_text(filter_off(read(top), core_pins))
+    off_copy.write_text(filter_off(read(top), cells.subckts["tidlo_core"]))
 
     # runs without and with tone
     def configuration(config, subckt, extra):
