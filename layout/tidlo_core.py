@@ -307,7 +307,7 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
 
     def gate_column(gb, y0, edge):
         hrect("M1", min(abs(gb[0]), abs(gb[2])), edge + 0.88, gb[1], gb[3])
-        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.65, m * (edge + 1.78), y0 + 2.35)
+        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.65, m * (edge + 2.28), y0 + 2.35)
 
     # varactor rows
     vw = width_of(vr)
@@ -388,7 +388,7 @@ def draw_pair(d, dev, yp):
     yt = yp + pr["w"]
     gB = (yp - 1.0, yp - 0.7)
     gA = (yp - 1.6, yp - 1.3)
-    sb = (yp - 2.1, yp - 1.0)
+    sb = (yp - 2.6, yp - 0.6)
     dP = (yt + 0.5, yt + 1.6)
     dN = (yt + 1.9, yt + 3.0)
     for i, kind in enumerate(pattern):
@@ -405,14 +405,16 @@ def draw_pair(d, dev, yp):
         d.vias("M3", d_st[0], bus[0], d_st[1], bus[1], ex=0.035, ey=0.05)
 
         gc = (gates[0][0] + gates[0][1]) / 2
-        d.rect("GatPoly", gc - 0.15, yp - 0.55, gc + 0.15, yp - 0.15)
-        d.rect("Cont", gc - 0.08, yp - 0.43, gc + 0.08, yp - 0.27)
-        d.rect("M1", gc - 0.18, yp - 0.5, gc + 0.18, yp - 0.2)
+        d.rect("GatPoly", gc - 0.5, yp - 0.55, gc + 0.5, yp - 0.15)
+        for dx in (-0.34, 0.0, 0.34):
+            d.rect("Cont", gc + dx - 0.08, yp - 0.43, gc + dx + 0.08, yp - 0.27)
+        d.rect("M1", gc - 0.5, yp - 0.5, gc + 0.5, yp - 0.2)
         if kind == "A":
-            d.vias("M1", gc - 0.18, yp - 0.5, gc + 0.18, yp - 0.2, ex=0.05, ey=0.055)
-            d.rect("M2", gc - 0.15, gA[0], gc + 0.15, yp - 0.2)
+            d.vias("M1", gc - 0.5, yp - 0.5, gc + 0.5, yp - 0.2, ex=0.05, ey=0.055)
+            d.rect("M2", gc - 0.3, gA[0], gc + 0.3, yp - 0.5)
+            d.rect("M2", gc - 0.5, yp - 0.5, gc + 0.5, yp - 0.2)
         else:
-            d.rect("M1", gc - 0.13, gB[0], gc + 0.13, yp - 0.2)
+            d.rect("M1", gc - 0.3, gB[0], gc + 0.3, yp - 0.2)
     xmin, xmax = -span_x / 2 - 0.1, span_x / 2 + 0.1
 
     # drains and cross-coupled gates up to the plates, tank_p on the left
@@ -427,7 +429,7 @@ def draw_pair(d, dev, yp):
         d.stack("M4", "TM1", x * col[0], gA[0] - 0.3, x * col[1], dN[1])
         d.rect("TM1", x * col[0], dN[1], x * col[1], dN[1] + 2.2)
     d.rect("M4", xmin, sb[0], xmax, sb[1])
-    d.stack("M4", "TM2", -1.2, yp - 3.8, 1.2, sb[1])
+    d.stack("M4", "TM2", -2.2, yp - 4.8, 2.2, sb[1])
     return col, dN[1]
 
 
@@ -477,7 +479,7 @@ def draw(out_path):
         if k % 2 == 0:
             strap(d, st, ty0, ty1, top="M2", m2=(sb[0], ty1 - 0.05))
         else:
-            strap(d, st, ty0, ty1, top="M3", v2=(ty0 + 0.1, ty1 - 0.7), m3=(xb[0], ty1 - 0.6))
+            strap(d, st, ty0, ty1, top="M3", v2=(ty0 + 0.1, ty1 - 1.3), m3=(xb[0], ty1 - 1.2))
             d.vias("M3", st[0], xb[0], st[1], xb[1], ex=0.035, ey=0.05)
     bar = gate_bar(d, t_gates, ty1, "top")
     d.label("M1", "vtail", 0.0, (bar[1] + bar[3]) / 2)
@@ -488,12 +490,12 @@ def draw(out_path):
     ct_x0 = 7.0
     ct_y0 = ty0 + 15.0 - ct_l
     place_cap(d, dev, "c_tail", ct_x0 + ct_w / 2, ct_y0 + ct_l / 2)
-    d.stack("M1", "M2", t_act[0] - 0.2, sb[0], ct_x0 + 5.0, sb[1])
-    d.stack("M2", "M5", ct_x0, sb[0], ct_x0 + 5.0, sb[1])
+    d.stack("M1", "M2", t_act[0] - 0.2, sb[0], ct_x0 + ct_w / 2, sb[1])
+    d.stack("M2", "M5", ct_x0, sb[0], ct_x0 + ct_w / 2, sb[1])
     d.rect("M3", t_act[0] + 0.05, xb[0], ct_x0 - 1.0, xb[1])
     d.rect("M4", t_act[0] + 0.05, xb[0], ct_x0 - 1.0, xb[1])
-    d.stack("M4", "TM1", ct_x0 - 4.0, xb[0], ct_x0 - 1.0, xb[1])
-    d.rect("TM1", ct_x0 - 4.0, xb[0], ct_x0 + 2.0, sb[1] + 0.2)
+    d.stack("M4", "TM1", ct_x0 - 4.0, xb[0] - 3.6, ct_x0 - 1.0, xb[1])
+    d.rect("TM1", ct_x0 - 4.0, xb[0] - 3.6, ct_x0 + 2.0, sb[1] + 0.2)
     d.rect("M4", -4.5, bottom, -2.5, xb[1])
     d.label("M4", "x", -3.5, bottom + 0.5)
     d.label("M5", "vsst", ct_x0 + 2.0, ct_y0 - 0.1)
@@ -502,9 +504,9 @@ def draw(out_path):
     # pair above the tail, s down the axis
     yp = ty1 + 1.8
     col, drain_top = draw_pair(d, dev, yp)
-    d.rect("TM2", -1.2, bottom, 1.2, yp - 3.8)
+    d.rect("TM2", -2.2, bottom, 2.2, yp - 4.8)
     d.label("TM2", "s", 0.0, bottom + 0.5)
-    plate_y0 = yp + 1.05
+    plate_y0 = yp + 1.45
 
     # varactors, fixed cap and buffers, one half each side
     r0 = drain_top + 1.3
@@ -545,18 +547,13 @@ def draw(out_path):
         d.rect(layer, lanes.vss - 0.6, vss_bar[0], -lanes.vss, vss_bar[1])
     d.vias("M1", -bw, vss_bar[0], bw, vss_bar[1])
     d.stack("M2", "M3", lanes.vss - 0.6, vss_bar[0], lanes.vss + 0.6, vss_bar[1])
+
+    # The vss pin sits on the strap itself, because each of Magic's vias counts 9 ohm and
+    # 16 mA through any via stack would spend the 2 mV that the buffers' ground may drop.
     d.label("M2", "vss", 0.0, sum(vss_bar) / 2)
 
-    # The strap climbs to TopMetal1 on the axis and leaves by the left edge, so that the
-    # buffers' current reaches the vss grid outside the plates with under 2 mV of drop.
-    tm1_y = (by1 + 6.6, by1 + 13.4)
-    d.stack("M2", "TM1", -1.4, vss_bar[0], 1.4, tm1_y[0] - 0.2)
-    d.rect("TM1", -1.4, vss_bar[0], 1.4, tm1_y[1])
-    d.rect("TM1", lanes.vctrl - 0.5, tm1_y[0], 0.82, tm1_y[1])
-    d.label("TM1", "vss", lanes.vctrl, sum(tm1_y) / 2)
-
     # bank rows above the buffers
-    yb0 = by1 + 9.0
+    yb0 = by1 + 7.0
     y_top = yb0
     for k, inst in enumerate(S["bank"]):
         y_top = draw_bank_unit(d, dev, inst, yb0 + k * PITCH, lanes)
