@@ -68,8 +68,9 @@ XMvn15 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMvn16 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XCvc vctrl vss cap_cmim w=18u l=18u
 
-* fixed tank capacitance, differential, trims code 4 to the band centre
-XCfix tank_p tank_n cap_cmim w=3.3u l=3.3u
+* fixed tank capacitance, differential, trims code 4 at vctrl 0.6 V near the band centre
+* 0.1 um of side moves the frequency by about 45 MHz
+XCfix tank_p tank_n cap_cmim w=2.0u l=2.0u
 
 * bank, 4:2:1
 Xbit0 vdd vss b0 tank_p tank_n tidlo_bank_unit
@@ -98,13 +99,14 @@ XMbn4 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbn5 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 .ends tidlo_core
 
-* one LSB: cmim, switch, cmim, about 150 MHz of step
+* one LSB: cmim, switch, cmim
 .subckt tidlo_bank_unit vdd vss bit tank_p tank_n
-XCa tank_p da cap_cmim w=2.2u l=2.2u
-XCb tank_n db cap_cmim w=2.2u l=2.2u
+XCa tank_p da cap_cmim w=2.7u l=2.7u
+XCb tank_n db cap_cmim w=2.7u l=2.7u
 
-* switch on-resistance scaled with the caps, one 8 um finger
-XMsw da gate db vss sg13_lv_nmos w=8u l=0.13u ng=1 pre_layout=0 rfmode=1
+* switch on-resistance scaled with the caps, two 6 um fingers
+XMsw1 da gate db vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMsw2 da gate db vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XRg bit gate vss rppd w=0.5u l=10u
 XRa bitb da vss rppd w=0.5u l=10u
 XRb bitb db vss rppd w=0.5u l=10u

@@ -11,15 +11,15 @@ SIZES = {
     "tail": dict(w=17.0, l=0.5, fingers=11),
     "var": dict(w=4.0, l=0.13, rows=2, per_row=8),
     "buf": dict(w=6.0, l=0.13, fingers=5),
-    "sw": dict(w=8.0, l=0.13, fingers=1),
+    "sw": dict(w=6.0, l=0.13, fingers=2),
     "inv_p": dict(w=0.6, l=0.13),
     "inv_n": dict(w=0.3, l=0.13),
     "c_tail": (36.0, 36.0),
     "c_var": (17.0, 17.0),
     "c_vc": (18.0, 18.0),
-    "c_fix": (3.3, 3.3),
+    "c_fix": (2.0, 2.0),
     "c_buf": (12.0, 12.0),
-    "c_bank": (2.2, 2.2),
+    "c_bank": (2.7, 2.7),
     "r_var": (0.5, 3.0),
     "r_buf": (0.5, 8.0),
     "r_bank": (0.5, 10.0),
@@ -244,7 +244,7 @@ def draw_bank_stack(d, dev, centre, y_base, units, upper_side, tm2_top, tm1_top,
                 strap(d, st, sy0, sy1, top="M3", m3=(sy0 + 0.05, da_y[1]))
 
         # da to XCa, db to XCb
-        d.rect("M2", -RC - 0.3, da_y[0], s_strips[0][1], da_y[1])
+        d.rect("M2", -RC - 0.3, da_y[0], max(st[1] for st in s_strips[::2]), da_y[1])
         contact_pad(d, a_r[0], a_r[1])
         d.rect("M2", a_r[0] - 0.15, a_r[1], a_r[0] + 0.15, da_y[1])
         d.rect("M3", s_strips[1][0], da_y[0], RC + 0.3, da_y[1])
@@ -562,7 +562,7 @@ def draw(out_path):
     fl = S["c_fix"][1]
     fix_mim, _ = place_cap(d, dev, "c_fix", 0.0, lower[0] + fl / 2 - 0.5)
     d.rect("M5", fix_mim[2] + 0.5, fix_mim[1] - 0.6, col[0], fix_mim[1] + 0.4)
-    d.rect("TM1", -5.4, fix_mim[1] - 0.6, 5.4, fix_mim[3] + 0.6)
+    d.rect("TM1", -5.4, fix_mim[1] - 0.6, 5.4, max(fix_mim[3] + 0.6, lower[0] + 3.4))
     d.rect("TM1", -5.4, lower[0], -3.2, upper[1] - 0.2)
     d.vias("TM1", -5.4, upper[0], -3.0, upper[1] - 0.2)
     d.vias("TM1", 3.0, lower[0], 5.4, lower[1])
