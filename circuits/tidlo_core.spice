@@ -68,9 +68,9 @@ XMvn15 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMvn16 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XCvc vctrl vss cap_cmim w=18u l=18u
 
-* fixed tank capacitance, differential, trims code 4 at vctrl 0.6 V near the band centre
-* 0.1 um of side moves the frequency by about 45 MHz
-XCfix tank_p tank_n cap_cmim w=2.0u l=2.0u
+* fixed tank capacitance, differential, trims code 4 at vctrl 0.6 V to about 24.04 GHz at tt
+* 0.1 um of side moves the frequency by about 40 MHz
+XCfix tank_p tank_n cap_cmim w=1.65u l=1.65u
 
 * bank, 4:2:1
 Xbit0 vdd vss b0 tank_p tank_n tidlo_bank_unit
@@ -101,12 +101,14 @@ XMbn5 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 
 * one LSB: cmim, switch, cmim
 .subckt tidlo_bank_unit vdd vss bit tank_p tank_n
-XCa tank_p da cap_cmim w=2.7u l=2.7u
-XCb tank_n db cap_cmim w=2.7u l=2.7u
+* 2.75 um caps give the step that brings code 7 into the band with ss devices and bcs
+* passives while code 4 at vctrl 0.6 V stays above 24.00 GHz at tt
+XCa tank_p da cap_cmim w=2.75u l=2.75u
+XCb tank_n db cap_cmim w=2.75u l=2.75u
 
-* switch on-resistance scaled with the caps, two 6 um fingers
-XMsw1 da gate db vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMsw2 da gate db vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+* switch on-resistance scaled with the caps, two 6.1 um fingers
+XMsw1 da gate db vss sg13_lv_nmos w=6.1u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMsw2 da gate db vss sg13_lv_nmos w=6.1u l=0.13u ng=1 pre_layout=0 rfmode=1
 XRg bit gate vss rppd w=0.5u l=10u
 XRa bitb da vss rppd w=0.5u l=10u
 XRb bitb db vss rppd w=0.5u l=10u
