@@ -23,7 +23,10 @@ KICK_CHARGE = 30e-15
 KICK = 10e-12
 FIRST_PLATEAU = 8e-9
 STRESS_START = 2e-9
-PLATEAU = 5.5e-9
+
+# a code change that flips two bits (3 to 5) dips the amplitude by about 30 % at slow_hot
+# and takes about 3.5 ns to settle within the envelope limit, so plateaus are 6 ns long
+PLATEAU = 6e-9
 WINDOW = 2.5e-9
 EDGE = 50e-12
 
