@@ -14,11 +14,18 @@ XRf iref vtail vss rppd w=0.5u l=2u
 XCf vtail vss cap_cmim w=10u l=10u
 XMpdt vtail enb vss vss sg13_lv_nmos w=1u l=0.13u
 
-* buffer bias: copy of the reference into a pmos mirror and a 1/24 buffer replica
+* buffer bias: copy of the reference, 1:4 pmos mirror, one buffer finger as the diode
+* the replica is exactly a buffer finger at 1 mA, so the stage draws 8.5 mA a side within 13 %
+* over the corners; a 1.25 um replica had set 4.2 to 6.9 mA
+* the mirror is wide so that it stays saturated with vbuf at 0.94 V, 0.2 V below vdd at the slow
+* corners, and short so that its 400 um2 of gate settles within the start-up
 XMcopy pd iref vss vss sg13_lv_nmos w=17u l=0.5u ng=1
-XMpd pd pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMpm vbuf pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XMpd pd pd vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
+XMpm1 vbuf pd vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
+XMpm2 vbuf pd vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
+XMpm3 vbuf pd vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
+XMpm4 vbuf pd vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
 XMpu pd en vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMrep vbuf vbuf vss vss sg13_lv_nmos w=1.25u l=0.13u
+XMrep vbuf vbuf vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0
 XMpdb vbuf enb vss vss sg13_lv_nmos w=1u l=0.13u
 .ends tidlo_bias
