@@ -80,22 +80,38 @@ Xbit2b vdd vss b2 tank_p tank_n tidlo_bank_unit
 Xbit2c vdd vss b2 tank_p tank_n tidlo_bank_unit
 Xbit2d vdd vss b2 tank_p tank_n tidlo_bank_unit
 
-* output buffers, 6 mA each from vbuf, five 6 um fingers a side
-* the coupling cap is 5x the buffer's gate so that most of the tank swing reaches it
-XCbp tank_p gbp cap_cmim w=12u l=12u
-XCbn tank_n gbn cap_cmim w=12u l=12u
-XRbp gbp vbuf vss rppd w=0.5u l=8u
-XRbn gbn vbuf vss rppd w=0.5u l=8u
+* output buffers, 8.5 mA a side from vbuf
+* the coupling cap passes about 0.8 of the tank swing to the gate
+XCbp tank_p gbp cap_cmim w=14u l=14u
+XCbn tank_n gbn cap_cmim w=14u l=14u
+
+* about 6 kohm, so that the bias costs the gate little conductance
+XRbp gbp vbuf vss rppd w=0.5u l=12u
+XRbn gbn vbuf vss rppd w=0.5u l=12u
+
+* neutralization, each gate to the other side's drain through about its own Cgd
+* Without it, the drain swing that Cgd feeds back from the capacitive pad load takes twice
+* the tank conductance of the gate itself and the slow_hot swing falls below 0.2 V.
+XCnp outp gbp cap_cmim w=3.2u l=3.2u
+XCnn outn gbn cap_cmim w=3.2u l=3.2u
+
+* eight 6 um fingers a side, about 20 mS at 24 GHz at slow_hot
 XMbp1 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbp2 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbp3 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbp4 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbp5 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp6 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp7 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp8 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbn1 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbn2 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbn3 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbn4 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMbn5 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn6 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn7 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn8 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
 .ends tidlo_core
 
 * one LSB: cmim, switch, cmim, about 150 MHz of step

@@ -10,7 +10,7 @@ SIZES = {
     "pair": dict(w=7.0, l=0.13, fingers=4),
     "tail": dict(w=17.0, l=0.5, fingers=11),
     "var": dict(w=4.0, l=0.13, rows=2, per_row=8),
-    "buf": dict(w=6.0, l=0.13, fingers=5),
+    "buf": dict(w=6.0, l=0.13, fingers=8),
     "sw": dict(w=8.0, l=0.13, fingers=1),
     "inv_p": dict(w=0.6, l=0.13),
     "inv_n": dict(w=0.3, l=0.13),
@@ -18,10 +18,11 @@ SIZES = {
     "c_var": (17.0, 17.0),
     "c_vc": (18.0, 18.0),
     "c_fix": (3.3, 3.3),
-    "c_buf": (12.0, 12.0),
+    "c_buf": (14.0, 14.0),
+    "c_neut": (3.2, 3.2),
     "c_bank": (2.2, 2.2),
     "r_var": (0.5, 3.0),
-    "r_buf": (0.5, 8.0),
+    "r_buf": (0.5, 12.0),
     "r_bank": (0.5, 10.0),
     "bank_left": ["Xbit2a", "Xbit1a", "Xbit2b"],
     "bank_middle": ["Xbit0"],
@@ -45,6 +46,11 @@ VIAS = [("V1", 0.19, 0.29, 0.05), ("V2", 0.19, 0.29, 0.05), ("V3", 0.19, 0.29, 0
 
 # control lines, bottom to top
 LINES = ["vbuf", "vctrl", "b0", "b1", "b2", "vdd", "vss"]
+
+# Metal4 lines that carry each output to the neutralizing capacitor at the far end of the core.
+# They run below the control lines and 3 um apart, since side by side they put 49 fF
+# between the outputs, which loads each drain with twice that.
+CROSS = {"outp": (-0.9, -0.64), "outn": (-3.9, -3.64)}
 
 
 def snap(v):
@@ -378,11 +384,12 @@ def draw_side(d, dev, side, out, upper_band, x_inner):
     contact_pad(d, rx + 0.25, ry - 0.28, hi="M3", half=0.15, half_y=0.25)
     d.drop("vss", rx + 0.25, ry - 0.28)
 
-    # buffer cap
-    _, btm1 = place_cap(d, dev, "c_buf", m * var_cx, 4.0 + cbl / 2)
+    # buffer cap, grown outward from a fixed inner edge to keep the buffer clear of the vctrl drop
+    cb_cx = var_cx - 6.0 + cbw / 2
+    _, btm1 = place_cap(d, dev, "c_buf", m * cb_cx, 4.0 + cbl / 2)
     d.rect("TM1", m * var_cx - 3.0, btm1[1], m * var_cx + 3.0, upper_band[1])
     d.vias("TM1", m * var_cx - 3.0, upper_band[0], m * var_cx + 3.0, upper_band[1])
-    bplate = var_cx - cbw / 2 - 0.6
+    bplate = cb_cx - cbw / 2 - 0.6
 
     # buffer
     by0 = 6.2
@@ -417,14 +424,36 @@ def draw_side(d, dev, side, out, upper_band, x_inner):
     d.stack("M1", "M3", xs - 0.15, ptap_m1[0], xs + 0.15, ptap_m1[1], ex=0.0, ey=0.05)
 
     # bias resistor
-    rx = m * (b_in - 2.0) - 0.25
+    r_at = a_in - 1.5
+    rx = m * r_at - 0.25
     d.place(dev["r_buf"], rx, by0 + 0.4)
     d.rect("M1", rx + 0.02, gb[1], rx + 0.48, by0 + 0.4 - 0.13)
-    hrect("M1", b_in - 2.0 - 0.25, min(abs(gb[0]), abs(gb[2])), gb[1], gb[3])
+    hrect("M1", r_at - 0.25, min(abs(gb[0]), abs(gb[2])), gb[1], gb[3])
     vbuf_y = by0 + 0.4 + S["r_buf"][1] + 0.28
     contact_pad(d, rx + 0.25, vbuf_y, hi="M3", half=0.15, half_y=0.25)
     d.drop("vbuf", rx + 0.25, vbuf_y)
-    return var_cx + cvw / 2 + 0.6
+
+    # output down to its cross line
+    other = "outp" if out == "outn" else "outn"
+    xo = (ox[0] + ox[1]) / 2
+    d.stack("M3", "M5", xo - 0.3, out_bar[0], xo + 0.3, out_bar[1])
+    d.rect("M5", xo - 0.3, CROSS[out][0], xo + 0.3, out_bar[1])
+    d.vias("M4", xo - 0.3, CROSS[out][0], xo + 0.3, CROSS[out][1], ey=0.035)
+
+    # neutralizing cap, gate to the other output, bottom plate shared with the buffer cap
+    nw, nl = S["c_neut"]
+    n_x0 = cb_cx + cbw / 2 + 1.5
+    place_cap(d, dev, "c_neut", m * (n_x0 + nw / 2), 4.0 + nl / 2)
+    hrect("M5", cb_cx + cbw / 2, n_x0, 4.0, 4.0 + nl)
+    pad = (n_x0 + nw + 0.9, n_x0 + nw + 2.9)
+    ny = (4.0 + nl / 2 - 1.0, 4.0 + nl / 2 + 1.0)
+    hrect("TM1", n_x0 + 0.39, pad[1], ny[0], ny[1])
+    hrect("M5", pad[0], pad[1], ny[0], ny[1])
+    d.vias("M5", m * pad[0], ny[0], m * pad[1], ny[1], ex=0.42, ey=0.42)
+    xn = m * (pad[0] + pad[1]) / 2
+    d.rect("M5", xn - 0.3, CROSS[other][0], xn + 0.3, ny[1])
+    d.vias("M4", xn - 0.3, CROSS[other][0], xn + 0.3, CROSS[other][1], ey=0.035)
+    return var_cx + cvw / 2 + 0.6, pad[1] + 0.6, abs(xo), abs(xn)
 
 
 def draw(out_path):
@@ -451,7 +480,7 @@ def draw(out_path):
         "ptap_buf": ("ptap1", dict(w="3u", l="0.78u")),
         "ntap_var": ("ntap1", dict(w="1u", l=f"{5.6 * (S['var']['rows'] - 1) + S['var']['w']:g}u")),
     }
-    for key in ("c_tail", "c_var", "c_vc", "c_fix", "c_buf", "c_bank"):
+    for key in ("c_tail", "c_var", "c_vc", "c_fix", "c_buf", "c_neut", "c_bank"):
         specs[key] = ("cmim", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
 
     dev = make_pcells(specs)
@@ -592,7 +621,7 @@ def draw(out_path):
 
     # varactors and buffers
     for side, out in ((-1, "outn"), (1, "outp")):
-        outer = draw_side(d, dev, side, out, (upper[0], upper[1] - 0.2), -c1 + RC + 2.5)
+        outer, edge, x_out, x_neut = draw_side(d, dev, side, out, (upper[0], upper[1] - 0.2), -c1 + RC + 2.5)
 
     # The rails cross on the axis so that both sides of the core see them in the same order.
     d.rect("TM2", -outer, upper[0], -3.0, upper[1])
@@ -604,8 +633,11 @@ def draw(out_path):
     # control lines
     for net in LINES:
         y0, y1 = line_y(net)
-        d.rect("M2", -outer, y0, outer, y1)
-        d.label("M2", net, -outer + 1.0, (y0 + y1) / 2)
+        d.rect("M2", -edge, y0, edge, y1)
+        d.label("M2", net, -edge + 1.0, (y0 + y1) / 2)
+    for net, (y0, y1) in CROSS.items():
+        m = 1 if net == "outp" else -1
+        d.rect("M4", m * (x_out + 0.3), y0, -m * (x_neut + 0.3), y1)
 
     os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
     lib.write_gds(out_path)
