@@ -80,7 +80,7 @@ Xbit2b vdd vss b2 tank_p tank_n tidlo_bank_unit
 Xbit2c vdd vss b2 tank_p tank_n tidlo_bank_unit
 Xbit2d vdd vss b2 tank_p tank_n tidlo_bank_unit
 
-* output buffers, 8.5 mA a side from vbuf
+* output buffers, 8.7 mA a side from vbuf
 * the coupling cap passes about 0.8 of the tank swing to the gate
 XCbp tank_p gbp cap_cmim w=14u l=14u
 XCbn tank_n gbn cap_cmim w=14u l=14u

@@ -98,6 +98,22 @@ def test_groups_of_small_core():
     }
 
 
+def test_neutralizing_caps_join_the_buffers():
+    found, groups, tank_nets = flat("tank_neutralized.spice")
+    plain = by_name(*flat()[:2])
+    named = by_name(found, groups)
+
+    assert named.pop("X_xcore_XCnp") == "buffer"
+    assert named.pop("X_xcore_XCnn") == "buffer"
+    assert named == plain
+
+    # the drains carry output power to the loads, so the balance must not sense them
+    _, senses = tank.rewrite(found, groups, tank_nets, 1)
+    sensed = {node for _, node, _ in senses}
+    assert not sensed & {"outp", "outn"}
+    assert {"xcore_gbp", "xcore_gbn"} <= sensed
+
+
 def test_flat_core_reads_alike():
     found, groups, _ = flat("tank_flat.spice")
     schematic = flat()[1]

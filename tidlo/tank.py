@@ -172,6 +172,18 @@ def classify(found, core, tank):
             groups[index] = "bank"
             behind.setdefault(element.nodes[1], "bank_gate")
 
+    # A neutralizing cap from a buffer's gate to a buffer's drain returns output power to the
+    # gate. It joins the buffer, so that the drains stay inside the group and are not sensed.
+    drains = {node for index, element in enumerate(elements)
+              if groups[index] == "buffer" and _is_mos(element)
+              for node in (element.nodes[0], element.nodes[2])} - SUPPLIES
+    for index, element in enumerate(elements):
+        if not in_core[index] or groups[index] or element.model not in CAP_MODELS:
+            continue
+        ends = set(element.nodes[:2])
+        if ends & drains and any(behind.get(node) == "buffer" for node in ends):
+            groups[index] = "buffer"
+
     # bias resistors
     for index, element in enumerate(elements):
         if not in_core[index] or groups[index] or element.model not in RES_MODELS:
