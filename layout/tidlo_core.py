@@ -376,6 +376,23 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     contact_pad(d, r_out[0], r_out[1], hi="M3")
     d.rect("M3", r_out[0] - 0.15, vbuf_y[0], r_out[0] + 0.15, r_out[1])
     d.stack("M3", "M4", r_out[0] - 0.3, vbuf_y[0], r_out[0] + 0.3, vbuf_y[1])
+
+    # neutralizing cap above the buffer, its plate on the gate, its top to the far output
+    # The two output lines cross the axis on Metal4 at different heights, far below the tank plates.
+    nw = S["c_neut"][0]
+    nx0, ny0 = 0.9, by1 + 7.3
+    place_cap(d, dev, "c_neut", m * (nx0 + nw / 2), ny0 + nw / 2)
+    hrect("M5", nx0 + nw, abs(r_in[0]) + 0.3, r_in[1] - 0.3, ny0 + 0.4)
+    tab = (nx0 + 0.34, nx0 + nw - 0.34)
+    pad = (by1 + 5.1, by1 + 6.4)
+    line = (pad[0], pad[0] + 0.5) if m < 0 else (pad[1] - 0.5, pad[1])
+    hrect("M5", *tab, *pad)
+    d.vias("M5", m * tab[0], pad[0], m * tab[1], pad[1])
+    hrect("TM1", *tab, pad[0], ny0 + 0.5)
+    jog = max(abs(x) for x in ox) - 0.3
+    d.rect("M4", m * tab[1], line[0], -m * (jog + 0.25), line[1])
+    d.vias("M4", m * tab[0], line[0], m * tab[1], line[1], ey=0.05)
+    d.rect("M4", -m * (jog - 0.25), out_bar[0], -m * (jog + 0.25), line[1])
     return max(v_edge + 1.2 + cvw, x_cap + cbw) + 0.6, r_out[0], top
 
 
@@ -387,47 +404,50 @@ def draw_pair(d, dev, yp):
     span_x = (n_f - 1) * pitch + 0.81
     pattern = "ABBABAAB" if pr["fingers"] == 4 else ("AB" * pr["fingers"])
     yt = yp + pr["w"]
-    gB = (yp - 1.0, yp - 0.7)
-    gA = (yp - 1.6, yp - 1.3)
-    sb = (yp - 2.6, yp - 0.6)
-    dP = (yt + 0.5, yt + 1.6)
-    dN = (yt + 1.9, yt + 3.0)
+    gB = (yp - 2.0, yp - 1.25)
+    gA = (yp - 3.1, yp - 2.2)
+    sb = (yp - 3.1, yp - 0.6)
+    dP = (yt + 0.5, yt + 2.1)
+    dN = (yt + 2.5, yt + 4.1)
     for i, kind in enumerate(pattern):
         x0 = snap(-span_x / 2 + i * pitch)
         strips, gates, _ = mos_geometry(x0, yp, pr["w"], pr["l"], 1)
         d.place(dev["pair_finger"], x0, yp)
         s_st, d_st = (strips[0], strips[1]) if i < n_f // 2 else (strips[1], strips[0])
 
-        # Metal2 and Metal3 run the whole finger, because each of Magic's vias counts 9 ohm.
+        # Metal2 and Metal3 run the whole finger and widen over the buses, because each of
+        # Magic's vias counts 9 ohm.
         strap(d, s_st, yp, yt, top="M3", m3=(sb[0], yt - 0.05))
-        d.vias("M3", s_st[0], sb[0], s_st[1], sb[1], ex=0.035, ey=0.05)
+        d.rect("M3", s_st[0] - 0.25, sb[0], s_st[1] + 0.25, sb[1])
+        d.vias("M3", s_st[0] - 0.25, sb[0], s_st[1] + 0.25, sb[1], ex=0.035, ey=0.05)
         bus = dP if kind == "A" else dN
         strap(d, d_st, yp, yt, top="M3", m3=(yp + 0.05, bus[1]))
-        d.vias("M3", d_st[0], bus[0], d_st[1], bus[1], ex=0.035, ey=0.05)
+        d.rect("M3", d_st[0] - 0.25, bus[0], d_st[1] + 0.25, bus[1])
+        d.vias("M3", d_st[0] - 0.25, bus[0], d_st[1] + 0.25, bus[1], ex=0.035, ey=0.05)
 
+        # gate pad with two rows of contacts
         gc = (gates[0][0] + gates[0][1]) / 2
-        d.rect("GatPoly", gc - 0.5, yp - 0.55, gc + 0.5, yp - 0.15)
+        d.rect("GatPoly", gc - 0.5, yp - 0.89, gc + 0.5, yp - 0.15)
         for dx in (-0.34, 0.0, 0.34):
-            d.rect("Cont", gc + dx - 0.08, yp - 0.43, gc + dx + 0.08, yp - 0.27)
-        d.rect("M1", gc - 0.5, yp - 0.5, gc + 0.5, yp - 0.2)
+            for cy in (-0.35, -0.69):
+                d.rect("Cont", gc + dx - 0.08, yp + cy - 0.08, gc + dx + 0.08, yp + cy + 0.08)
+        d.rect("M1", gc - 0.5, yp - 1.05, gc + 0.5, yp - 0.2)
         if kind == "A":
-            d.vias("M1", gc - 0.5, yp - 0.5, gc + 0.5, yp - 0.2, ex=0.05, ey=0.055)
-            d.rect("M2", gc - 0.3, gA[0], gc + 0.3, yp - 0.5)
-            d.rect("M2", gc - 0.5, yp - 0.5, gc + 0.5, yp - 0.2)
+            d.vias("M1", gc - 0.5, yp - 1.05, gc + 0.5, yp - 0.2, ex=0.05, ey=0.055)
+            d.rect("M2", gc - 0.5, yp - 1.05, gc + 0.5, yp - 0.2)
+            d.rect("M2", gc - 0.4, gA[0], gc + 0.4, yp - 1.05)
         else:
-            d.rect("M1", gc - 0.3, gB[0], gc + 0.3, yp - 0.2)
-    xmin, xmax = -span_x / 2 - 0.1, span_x / 2 + 0.1
+            d.rect("M1", gc - 0.4, gB[0], gc + 0.4, yp - 1.05)
+    xmin, xmax = -span_x / 2 - 0.5, span_x / 2 + 0.5
 
-    # drains and cross-coupled gates up to the plates, tank_p on the left
+    # drains and cross-coupled gates into solid columns up to the plates, tank_p on the left
     col = (7.2, 9.2)
     d.rect("M1", -col[1], gB[0], xmax, gB[1])
-    d.stack("M1", "M4", -col[1], gB[0], -col[0], gB[1] + 0.3)
     d.rect("M2", xmin, gA[0], col[1], gA[1])
-    d.stack("M2", "M4", col[0], gA[0] - 0.3, col[1], gA[1])
     d.rect("M4", -col[1], dP[0], xmax, dP[1])
     d.rect("M4", xmin, dN[0], col[1], dN[1])
     for x in (-1, 1):
-        d.stack("M4", "TM1", x * col[0], gA[0] - 0.3, x * col[1], dN[1])
+        d.stack("M1", "TM1", x * col[0], gA[0], x * col[1], dN[1])
         d.rect("TM1", x * col[0], dN[1], x * col[1], dN[1] + 2.2)
     d.rect("M4", xmin, sb[0], xmax, sb[1])
     d.stack("M4", "TM2", -2.2, yp - 4.8, 2.2, sb[1])
@@ -452,13 +472,14 @@ def draw(out_path):
         "inv_n": ("nmos", dict(w=f"{S['inv_n']['w']}u", l=f"{S['inv_n']['l']}u", ng="1")),
         "ntap_bank": ("ntap1", dict(w="1u", l="1u")),
         "ptap_bank": ("ptap1", dict(w="0.78u", l="0.78u")),
+        "ptap_pair": ("ptap1", dict(w="0.78u", l=f"{S['pair']['w']:g}u")),
         "ptap_tail": ("ptap1", dict(w=f"{tail_w - 0.4:.2f}u", l="0.78u")),
         "ptap_buf": ("ptap1", dict(w=f"{2 * (INNER + width_of(S['buf'])) - 0.4:.2f}u", l="0.78u")),
         "ntap_var": ("ntap1", dict(w="1u", l=f"{var_h:g}u")),
     }
     for key in ("r_var", "r_buf", "r_bank"):
         specs[key] = ("rppd", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
-    for key in ("c_tail", "c_var", "c_vc", "c_fix", "c_buf", "c_bank"):
+    for key in ("c_tail", "c_var", "c_vc", "c_fix", "c_buf", "c_neut", "c_bank"):
         specs[key] = ("cmim", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
 
     dev = make_pcells(specs)
@@ -503,7 +524,7 @@ def draw(out_path):
     bottom = min(bottom, ct_y0 - 0.6)
 
     # pair above the tail, s down the axis
-    yp = ty1 + 1.8
+    yp = ty1 + 3.3
     col, drain_top = draw_pair(d, dev, yp)
     d.rect("TM2", -2.2, bottom, 2.2, yp - 4.8)
     d.label("TM2", "s", 0.0, bottom + 0.5)
@@ -569,6 +590,11 @@ def draw(out_path):
     d.rect("M3", lanes.vss - 0.6, 4.4, lanes.vss + 0.6, y_top)
     d.stack("M1", "M3", lanes.vss - 0.6, 4.54, lanes.vss + 0.6, 5.04)
     d.rect("M1", lanes.vss - 0.6, 4.54, -ptx + 0.5, 5.04)
+
+    # substrate tap beside the pair, which stands beyond latch-up reach of the tail's tap
+    d.place(dev["ptap_pair"], -col[1] - 2.0, yp)
+    d.rect("M1", lanes.vss - 0.6, yp + 3.0, -col[1] - 1.6, yp + 4.0)
+    d.stack("M1", "M3", lanes.vss - 0.6, yp + 3.0, lanes.vss + 0.6, yp + 4.0)
     vc = S["c_vc"][0]
     vc_mim, _ = place_cap(d, dev, "c_vc", -7.0 - vc / 2, 3.0 + S["c_vc"][1] / 2)
     d.stack("M3", "M5", vc_mim[0] - 0.6, 11.0, vc_mim[0] + 0.4, 13.0)
