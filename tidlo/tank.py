@@ -193,7 +193,23 @@ def classify(found, core, tank):
             owner = "bank" if owners & {"bank", "bank_gate"} else sorted(owners)[0]
             groups[index] = f"bias_{owner}"
 
-    return [group or "other" for group in groups]
+    groups = [group or "other" for group in groups]
+
+    # Wiring capacitance into a net that only one group touches delivers power there unsensed
+    # (into a buffer's drain, say, and on to the bench's load), so it joins that group.
+    owners = defaultdict(set)
+    for index, element in enumerate(elements):
+        if groups[index] != "wiring":
+            for node in element.nodes:
+                owners[node].add(groups[index])
+    for index, element in enumerate(elements):
+        if groups[index] != "wiring" or not in_core[index]:
+            continue
+        for node in element.nodes[:2]:
+            if len(owners[node]) == 1 and node not in tank | SUPPLIES:
+                groups[index] = next(iter(owners[node]))
+                break
+    return groups
 
 
 def rewrite(found, groups, tank, rfmode):
