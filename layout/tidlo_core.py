@@ -42,9 +42,10 @@ METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 VIAS = [("V1", 0.19, 0.29, 0.05), ("V2", 0.19, 0.29, 0.05), ("V3", 0.19, 0.29, 0.05),
         ("V4", 0.19, 0.29, 0.05), ("TV1", 0.42, 0.42, 0.42), ("TV2", 0.9, 1.06, 0.5)]
 
-# half gap between the tank plates, inner edge of the device halves, bank row pitch
+# half gap between the tank plates, inner edge of the device halves, varactor and bank row pitch
 GAP = 1.1
 INNER = 1.2
+ROW = 6.1
 PITCH = 8.6
 
 
@@ -306,19 +307,23 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     def left_x(width):
         return -INNER - width if m < 0 else INNER
 
-    def gate_column(gb, y0, edge):
-        hrect("M1", min(abs(gb[0]), abs(gb[2])), edge + 0.88, gb[1], gb[3])
-        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.65, m * (edge + 2.28), y0 + 2.35)
+    # gate bar doubled on Metal2 into a via column as tall as the device
+    def gate_column(gb, y0, edge, top):
+        inner = min(abs(gb[0]), abs(gb[2]))
+        for layer in ("M1", "M2"):
+            hrect(layer, inner, edge + 0.88, gb[1] - 0.22, gb[3])
+        d.vias("M1", m * inner, gb[1] - 0.22, m * edge, gb[3])
+        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.7, m * (edge + 2.28), top)
 
     # varactor rows
     vw = width_of(vr)
     v_edge = INNER + vw
-    rows = [r0 + 5.6 * k for k in range(vr["rows"])]
+    rows = [r0 + ROW * k for k in range(vr["rows"])]
     for y0 in rows:
         x0 = left_x(vw)
         d.place(dev["var_row"], x0, y0)
         v_strips, v_gates, _ = mos_geometry(x0, y0, vr["w"], vr["l"], vr["per_row"])
-        gate_column(gate_bar(d, v_gates, y0, "bottom"), y0, v_edge)
+        gate_column(gate_bar(d, v_gates, y0, "bottom"), y0, v_edge, y0 + vr["w"] - 1.2)
         for st in v_strips:
             strap(d, st, y0, y0 + vr["w"], top="M2", m2=(y0 + 0.05, y0 + vr["w"] + 0.6))
         for layer in ("M2", "M3"):
@@ -347,7 +352,7 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     x0 = left_x(bw)
     d.place(dev["buf_dev"], x0, by0)
     b_strips, b_gates, _ = mos_geometry(x0, by0, bf["w"], bf["l"], bf["fingers"])
-    gate_column(gate_bar(d, b_gates, by0, "bottom"), by0, b_edge)
+    gate_column(gate_bar(d, b_gates, by0, "bottom"), by0, b_edge, by1 - 0.1)
     out_bar = (by1 + 3.6, by1 + 4.8)
     for k, st in enumerate(b_strips):
         if k % 2 == 0:
@@ -422,7 +427,11 @@ def draw_pair(d, dev, yp):
         d.vias("M3", s_st[0] - 0.25, sb[0], s_st[1] + 0.25, sb[1], ex=0.035, ey=0.05)
         bus = dP if kind == "A" else dN
         strap(d, d_st, yp, yt, top="M3", m3=(yp + 0.05, bus[1]))
-        d.rect("M3", d_st[0] - 0.25, bus[0], d_st[1] + 0.25, bus[1])
+        d.rect("M3", d_st[0] - 0.25, yt + 0.25, d_st[1] + 0.25, bus[1])
+        d.rect("M4", s_st[0], sb[0], s_st[1], yt - 0.05)
+        d.rect("M4", d_st[0], yp + 0.05, d_st[1], yt - 0.05)
+        for st in (s_st, d_st):
+            d.vias("M3", st[0], yp + 0.1, st[1], yt - 0.1, ex=0.035, ey=0.0)
         d.vias("M3", d_st[0] - 0.25, bus[0], d_st[1] + 0.25, bus[1], ex=0.035, ey=0.05)
 
         # gate pad with two rows of contacts
@@ -457,7 +466,7 @@ def draw_pair(d, dev, yp):
 def draw(out_path):
     S = SIZES
     tail_w = width_of(S["tail"])
-    var_h = 5.6 * (S["var"]["rows"] - 1) + S["var"]["w"]
+    var_h = ROW * (S["var"]["rows"] - 1) + S["var"]["w"]
     specs = {
         "pair_finger": ("nmos", dict(w=f"{S['pair']['w']}u", l=f"{S['pair']['l']}u", ng="1")),
         "tail_dev": ("nmos", dict(w=f"{S['tail']['w'] * S['tail']['fingers']:g}u", l=f"{S['tail']['l']}u",
