@@ -1,11 +1,13 @@
 * tidlo lumped inductor models
 
-* tank: 202 pH differential, k 0.5, Q 12 at 24.125 GHz; with 2 x 29 pH of feed wire the tank sees 260 pH
+* tank: 181 pH differential, k 0.5, Q 12 at 24.125 GHz; with 2 x 23 pH of feed wire the tank sees 227 pH
+* The coil is lowered for the drawn core's wiring capacitance, so that code 4 at vctrl 0.6 V sits
+* above 24.035 GHz by the estimated shift of the rail inductance, which the extraction does not see.
 .subckt tidlo_ltank p n ct
-L1 p a 67.33p
-R1 a ct 1.276
-R2 ct b 1.276
-L2 b n 67.33p
+L1 p a 60.33p
+R1 a ct 1.143
+R2 ct b 1.143
+L2 b n 60.33p
 K1 L1 L2 0.5
 .ends tidlo_ltank
 

@@ -356,7 +356,10 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     out_bar = (by1 + 3.6, by1 + 4.8)
     for k, st in enumerate(b_strips):
         if k % 2 == 0:
-            strap(d, st, by0, by1, top="M2", m2=(by0 + 0.05, vss_bar[1]))
+            strap(d, st, by0, by1, top="M3", m2=(by0 + 0.05, vss_bar[1]), m3=(by0 + 0.05, vss_bar[1]),
+                  v2=(by0 + 0.1, vss_bar[1] - 0.1))
+            d.rect("M4", st[0], by0 + 0.05, st[1], vss_bar[1])
+            d.vias("M3", st[0], by0 + 0.1, st[1], vss_bar[1] - 0.1, ex=0.035, ey=0.0)
         else:
             strap(d, st, by0, by1, top="M3", m3=(by0 + 0.05, out_bar[1]))
             d.vias("M3", st[0], out_bar[0], st[1], out_bar[1], ex=0.035, ey=0.05)
@@ -429,9 +432,7 @@ def draw_pair(d, dev, yp):
         strap(d, d_st, yp, yt, top="M3", m3=(yp + 0.05, bus[1]))
         d.rect("M3", d_st[0] - 0.25, yt + 0.25, d_st[1] + 0.25, bus[1])
         d.rect("M4", s_st[0], sb[0], s_st[1], yt - 0.05)
-        d.rect("M4", d_st[0], yp + 0.05, d_st[1], yt - 0.05)
-        for st in (s_st, d_st):
-            d.vias("M3", st[0], yp + 0.1, st[1], yt - 0.1, ex=0.035, ey=0.0)
+        d.vias("M3", s_st[0], yp + 0.1, s_st[1], yt - 0.1, ex=0.035, ey=0.0)
         d.vias("M3", d_st[0] - 0.25, bus[0], d_st[1] + 0.25, bus[1], ex=0.035, ey=0.05)
 
         # gate pad with two rows of contacts
@@ -508,7 +509,10 @@ def draw(out_path):
     xb, sb = (0.6, 2.2), (2.6, 4.2)
     for k, st in enumerate(t_strips):
         if k % 2 == 0:
-            strap(d, st, ty0, ty1, top="M2", m2=(sb[0], ty1 - 0.05))
+            strap(d, st, ty0, ty1, top="M3", m2=(sb[0], ty1 - 0.05), m3=(sb[0], ty1 - 0.05),
+                  v2=(sb[0] + 0.1, ty1 - 0.1))
+            d.rect("M4", st[0], sb[0], st[1], ty1 - 2.0)
+            d.vias("M3", st[0], sb[0] + 0.05, st[1], ty1 - 2.05, ex=0.035, ey=0.0)
         else:
             strap(d, st, ty0, ty1, top="M3", v2=(ty0 + 0.1, ty1 - 1.3), m3=(xb[0], ty1 - 1.2))
             d.vias("M3", st[0], xb[0], st[1], xb[1], ex=0.035, ey=0.05)
@@ -522,6 +526,7 @@ def draw(out_path):
     ct_y0 = ty0 + 15.0 - ct_l
     place_cap(d, dev, "c_tail", ct_x0 + ct_w / 2, ct_y0 + ct_l / 2)
     d.stack("M1", "M2", t_act[0] - 0.2, sb[0], ct_x0 + ct_w / 2, sb[1])
+    d.rect("M4", t_act[0] - 0.2, sb[0], ct_x0 + ct_w / 2, sb[1])
     d.stack("M2", "M5", ct_x0, sb[0], ct_x0 + ct_w / 2, sb[1])
     d.rect("M3", t_act[0] + 0.05, xb[0], ct_x0 - 1.0, xb[1])
     d.rect("M4", t_act[0] + 0.05, xb[0], ct_x0 - 1.0, xb[1])
