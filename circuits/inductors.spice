@@ -1,13 +1,13 @@
 * tidlo lumped inductor models
 
-* tank: 181 pH differential, k 0.5, Q 12 at 24.125 GHz; with 2 x 23 pH of feed wire the tank sees 227 pH
+* tank: 185 pH differential, k 0.5, Q 12 at 24.125 GHz; with 2 x 23 pH of feed wire the tank sees 231 pH
 * The coil is lowered for the drawn core's wiring capacitance, so that code 4 at vctrl 0.6 V sits
 * above 24.035 GHz by the estimated shift of the rail inductance, which the extraction does not see.
 .subckt tidlo_ltank p n ct
-L1 p a 60.33p
-R1 a ct 1.143
-R2 ct b 1.143
-L2 b n 60.33p
+L1 p a 61.67p
+R1 a ct 1.169
+R2 ct b 1.169
+L2 b n 61.67p
 K1 L1 L2 0.5
 .ends tidlo_ltank
 
