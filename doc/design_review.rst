@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation against the specification. A second review of the plan added the wire inductance of the core (W1), and a review of the revised plan after the first circuit added R12 to R19. The table gives each failing case, its severity, the fix, and the test or run that covers it. Runs are named by bench and corner; their figures are in the sections below the table.
+The plan was reviewed before design work by reading and hand calculation against the specification. A second review of the plan added the wire inductance of the core (W1), a review of the revised plan after the first circuit added R12 to R19, and a review of the first drawn core added R20 to R28. The table gives each failing case, its severity, the fix, and the test or run that covers it. Runs are named by bench and corner; their figures are in the sections below the table.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,51 @@ The plan was reviewed before design work by reading and hand calculation against
      - minor
      - Tail of 11 fingers of 17 um, about 2.75 mA, with the reference drawn as one tail finger.
      - stress_v at fast_cold (1.565 V) and the tank bench's loss table.
+   * - R20
+     - The first drawn core placed the tank_p varactors and buffer at the left end of a 229 um core and the tank_n ones at the right end, and ran vss, vdd, vctrl and vbuf on 0.26 um Metal2 lines labelled once at the left edge. Extracted with resistance, osc at tt did not oscillate: 118 ohm of vctrl lay between the varactor halves, and the buffers' sources sat 30 and 89 ohm and the tail's 38 ohm above the vss pin.
+     - serious
+     - The core was redrawn with every RF loop closed between the rails, the varactor halves and the buffers side by side across the axis, and wide supply straps with drops budgeted at 2 mV (doc/layout.rst).
+     - doc/layout.rst lists each path's resistance. `make wiring` (osc at tt, core extracted with resistance) against the capacitance-only run, below.
+   * - R21
+     - The rails ran about 100 um from the pair to the farthest tank capacitors, about 60 pH of loop, and no extraction shows it.
+     - serious
+     - Every tank capacitor within about 25 um of rail of the pair's drains, each branch's loop inductance and shift in doc/layout.rst, and the fixed capacitor retrimmed by the summed shift.
+     - The RF loop table of doc/layout.rst and the retrimmed fixed capacitor.
+   * - R22
+     - The buffers drew 4.20 mA a side at slow_hot and 6.93 mA at fast_cold for a 6 mA design, because the 1.25 um replica differed from the buffer's fingers in width and drain voltage.
+     - serious
+     - The replica is exactly one buffer finger (6 um, L 0.13 um, one instance with pre_layout=0) fed 1 mA through a 1:4 PMOS mirror of 160/0.5 um devices, for a design current of 8.7 mA a side with the rectified current counted.
+     - osc prints ibuf_min_ma and ibuf_max_ma, held by the rows buffer_current_low and buffer_current_high of signoff/tidlo.toml at every corner; the crossings below.
+   * - R23
+     - The buffer gave about 15 mS of effective transconductance a side at 24 GHz at slow_hot, short of the 22 mS that -5 dBm needs.
+     - serious
+     - Eight 6 um fingers a side behind 14 um coupling capacitors, each gate neutralized by a 3.2 um cap_cmim to the other side's drain, so that the Miller term no longer loads the tank (loaded Q 7.5 or more).
+     - output_power at every corner, and osc at fast_hot_low and slow_fast_passives, below.
+   * - R24
+     - A shared 1 ohm buffer source strap at 8 mA a side would lift both buffers 16 mV above the replica's ground and cut their current by 4 to 6 %.
+     - serious
+     - A buffer source strap of Metal1 to Metal4 with the vss pin on the strap itself, 0.055 ohm per half by hand, but 0.46 ohm extracted from the fingers to the pin, 4.0 mV, against the 2 mV budget, which is not met to the vss pin (doc/layout.rst).
+     - doc/layout.rst and the wiring run's buffer currents.
+   * - R25
+     - A diode replica's drain sits at its gate, about 0.2 V below the buffer's mean drain at fast_cold, and the gate swing rectifies another 20 to 30 % of current in square law.
+     - serious
+     - A diode replica of exactly one buffer finger, with the replica's current chosen so that every corner and crossing lands inside the 15 % band. No loop, so no stability bench.
+     - The buffer-current rows at every corner, and osc at the two crossings.
+   * - R26
+     - 18 pH more in the filter capacitor's return would raise the 2f0 shunt from about 0.2 to 5 ohm and let over 20 dB more of the tail's 2f0 current reach s, and neither extraction shows it.
+     - serious
+     - The filter capacitor's bottom plate is tied to the tail's source strap under the plate, x and its return are overlapping plates, and the tail's sources and that plate form the vsst port, fed to vss in the top through the drawn path's estimate.
+     - sideband at tt with that feed, in the CI run.
+   * - R27
+     - At ff devices with wcs passives, code 0 must reach the band after up to 0.5 % (121 MHz) of wiring shift, which needs a step of about 170 MHz.
+     - minor
+     - LSB capacitors of 2.75 um with two 6.1 um switch fingers, a step of 174 to 234 MHz on the first redrawn core, and the tank coil lowered to 185 pH for the wiring capacitance of the redrawn core and the larger buffers.
+     - tune at both passive crossings (benches/crossings.toml), below.
+   * - R28
+     - `make setup osc` stopped on a fresh clone, because the osc target did not draw the core.
+     - minor
+     - osc depends on gds.
+     - `make setup osc` in a fresh clone of 3b9172c with an empty HOME drew the core and ran osc at tt (24.035 GHz, 3 min 25 s).
 
 Runs
 ----
