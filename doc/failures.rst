@@ -35,6 +35,8 @@ The output power at slow_hot misses the specification's -6 dBm. The buffers see 
 - Attempt 2: 12 um coupling capacitors, 28 um pair, 200 um tail. -10.95 dBm, tank amplitude 0.20 V (30 ns transient of the osc bench circuit).
 - Attempt 3: 36 um buffers with a 260 pH tank. -12.3 dBm, tank amplitude 0.14 V (30 ns transient).
 - Attempt 4: 30 um buffers, 16 um tail units, 25 units. -8.55 dBm, tank amplitude 0.23 V (osc bench, slow_hot).
+- Attempt 5: a replica of one buffer finger, eight neutralized 6 um fingers a side, 14 um coupling capacitors. -5.19 dBm on the first drawn core and -6.86 dBm on the redrawn core with its 185 pH coil, tank amplitude 0.218 V (osc bench, slow_hot, run of commit 8dce0d0).
+- Attempt 6: the buffer current held at its design value at slow_hot as a stand-in for a whole-stage replica loop. -6.81 dBm (osc bench, slow_hot, copy of 8dce0d0).
 
 The drawn core gives -8.24 dBm at slow_hot with a tank amplitude of 0.231 V (clean-clone CI run of commit 1d428e5). No attempt was spent on the row since the core was drawn.
 
@@ -45,7 +47,9 @@ The fifth attempt changed the buffer and its bias together. The buffer current h
 - 5c, eight fingers with a 3.2 um cap_cmim from each gate to the other side's drain (neutralization), the two Metal4 cross lines side by side. 0.265 V of swing but -8.40 dBm, because the adjacent lines put 49 fF between outp and outn. The lines 1.24 um apart gave -5.95 dBm, and 3 um apart and no longer than needed -5.60 dBm.
 - 5d, 14 um coupling capacitors and a 160/1 um mirror. -5.31 dBm, but 1.01 % of envelope ripple, because 800 um2 of mirror gate settled vbuf slowly after enable. A 160/0.5 um mirror gave -5.19 dBm and 0.39 % of ripple.
 
-With 5d the buffer current stayed within 7.74 to 9.72 mA over the four corners and the crossings fast_hot_low and slow_fast_passives (8.7 mA design, -11 to +12 %), and the output power was -2.41, -5.19, -2.70 and -0.98 dBm at tt, slow_hot, slow_cold and fast_cold, and -4.11 and -5.40 dBm at the two crossings. The loaded Q rose to 7.33 to 7.62, since the neutralized gates take 0.18 to 0.35 mS of the tank against 0.46 mS before. The larger gates lowered every code by about 0.8 GHz, which the tank coil takes back (below).
+With 5d the buffer current stayed within 7.74 to 9.72 mA over the four corners and the crossings fast_hot_low and slow_fast_passives (8.7 mA design, -11 to +12 %), and the output power was -2.41, -5.19, -2.70 and -0.98 dBm at tt, slow_hot, slow_cold and fast_cold, and -4.11 and -5.40 dBm at the two crossings. The loaded Q rose to 7.33 to 7.62, since the neutralized gates take 0.18 to 0.35 mS of the tank against 0.46 mS before. The larger gates lowered every code by about 0.8 GHz. On the redrawn core the tank coil went from 202 to 185 pH to recentre the band for that and for the new wiring capacitance, and there osc at slow_hot gives -6.86 dBm with 0.218 V of tank swing and 7.67 mA a buffer (run of commit 8dce0d0), so the row is missed again. About a third of the lost swing is the lower parallel resistance of the smaller coil at the same Q.
+
+The sixth attempt asked whether the other bias scheme, a whole-stage replica in a loop on vbuf, would close the gap by holding the buffer current at its design value at slow_hot. As a stand-in for that loop the mirror was raised from 1:4 to 1:4.5, which brought the buffer current at slow_hot from 7.67 to 8.29 mA, and the output power moved only from -6.86 to -6.81 dBm (osc at slow_hot on a copy of 8dce0d0 with one more half-width mirror device). The buffer's fundamental at slow_hot is set by its gate swing, not by its DC current, so neither bias scheme closes the row, and the loop was not built. What limits the row is the tank swing at slow_hot, which the tail current (held by the stress limit at fast_cold) and the coil's parallel resistance set. The row stays in signoff/pending with -6.86 dBm on the redrawn core.
 
 Tune plateaus after the first code switch
 -----------------------------------------
