@@ -3,7 +3,7 @@ Tidlo datasheet
 
 Tidlo is a 24 GHz LC voltage-controlled oscillator IP for the local-oscillator path of a short-range radar transceiver on IHP SG13G2. It tunes over 24.00 to 24.25 GHz with one analog control (vctrl) and a static three-bit capacitor bank, and drives a differential output into 50 ohm per side.
 
-An NMOS cross-coupled pair of sg13_lv devices sits on a centre-tapped tank to vdd. Inversion-mode PMOS varactors, coupled to the tank through cap_cmim capacitors, tune it from vctrl, and a bank of switched cap_cmim capacitors moves it in steps of about 120 MHz. The tail current comes from a long-channel NMOS mirror. Its noise near 2f0 is kept out of the pair by a 2f0 filter, a cap_cmim capacitor from the tail drain to ground and an inductor from that node to the pair's common source, which resonates with the source capacitance at 2f0. Open-drain NMOS buffers, AC coupled to the tank, drive the outputs.
+An NMOS cross-coupled pair of sg13_lv devices sits on a centre-tapped tank to vdd. Inversion-mode PMOS varactors, coupled to the tank through cap_cmim capacitors, tune it from vctrl, and a bank of switched cap_cmim capacitors moves it in steps of about 160 to 230 MHz. The tail current comes from a long-channel NMOS mirror. Its noise near 2f0 is kept out of the pair by a 2f0 filter, a cap_cmim capacitor from the tail drain to ground and an inductor from that node to the pair's common source, which resonates with the source capacitance at 2f0. Open-drain NMOS buffers, AC coupled to the tank, drive the outputs. Each buffer's gate is neutralized by a small capacitor to the other buffer's drain, so that the drain swing on the pad does not load the tank through Cgd, and the buffers are biased from a replica of one buffer finger for 8.7 mA a side.
 
 The drawn part of the IP is the core (tidlo_core). The bias block is not drawn and is simulated from its schematic. The tank and filter inductors are lumped models with a Q of 12 at 24 GHz and 8 at 48 GHz, with estimated feed-wire inductance, and are not drawn.
 
@@ -21,7 +21,7 @@ Block diagram
     |  cross-coupled pair, common source s                      |
     |  buffers ---------------------------------> outp, outn    |
     |  tail device (gate vtail), drain x                        |
-    |  2f0 filter capacitor, x to vsst (tied to vss)            |
+    |  2f0 filter capacitor, x to vsst (tail sources)           |
     +-----------------------------------------------------------+
          s --- tidlo_lfilter (model, Q 8) --- x
 
@@ -70,13 +70,13 @@ The drawn core has these pins as well, which the top level connects:
    * - Pin
      - Connection in the top level
    * - tank_p, tank_n
-     - Ends of the tank inductor, through 29 pH of feed wire each.
+     - Ends of the tank inductor, through 23 pH of feed wire each.
    * - s, x
-     - Ends of the 2f0 filter inductor (pair's common source and tail drain), through 30 pH and 24 pH of feed wire.
+     - Ends of the 2f0 filter inductor (pair's common source and tail drain), through 35 pH and 24 pH of feed wire.
    * - vtail, vbuf
      - Tail gate and buffer gate bias from the bias block.
    * - vsst
-     - Ground plate of the 2f0 filter capacitor, tied to vss through 5 pH.
+     - Tail sources and the ground plate of the 2f0 filter capacitor, tied to vss through 10 pH.
 
 Absolute maximum ratings
 ------------------------
@@ -167,7 +167,7 @@ The IP is characterised at four corners, each with the kit's process corner for 
      - -40
      - bcs
 
-The crossings of the corners were run outside CI on the osc and tank benches. With ss devices and bcs passives, code 4 runs at 24.57 GHz at 105 C and 1.14 V, and by the measured code step code 7 falls about 50 MHz short of the band's lower edge, so the band is not reached there. The output power also falls below -6 dBm at that crossing (-7.99 dBm) and with ff devices at 105 C and 1.14 V (-6.04 dBm). These cases are open.
+The crossings of the corners were run outside CI. With ss devices and bcs passives code 7 covers the band with 46.9 MHz of margin, and with ff devices and wcs passives code 2 covers it with 133.7 MHz (tune bench), and each keeps 50 MHz or more after the estimated wiring shift of 0.26 %. The output power is -5.26 dBm with ff devices at 105 C and 1.14 V, and -6.82 dBm with ss devices and bcs passives, which misses -6 dBm and is open (osc bench, commit 8dce0d0).
 
 The IP has no logic that acts during its run, since the bank pins are static. There is therefore no logic bench and no OpenROAD flow.
 
@@ -259,7 +259,7 @@ In simulation the tank envelope grows from a small noise current fed into tank_p
 Layout
 ------
 
-The drawn core measures 228.8 um by 50.3 um, an area of 11,510 um2. It has zero DRC errors and matches its schematic in LVS in the same CI run. The inductors are not part of this area.
+The drawn core measures 78.9 um by 148.0 um, an area of 11,677 um2. It has zero DRC errors and matches its schematic in LVS in the same CI run. The inductors are not part of this area. doc/layout.rst gives the floorplan and the estimated resistance and loop inductance of the wiring, which the capacitance-only extraction does not see.
 
 .. figure:: plots/tidlo_core_layout.png
    :width: 600

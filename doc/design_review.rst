@@ -271,3 +271,38 @@ The pair takes the largest share at every corner. Two slips of the 2f0 filter we
 R16, CPU time. The clean-clone `.ci/run` of commit 1d428e5 took 34 min 13 s on 8 cores with 223 min of user CPU, against the 30 min aim, which is missed. Since the previous CI run the transient benches solve with KLU, which took about 0.7 of the sparse solver's CPU for the same osc and tune figures, and the osc bench runs to 30 ns. The tune walk starts from a kick and is 72 ns long (61 ns where the walk needs fewer codes), and took 461 to 748 s a run. The two models add 81 min of CPU, 26 min for tuning_model at four corners and 55 min for noise_model at four corners, at tt in tidlo_core.toml and in its fault run, because each repeats the driven sweep of the fit (about 3 min) and the noise model adds a 30 ns ISF transient. signoff started the six tune samples and two noise-model corners first and the four tune corners last, and the spec group of tidlo.toml took 2043 s. On a 2-core machine the same CPU would take about 112 min, inside the 120 min limit with little to spare. With KLU the sideband bench read -90.2 dBc with the filter and -49.6 dBc without it, 40.6 dB of rejection against 36.95 dB with the sparse solver. The filtered sideband is near what reltol 1e-4 resolves on the carrier, so the rejection figure is a lower bound of the filter's effect rather than a precise one, and it clears the 12 dB row either way.
 
 The clean-clone `.ci/run` of cafc180 took 33 min 3 s with the same order. The tune walk's corner runs and stress_v then moved to signoff/tidlo_core.toml, with a project row on the band margin at every corner, because the locked tuning_coverage row runs its samples at tt only. That configuration runs beside the whole circuit's, so the corner walks start at once. The clean-clone `.ci/run` of b4fa2db took 27 min 51 s on 8 cores with 206 min of user CPU, and every figure came out as in the run of 1d428e5. On a 2-core machine that CPU would take about 103 min, an estimate that was not run.
+
+Runs of the redrawn core
+------------------------
+
+These runs simulate the redrawn core (doc/layout.rst) with the neutralized eight-finger buffers, the one-finger replica, the 2.75 um bank LSB and the 185 pH coil. The corner figures come from the clean-clone CI run named in the README, and the others from `signoff sim` on commit 8dce0d0 or later commits with the same circuit files.
+
+R20, R21 and R24, the wiring run. `make wiring` simulates osc at tt with tidlo_core extracted with resistance (`parasitics = "rc"`), beside the same bench extracted with capacitance only. On commit 2701746, whose drawing is the final one with the coil at 181 pH:
+
+===================  ===================  ==============  ==========  =======
+Figure               Capacitance only     With resistance  Change      Limit
+===================  ===================  ==============  ==========  =======
+frequency (GHz)      24.296               24.177          -0.49 %     0.3 %
+swing per side (V)   0.266                0.206           -22.6 %     5 %
+tail current (mA)    2.898                2.825           -2.5 %      3 %
+buffer current (mA)  8.687                8.328           -4.1 %      3 %
+===================  ===================  ==============  ==========  =======
+
+The redrawn core oscillates with its resistance, where the first drawn core did not, and its tail current holds within 3 %. Frequency, swing and buffer current miss, and the wiring run stands in signoff/pending. The buffers' sources sit 0.46 ohm above the vss pin in the extraction, 4.0 mV at 8.7 mA, which accounts for the 4 % of buffer current and lies mostly in the contacts and vias inside the fingers, since Metal3 and Metal4 on the source strips moved it only from 0.485 to 0.459 ohm. The cause of the lost swing was not found. Shorting each net's extracted resistance in turn in an AC admittance check of the first redrawn core gave the tank nets 0.81 mS of the added loss, the buffer gates 0.27 mS, x and vsst 0.24 mS, s 0.23 mS, the varactor gates 0.20 mS and the bank 0.10 mS, and the via arrays since then took the net conductance from +0.105 to -0.27 mS without closing the swing. The summed frequency shift of the drawn loops' inductance is estimated at 0.26 % at code 4 and 0.29 % at code 7 (doc/layout.rst), and the coil was chosen so that code 4 at Vctrl 0.6 V runs at 24.084 GHz at tt with capacitance only (osc on commit 3891acf), 0.26 % above 24.035 GHz.
+
+R22, R23 and R25, the buffers. The design current is 8.7 mA a side with the rectified current counted. On the first drawn core the same buffers drew 7.74 to 9.72 mA over the four corners and the crossings fast_hot_low and slow_fast_passives, and gave -5.19 dBm at slow_hot. On the redrawn core osc gives 8.75 mA and -5.26 dBm at fast_hot_low and 7.79 mA and -6.82 dBm at slow_fast_passives (`signoff sim benches/crossings.toml osc`, commit 8dce0d0). The output power follows the tank swing, 0.236 V and 0.228 V there. Holding the buffer current at its design value at slow_hot moved the output power by 0.05 dB (doc/failures.rst), so the gate swing, not the bias, limits it.
+
+R27, tune at the passive crossings and two corners on commit 8dce0d0 (`signoff sim benches/crossings.toml tune` and `signoff sim signoff/tidlo_core.toml tune`). The margin after the shift moves every frequency down by the estimated 0.26 %:
+
+====================  ====  ========  ===========  ===============  ========
+Case                  Code  Step MHz  Margin, MHz  After the shift  stress_v
+====================  ====  ========  ===========  ===============  ========
+tt                    5     182.6     35.7                          1.518 V
+fast_cold             6     157.9     69.9                          1.581 V
+ss, bcs passives      7     164.0     46.9         82               1.429 V
+ff, wcs passives      2     199.0     133.7        70               1.591 V
+====================  ====  ========  ===========  ===============  ========
+
+Both passive crossings hold 50 MHz of margin after the estimated shift, and crossing_slow_fast_passives left signoff/pending. Code 7 at ss devices with bcs passives keeps 46.9 MHz if the drawn wiring shifts nothing. One code now spans about 680 MHz over Vctrl at tt against 800 MHz on the first drawn core, because the redrawn core's wiring capacitance dilutes the varactors, so the margin at tt is lower than before.
+
+R28. `make setup osc` in a fresh clone of commit 3b9172c with an empty HOME installed the requirements, drew the core and ran osc at tt (24.035 GHz on that commit's core) in 3 min 25 s.

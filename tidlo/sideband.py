@@ -11,6 +11,7 @@ FREE_STOP = 25e-9
 FREE_WINDOW = 10e-9
 TONE_STOP = 60e-9
 FIT_SPAN = 40e-9
+WINDOW_PASSES = 3
 OFFSET = 250e6
 TONE_AMPLITUDE = 20e-6
 SETTLE_LIMIT = 0.02
@@ -146,10 +147,12 @@ def tone_result(run, tone_hz):
     diff = run[TANK_P] - run[TANK_N]
     stop = t[-1]
 
-    # carrier from the nominal span first, then again over the chosen window
+    # carrier from the nominal span first, then again over the chosen window, whose
+    # length follows the carrier, so the two are settled together a few times
     carrier_hz = measure.frequency(t, diff, stop - FIT_SPAN, stop)
-    start, stop = fit_window(stop, tone_hz - 2 * carrier_hz)
-    carrier_hz = measure.frequency(t, diff, start, stop)
+    for _ in range(WINDOW_PASSES):
+        start, stop = fit_window(stop, tone_hz - 2 * carrier_hz)
+        carrier_hz = measure.frequency(t, diff, start, stop)
     sideband_hz = tone_hz - carrier_hz
     if sideband_hz <= carrier_hz:
         raise BenchError(f"tone at {tone_hz / 1e9:g} GHz puts the sideband below the carrier")

@@ -33,7 +33,9 @@ F_TARGET = trim.CENTRE
 
 # driven sweeps
 F_DRIVE = trim.CENTRE
-AMPLITUDES = (0.22, 0.28, 0.34)
+# the lowest drive sits below the 0.218 V that slow_hot swings, since the parabola
+# through the drives finds no balance when it must reach below them
+AMPLITUDES = (0.18, 0.26, 0.34)
 HARMONICS = 7
 REFERENCE_CODE = trim.FIRST
 CHECK_CODE = REFERENCE_CODE ^ 7

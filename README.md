@@ -1,6 +1,6 @@
 # Tidlo
 
-Tidlo is a 24 GHz LC voltage-controlled oscillator for the local-oscillator path of a short-range radar transceiver on IHP SG13G2. An NMOS cross-coupled sg13_lv pair drives a centre-tapped tank to VDD, tuned by inversion-mode PMOS varactors from vctrl and a three-bit cap_cmim bank. The tail noise at 2f0 is filtered by a cap_cmim capacitor across the tail device and an inductor to the pair's common source that resonates there at 2f0. Open-drain buffers drive 50 ohm per side.
+Tidlo is a 24 GHz LC voltage-controlled oscillator for the local-oscillator path of a short-range radar transceiver on IHP SG13G2. An NMOS cross-coupled sg13_lv pair drives a centre-tapped tank to VDD, tuned by inversion-mode PMOS varactors from vctrl and a three-bit cap_cmim bank. The tail noise at 2f0 is filtered by a cap_cmim capacitor across the tail device and an inductor to the pair's common source that resonates there at 2f0. Open-drain buffers, each gate neutralized by a small capacitor to the other side's drain, drive 50 ohm per side, biased from a replica of one buffer finger.
 
 ```
                       vdd
@@ -72,7 +72,7 @@ Set up and run the tests (pytest, the core's GDS, then `signoff run` on every co
 make setup test
 ```
 
-`make gds` draws the core into build/gds/tidlo_core.gds, `make plot` redraws its picture, and `make varactor` remakes the varactor and bank-unit tables in doc/varactor.rst. After a signoff run, `make plots` remakes the datasheet's plots and `make characteristics RUN="..."` its table, naming the run. The crossings of the corners (fast and hot at low supply, and slow or fast devices with the other passives) run outside CI, for example `signoff sim benches/crossings.toml osc --corner fast_hot_low`.
+`make gds` draws the core into build/gds/tidlo_core.gds, `make plot` redraws its picture, and `make varactor` remakes the varactor and bank-unit tables in doc/varactor.rst. After a signoff run, `make plots` remakes the datasheet's plots and `make characteristics RUN="..."` its table, naming the run. The crossings of the corners (fast and hot at low supply, and slow or fast devices with the other passives) run outside CI, for example `signoff sim benches/crossings.toml osc --corner fast_hot_low`, and so does `make wiring`, the osc bench at tt with the core's wiring resistance extracted. doc/layout.rst gives the core's floorplan and the resistance and loop inductance of its wiring.
 
 ## Files
 
@@ -80,8 +80,8 @@ make setup test
 |---|---|
 | circuits/ | hand-written SPICE, one block a file, and the lumped inductor models |
 | layout/ | the core's layout script (gdstk and the kit's PCells) and its plot |
-| benches/ | ngspice decks, the gm/ID characterisation deck and the crossings configuration; the command benches are tidlo/tune.py, tidlo/sideband.py, tidlo/tank.py, tidlo/tuning_model.py and tidlo/noise_model.py |
+| benches/ | ngspice decks, the gm/ID characterisation deck, and the crossings and wiring configurations; the command benches are tidlo/tune.py, tidlo/sideband.py, tidlo/tank.py, tidlo/tuning_model.py and tidlo/noise_model.py |
 | tidlo/ | netlist and raw-file readers, measurements, trim choice, gm/ID and varactor tables, osc figures, command benches, and the describing-function equations of the tuning model (tidlo/describing.py) |
 | tests/ | pytest cases with inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | configurations, the locked limits and the pending list |
-| doc/ | datasheet, gm/ID and varactor tables, design review, failures, plots and the scripts that make the datasheet's plots and table |
+| doc/ | datasheet, layout notes, gm/ID and varactor tables, design review, failures, plots and the scripts that make the datasheet's plots and table |
