@@ -15,6 +15,10 @@ class TableError(Exception):
     pass
 
 
+class NoValue(TableError):
+    pass
+
+
 @dataclass(frozen=True)
 class Row:
     parameter: str
@@ -27,6 +31,7 @@ class Row:
     config: str = "tidlo"
     corners: tuple = CORNERS
     samples: bool = False
+    sample_config: str = "tidlo"
 
 
 def _f_span(figures):
@@ -42,13 +47,13 @@ DERIVED = {"span_mhz": _f_span, "average_kvco": _average_kvco}
 ROWS = (
     Row("Oscillation frequency", "code 4, vctrl 0.6 V", "osc", "freq_ghz", "GHz", "extracted core", 3),
     Row("Band margin, 23.90 to 24.35 GHz, at the best code", "vctrl 0.1 to 1.1 V", "tune", "band_margin_mhz",
-        "MHz", "extracted core", 1, samples=True),
+        "MHz", "extracted core", 1, samples=True, config="tidlo_core"),
     Row("Tuning span of one code", "vctrl 0.1 to 1.1 V, best code", "tune", "span_mhz", "MHz", "extracted core", 0,
-        samples=True),
+        samples=True, config="tidlo_core"),
     Row("Average Kvco", "vctrl 0.1 to 1.1 V, best code", "tune", "average_kvco", "GHz/V", "extracted core", 3,
-        samples=True),
+        samples=True, config="tidlo_core"),
     Row("Local Kvco", "24.125 GHz, the model's code", "tuning_model", "kvco_ghz_per_v", "GHz/V", "model estimate", 2),
-    Row("Bank code step", "vctrl 0.1 V, codes 0 and 4", "tune", "step_mhz", "MHz", "extracted core", 1, samples=True),
+    Row("Bank code step", "vctrl 0.1 V, codes 0 and 4", "tune", "step_mhz", "MHz", "extracted core", 1, samples=True, config="tidlo_core"),
     Row("Tuning model frequency error", "against the transistors, five vctrl points", "tuning_model",
         "freq_error_pct", "%", "model estimate", 3),
     Row("Phase noise", "1 MHz offset, 24.125 GHz", "noise_model", "pn_1mhz_dbc", "dBc/Hz", "model estimate", 1),
@@ -73,7 +78,8 @@ ROWS = (
     Row("Supply current, disabled", "en low", "osc", "disabled_ua", "uA", "extracted core", 2),
     Row("Tail sideband rejection", "tone at 2f0 + 250 MHz into x", "sideband", "rejection_db", "dB",
         "extracted core", 2, corners=("tt",)),
-    Row("Largest voltage across device terminals", "whole tune walk", "tune", "stress_v", "V", "extracted core", 3),
+    Row("Largest voltage across device terminals", "whole tune walk", "tune", "stress_v", "V", "extracted core", 3,
+        config="tidlo_core"),
     Row("Tank loaded Q", "codes 0 to 7, vctrl 0.1 to 1.1 V", "tank", "q_loaded_min", "", "extracted core", 2,
         config="tidlo_core", corners=("tt", "slow_hot", "fast_cold")),
 )
@@ -91,11 +97,14 @@ def figures_of(folder):
                     raise TableError(f"{path}: {key} = {text!r} is not a number") from None
             if found:
                 return found
+    if folder.is_dir():
+        raise NoValue(f"{folder}: no figures in {' or '.join(LOGS)}")
     raise TableError(f"{folder}: no figures in {' or '.join(LOGS)}")
 
 
 def value(build, row, where):
-    figures = figures_of(build / row.config / "spec" / row.bench / where)
+    config = row.sample_config if where.startswith("tt_sample_") else row.config
+    figures = figures_of(build / config / "spec" / row.bench / where)
     if row.figure in DERIVED:
         try:
             return DERIVED[row.figure](figures)
@@ -109,9 +118,10 @@ def value(build, row, where):
 def places(build, row):
     wheres = list(row.corners)
     if row.samples:
-        found = sorted(p.name for p in (build / row.config / "spec" / row.bench).glob("tt_sample_*"))
+        folder = build / row.sample_config / "spec" / row.bench
+        found = sorted(p.name for p in folder.glob("tt_sample_*"))
         if not found:
-            raise TableError(f"{row.bench}: no mismatch samples under {build / row.config / 'spec' / row.bench}")
+            raise TableError(f"{row.bench}: no mismatch samples under {folder}")
         wheres += found
     return wheres
 
@@ -123,9 +133,17 @@ def cell(number, digits):
 def table_rows(build):
     rows = []
     for row in ROWS:
-        numbers = {where: value(build, row, where) for where in places(build, row)}
+        numbers, missing = {}, []
+        for where in places(build, row):
+            try:
+                numbers[where] = value(build, row, where)
+            except NoValue:
+                missing.append(where)
+        if "tt" not in numbers:
+            raise TableError(f"{row.bench}: no value at tt")
         spread = len(numbers) > 1
-        rows.append([row.parameter, row.conditions,
+        conditions = row.conditions + (f" (no value at {', '.join(missing)})" if missing else "")
+        rows.append([row.parameter, conditions,
                      cell(min(numbers.values()), row.digits) if spread else "",
                      cell(numbers["tt"], row.digits),
                      cell(max(numbers.values()), row.digits) if spread else "",

@@ -21,7 +21,8 @@ def build(tmp_path):
         for index, where in enumerate(TABLE.CORNERS + tuple(f"tt_sample_{n}" for n in (1, 2))):
             if where not in row.corners and not (row.samples and where.startswith("tt_sample")):
                 continue
-            folder = tmp_path / row.config / "spec" / row.bench / where
+            config = row.sample_config if where.startswith("tt_sample") else row.config
+            folder = tmp_path / config / "spec" / row.bench / where
             log = "post.log" if row.bench == "osc" else "command.log"
             old = (folder / log).read_text() if (folder / log).is_file() else ""
             figures = {"f_high_ghz": 24.4 + index / 100, "f_low_ghz": 23.6}
@@ -53,7 +54,7 @@ def test_missing_figure_fails(build):
 
 
 def test_garbled_figure_fails(build):
-    write_figures(build / "tidlo" / "spec" / "tune" / "tt", "command.log", {"band_margin_mhz": "12,5"})
+    write_figures(build / "tidlo_core" / "spec" / "tune" / "tt", "command.log", {"band_margin_mhz": "12,5"})
     with pytest.raises(TABLE.TableError, match="not a number"):
         TABLE.table_rows(build)
 
@@ -64,4 +65,16 @@ def test_missing_samples_fail(build):
             log.unlink()
         folder.rmdir()
     with pytest.raises(TABLE.TableError, match="no mismatch samples"):
+        TABLE.table_rows(build)
+
+
+def test_run_without_figures_is_named_in_the_conditions(build):
+    (build / "tidlo" / "spec" / "noise_model" / "slow_hot" / "command.log").write_text("")
+    rows = {row[0]: row for row in TABLE.table_rows(build)}
+    assert rows["Phase noise"][1].endswith("(no value at slow_hot)")
+
+
+def test_missing_tt_fails(build):
+    (build / "tidlo" / "spec" / "noise_model" / "tt" / "command.log").write_text("")
+    with pytest.raises(TABLE.TableError, match="no value at tt"):
         TABLE.table_rows(build)

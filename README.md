@@ -18,41 +18,39 @@ Tidlo is a 24 GHz LC voltage-controlled oscillator for the local-oscillator path
 
 ## Results
 
-Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. signoff's table labels the osc rows as met or missed on the schematic, although the cells.spice of those runs holds the extracted core beside the bias schematic. The figures come from the clean-clone CI run of commit 1d428e5, and the later runs of cafc180 and b4fa2db gave the same figures. In each run `signoff run signoff/tidlo.toml` ends in SIGNOFF OPEN, not PASS, because of output_power in signoff/pending, and `signoff run signoff/tidlo_core.toml` ends in SIGNOFF PASS. Since b4fa2db the tune walk's corner runs, with the rows stress_v and tuning_coverage_corners (the band margin at every corner), sit in signoff/tidlo_core.toml, while the locked tuning_coverage row judges the six mismatch samples at tt. The model figures are estimates.
+Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. signoff's table labels the osc rows as met or missed on the schematic, although the cells.spice of those runs holds the extracted core beside the bias schematic. The figures come from the clean-clone CI run of commit c587057, which ended in SIGNOFF FAIL for both configurations: output_power misses at slow_hot and is in signoff/pending, the noise model and the tuning model found no amplitude balance at slow_hot, the noise model gave no value at slow_cold, the sideband bench stopped on its fit window, and the planted tail-gate fault was no longer caught. The drives of the tuning model, the sideband window and the fault's listing were changed in bbdc2e7, whose CI figures are given where they were read (see doc/design_review.rst). The model figures are estimates.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
-| frequency at code 4, Vctrl 0.6 V (GHz) | 24.035 | 23.895 | 23.936 | 24.108 | 24.00 to 24.25 at tt | osc |
-| start-up (ns) | 5.78 | 7.89 | 6.12 | 4.98 | 30 or less | osc |
-| tank amplitude per side (V) | 0.268 | 0.231 | 0.256 | 0.286 | 0.2 or more | osc |
-| envelope ripple (%) | 0.13 | 0.14 | 0.11 | 0.11 | 2 or less | osc |
-| output power, weaker side (dBm) | -4.70 | -8.24 | -5.36 | -2.72 | -6 or more | osc |
-| supply power (mW) | 17.95 | 13.40 | 14.88 | 22.24 | 32 or less at tt | osc |
-| band margin at the best code (MHz) | 124.6 (code 5) | 143.8 (code 3) | 142.2 (code 2) | 135.9 (code 6) | 0 or more | tune |
-| code step (MHz) | 118.5 | 135.3 | 134.7 | 102.1 | | tune |
-| largest terminal voltage (V) | 1.497 | 1.418 | 1.422 | 1.565 | 1.6 or less | tune |
-| tail sideband rejection (dB) | 40.62 | | | | 12 or more at tt | sideband |
-| tuning model against transistors (%) | 0.079 | 0.058 | 0.091 | 0.088 | 0.5 or less | tuning_model |
-| code and Vctrl of 24.125 GHz (model) | 5, 0.484 V | 3, 0.540 V | 2, 0.621 V | 6, 0.480 V | | tuning_model |
-| local Kvco at 24.125 GHz (GHz/V, model) | -1.88 | -1.81 | -1.74 | -1.92 | | tuning_model |
-| phase noise at 1 MHz (dBc/Hz, estimate) | -98.5 | -95.5 | -96.3 | -100.2 | -90 or less, stretch -97 at tt | noise_model |
-| tail and bias share at 1 MHz (dBc/Hz, estimate) | -107.1 | -104.1 | -102.3 | -109.1 | -100 or less at tt (project row) | noise_model |
-| smallest loaded Q, codes 0 to 7, Vctrl 0.1 to 1.1 V | 6.86 | 6.90 | | 6.70 | 6 or more (project row) | tank |
+| frequency at code 4, Vctrl 0.6 V (GHz) | 24.084 | 23.848 | 23.970 | 24.217 | 24.00 to 24.25 at tt | osc |
+| start-up (ns) | 6.00 | 9.02 | 6.37 | 5.00 | 30 or less | osc |
+| tank amplitude per side (V) | 0.267 | 0.218 | 0.260 | 0.283 | 0.2 or more | osc |
+| envelope ripple (%) | 0.27 | 0.60 | 0.36 | 0.18 | 2 or less | osc |
+| output power, weaker side (dBm) | -3.29 | -6.86 | -3.60 | -1.65 | -6 or more | osc |
+| buffer DC current, weaker side (mA) | 8.69 | 7.67 | 7.68 | 9.65 | 7.395 to 10.005 (8.7 within 15 %, project rows) | osc |
+| supply power (mW) | 26.27 | 22.36 | 22.27 | 30.32 | 32 or less at tt | osc |
+| band margin at the best code (MHz) | 35.7 (code 5) | 84.3 (code 3) | 96.5 (code 3) | 69.9 (code 6) | 0 or more | tune |
+| code step (MHz) | 182.6 | 207.5 | 208.1 | 157.9 | | tune |
+| largest terminal voltage (V) | 1.518 | 1.438 | 1.456 | 1.581 | 1.6 or less | tune |
+| tuning model against transistors (%) | 0.072 | no value | 0.094 | 0.084 | 0.5 or less | tuning_model |
+| phase noise at 1 MHz (dBc/Hz, estimate) | -100.2 | no value | no value | -101.2 | -90 or less, stretch -97 at tt | noise_model |
+| tail and bias share at 1 MHz (dBc/Hz, estimate) | -116.1 | | | -113.5 | -100 or less at tt (project row) | noise_model |
+| smallest loaded Q, codes 0 to 7, Vctrl 0.1 to 1.1 V | 7.63 | 7.55 | 7.77 | 7.52 | 6 or more (project row) | tank |
 
-The six mismatch samples at tt give band margins from 123.6 to 138.4 MHz at codes 4 and 5. One code spans about 800 MHz of Vctrl tuning. The output power at slow_hot misses the specification and stands in signoff/pending with its attempts in doc/failures.rst. The phase-noise shares at every corner, the supply current when disabled and the other figures are in the datasheet, doc/datasheet.rst, whose table of electrical characteristics is generated from the run by doc/characteristics.py and whose plots come from doc/plots.py. All three planted faults are caught: an LVS fault in the layout script, a mistyped tank-coil resistance caught by the loaded-Q row, and a tail gate filter resistor written ten times too long, caught by the tail-share row of the noise model.
+The six mismatch samples at tt give band margins from 34.3 to 48.8 MHz at codes 4 and 5. One code spans about 680 MHz of Vctrl tuning, less than the 800 MHz of the first drawn core, because the redrawn core's wiring capacitance dilutes the varactors. The tail sideband rejection, recomputed by the settled window of bbdc2e7 from the tone runs of the c587057 run, is 20.0 dB (sideband -69.4 dBc with the filter, -49.4 dBc without) against 12 dB. The buffers hold their 8.7 mA design current within -11.8 % and +10.9 % at the four corners. The phase-noise shares at every corner, the supply current when disabled and the other figures are in the datasheet, doc/datasheet.rst, whose table of electrical characteristics is generated from the run by doc/characteristics.py and whose plots come from doc/plots.py.
 
-The drawn core is 228.8 um by 50.3 um, 11,510 um2, with zero DRC errors and an LVS match (signoff/tidlo_core.toml). Its plot is doc/plots/tidlo_core_layout.png, made by `make plot`. The IP has no logic that acts during its run (the bank pins are static), so there is no logic bench or OpenROAD flow.
+The drawn core is 78.9 um by 148.0 um, 11,677 um2, with zero DRC errors and an LVS match (signoff/tidlo_core.toml), and doc/layout.rst gives its floorplan and the estimated resistance and loop inductance of its wiring. `make wiring`, the osc bench at tt with the core's resistance extracted, gave 24.177 GHz, 0.206 V per side, 2.825 mA of tail current and 8.33 mA a buffer, against 24.296 GHz, 0.266 V, 2.898 mA and 8.69 mA with capacitance only on the same drawing (commit 2701746, with a 181 pH coil). Frequency (-0.49 % against 0.3 %), swing (-22.6 % against 5 %) and buffer current (-4.1 % against 3 %) miss, and the wiring run stands in signoff/pending with the layout rules that the drawing does not yet meet. Its plot is doc/plots/tidlo_core_layout.png, made by `make plot`. The IP has no logic that acts during its run (the bank pins are static), so there is no logic bench or OpenROAD flow.
 
-The clean-clone `.ci/run` of 1d428e5 took 34 min 13 s on 8 cores with 223 min of user CPU, because signoff started the four tune corners last. With those runs in the core's configuration, which runs beside the whole circuit's, the clean-clone `.ci/run` of b4fa2db took 27 min 51 s on 8 cores with 206 min of user CPU, inside the 30 min aim. On a 2-core machine that CPU would take about 103 min, against the 120 min limit; this is estimated from the CPU time, not run. The CPU time of each bench in the run of 1d428e5:
+The clean-clone `.ci/run` of c587057 took 42 min 6 s on 8 cores with 284 min of user CPU, against the 30 min aim, which is missed. On a 2-core machine that CPU would take about 142 min, over the 120 min limit; this is estimated from the CPU time, not run. The per-finger core has 16 buffer and 14 bank-switch RF fingers against 10 and 7 before, and the tune walk took 658 to 972 s a run (461 to 748 s before). The CPU time of each bench in that run:
 
 | Bench | Runs | CPU a run | Total |
 |---|---|---|---|
-| tune | 4 corners, 6 samples | 461 to 748 s | 97 min |
-| noise_model | 4 corners, and tt in tidlo_core.toml and its fault | 481 to 640 s | 55 min |
-| tuning_model | 4 corners | 339 to 455 s | 26 min |
-| sideband | tt, two chains side by side | about 15 min a chain | 29 min |
-| osc | 4 corners | about 5 min | about 20 min |
-| tank | 3 corners, and its fault | about 30 s | about 3 min |
+| tune | 4 corners, 6 samples | 658 to 972 s | about 141 min |
+| noise_model | tt and fast_cold, tt in tidlo_core.toml and its fault | 669 to 750 s | about 46 min |
+| tuning_model | 3 corners | 428 to 517 s | about 24 min |
+| sideband | tt, two chains side by side | not read | |
+| osc | 4 corners | not read | |
+| tank | 4 corners, and its fault | not read | |
 
 The runs behind the design review, the crossings and the CPU budget are in doc/design_review.rst.
 
