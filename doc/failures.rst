@@ -123,3 +123,23 @@ Redrawn core with its wiring resistance
 ---------------------------------------
 
 The first redrawn core did not oscillate at tt with its resistance extracted (64 uV of swing against 0.194 V with capacitance only). Magic counts 9 ohm for each via from Via1 to Via4, and single vias put about 39 ohm on each varactor and buffer gate pad, 17 ohm on each pair drain and 31 ohm on each pair gate. An AC admittance check of the extracted tank gave +0.105 mS of net conductance with resistance against -1.83 mS without. Cause: RF connections drawn with single vias. Fix: via arrays on every RF connection, Metal2 and Metal3 along each pair finger, three gate contacts a finger, and larger s, x and bank stacks, which brought the net conductance to -0.27 mS. The same round found the vss exit from the buffers' strap at about 0.53 ohm of via stack, 8.5 mV at 16 mA, so the vss pin is now labelled on the strap itself, and a vsst stack of 30 vias a level at 0.9 ohm, so the stack was stretched under the filter capacitor to 111 vias a level. The wider straps and via arrays also lowered the capacitance-only frequency from 24.03 to 23.48 GHz.
+
+Models at slow_hot on the redrawn core
+--------------------------------------
+
+In the clean-clone CI run of c587057 the tuning model and the noise model stopped at slow_hot with "no amplitude balances the loss". The redrawn core swings 0.218 V per side there, below the lowest of the fit's drive amplitudes (0.22, 0.28 and 0.34 V), and the parabola through the three drives has no real root when it must reach below them. Cause: drive amplitudes chosen for the first drawn core's swing. Fix: drives of 0.18, 0.26 and 0.34 V. The noise model also gave no value at slow_cold in that run, where its ISF transient ended without a raw file and the bench printed nothing; the cause was not found.
+
+Sideband fit window
+-------------------
+
+The sideband bench stopped at tt in the same run with "fit window of 10.0219 beat periods is not an even whole number". The window's length is set from a carrier measured over the nominal span and the carrier is then measured again over the window, and on the redrawn core the two differ by about 0.3 MHz, which moves the beat by 0.02 periods over 40 ns. Cause: one pass where the window and the carrier depend on each other. Fix: three passes of window and carrier. On the tone runs of that CI run the settled window gives -69.4 dBc with the filter and -49.4 dBc without, a rejection of 20.0 dB, against 40.6 dB on the first drawn core. The vsst feed is now estimated at 10 pH against 5 pH before, and at 48 GHz each 10 pH adds 3 ohm to the 1.7 ohm of the filter capacitor, so the redrawn core's 2f0 shunt is the likely cause. It was not confirmed by a run with the feed at 5 pH.
+
+Planted tail-gate fault on the redrawn core
+-------------------------------------------
+
+The planted fault of the tail-share row, the tail gate filter resistor written 20 um long for 2 um, was not caught in the same run. The redrawn core's tail share at tt is -116.1 dBc/Hz against -107.1 on the first drawn core, and the fault raises it to -101.8 dBc/Hz, still inside the -100 dBc/Hz row. The fault stays as it is and is listed in signoff/pending as a miss.
+
+CI time of the redrawn core
+---------------------------
+
+The clean-clone `.ci/run` of c587057 took 42 min 6 s on 8 cores with 284 min of user CPU, against 27 min 51 s and 206 min for b4fa2db. The core has 16 buffer fingers and 14 bank-switch fingers with rfmode=1 against 10 and 7, and the tune walk's plateaus went from 5.5 to 6 ns, so a tune run took 658 to 972 s against 461 to 748 s, and the whole tune bench took about 141 min of CPU. On a 2-core machine 284 min would take about 142 min, over the 120 min limit. Fix: open. The walk's CPU scales with the RF finger count, so the bank switch could return to one finger a unit, which the earlier core used at 8 um.
