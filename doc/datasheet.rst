@@ -174,13 +174,13 @@ The IP has no logic that acts during its run, since the bank pins are static. Th
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 1d428e5. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. The tuning and noise models are estimates, made at the code and vctrl of 24.125 GHz that the tuning model picks at each corner. The table is generated from the run's outputs by doc/characteristics.py (``make characteristics``).
+Every figure below comes from the clean-clone CI run of commit CI2_COMMIT. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. The tuning and noise models are estimates, made at the code and vctrl of 24.125 GHz that the tuning model picks at each corner. The table is generated from the run's outputs by doc/characteristics.py (``make characteristics``).
 
 .. include:: characteristics.rst
 
 The drawn core's area is 11,510 um2 (tidlo_core's configuration in the same run).
 
-The output power at slow_hot, -8.24 dBm, misses the specification's -6 dBm, because the tank swings least there and the buffers cannot be widened without loading the tank further. Every other figure with a limit meets it. The average Kvco is the frequency change of the best code from vctrl 0.1 to 1.1 V, divided by 1 V. The local Kvco is the tuning model's slope at the vctrl of 24.125 GHz, -1.74 to -1.92 GHz/V over the corners, and a loop designer adds the loop filter's noise through it. The tail sideband rejection compares the sideband at f0 + 250 MHz with the filter in place against the same circuit with the filter inductor shorted and the tail capacitor removed. The sideband with the filter in place, -90.2 dBc, is near what the simulator resolves on the carrier at reltol 1e-4, so the rejection is a lower bound of the filter's effect rather than a precise figure.
+The output power at slow_hot, -6.86 dBm, misses the specification's -6 dBm, because the tank swings least there (0.218 V per side) and the neutralized buffers' fundamental follows their gate swing. It is listed in signoff/pending with its attempts in doc/failures.rst. The buffers draw 7.67 to 9.65 mA a side over the corners, within 15 % of their 8.7 mA design value. The average Kvco is the frequency change of the best code from vctrl 0.1 to 1.1 V, divided by 1 V. The local Kvco is the tuning model's slope at the vctrl of 24.125 GHz, -1.74 to -1.92 GHz/V over the corners, and a loop designer adds the loop filter's noise through it. The tail sideband rejection compares the sideband at f0 + 250 MHz with the filter in place against the same circuit with the filter inductor shorted and the tail capacitor removed. On the redrawn core the sideband with the filter in place is -69.4 dBc and the rejection 20.0 dB, against 40.6 dB on the first drawn core, whose 2f0 return was estimated at 5 pH against 10 pH now.
 
 At each corner one bank code covers 23.90 to 24.35 GHz over the vctrl range. The table gives the code with the largest margin as the tune bench chose it, and the code and vctrl of 24.125 GHz as the tuning model found them.
 
@@ -224,7 +224,7 @@ At each corner one bank code covers 23.90 to 24.35 GHz over the vctrl range. The
      - 6
      - 0.480
 
-The six mismatch samples at tt chose code 4 or 5, with margins from 123.6 to 138.4 MHz.
+The six mismatch samples at tt chose code 4 or 5, with margins from 34.3 to 48.8 MHz.
 
 Tuning
 ------
