@@ -174,13 +174,13 @@ The IP has no logic that acts during its run, since the bank pins are static. Th
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit CI2_COMMIT. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. The tuning and noise models are estimates, made at the code and vctrl of 24.125 GHz that the tuning model picks at each corner. The table is generated from the run's outputs by doc/characteristics.py (``make characteristics``).
+Every figure below comes from the clean-clone CI run of commit bbdc2e7. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. The tuning and noise models are estimates, made at the code and vctrl of 24.125 GHz that the tuning model picks at each corner. The table is generated from the run's outputs by doc/characteristics.py (``make characteristics``).
 
 .. include:: characteristics.rst
 
 The drawn core's area is 11,510 um2 (tidlo_core's configuration in the same run).
 
-The output power at slow_hot, -6.86 dBm, misses the specification's -6 dBm, because the tank swings least there (0.218 V per side) and the neutralized buffers' fundamental follows their gate swing. It is listed in signoff/pending with its attempts in doc/failures.rst. The buffers draw 7.67 to 9.65 mA a side over the corners, within 15 % of their 8.7 mA design value. The average Kvco is the frequency change of the best code from vctrl 0.1 to 1.1 V, divided by 1 V. The local Kvco is the tuning model's slope at the vctrl of 24.125 GHz, -1.74 to -1.92 GHz/V over the corners, and a loop designer adds the loop filter's noise through it. The tail sideband rejection compares the sideband at f0 + 250 MHz with the filter in place against the same circuit with the filter inductor shorted and the tail capacitor removed. On the redrawn core the sideband with the filter in place is -69.4 dBc and the rejection 20.0 dB, against 40.6 dB on the first drawn core, whose 2f0 return was estimated at 5 pH against 10 pH now.
+The output power at slow_hot, -6.86 dBm, misses the specification's -6 dBm, because the tank swings least there (0.218 V per side) and the neutralized buffers' fundamental follows their gate swing. It is listed in signoff/pending with its attempts in doc/failures.rst. The buffers draw 7.67 to 9.65 mA a side over the corners, within 15 % of their 8.7 mA design value. The average Kvco is the frequency change of the best code from vctrl 0.1 to 1.1 V, divided by 1 V. The local Kvco is the tuning model's slope at the vctrl of 24.125 GHz, -1.46 to -1.70 GHz/V over the corners, and a loop designer adds the loop filter's noise through it. The tail sideband rejection compares the sideband at f0 + 250 MHz with the filter in place against the same circuit with the filter inductor shorted and the tail capacitor removed. On the redrawn core the sideband with the filter in place is -69.4 dBc and the rejection 20.0 dB, against 40.6 dB on the first drawn core, whose 2f0 return was estimated at 5 pH against 10 pH now.
 
 At each corner one bank code covers 23.90 to 24.35 GHz over the vctrl range. The table gives the code with the largest margin as the tune bench chose it, and the code and vctrl of 24.125 GHz as the tuning model found them.
 
@@ -229,32 +229,32 @@ The six mismatch samples at tt chose code 4 or 5, with margins from 34.3 to 48.8
 Tuning
 ------
 
-The tuning model drives the extracted core with differential sinusoids, finds its amplitude by energy balance and its frequency from the zero of the tank admittance with the coil's resistance, the feed inductance and the harmonic correction. Against the transistors at the model's code and five vctrl points it differs by 0.058 to 0.091 % over the corners (limit 0.5 %). The curves are the model's, an estimate.
+The tuning model drives the extracted core with differential sinusoids, finds its amplitude by energy balance and its frequency from the zero of the tank admittance with the coil's resistance, the feed inductance and the harmonic correction. Against the transistors at the model's code and five vctrl points it differs by 0.061 to 0.129 % over the corners (limit 0.5 %). The curves are the model's, an estimate.
 
 .. figure:: plots/tuning_curves.png
    :width: 600
 
-   Frequency of every bank code against vctrl at each corner, tuning model (estimate) on the extracted core, clean-clone CI run of commit 1d428e5. The shaded band is 23.90 to 24.35 GHz.
+   Frequency of every bank code against vctrl at each corner, tuning model (estimate) on the extracted core, clean-clone CI run of commit bbdc2e7. The shaded band is 23.90 to 24.35 GHz.
 
 Phase noise
 -----------
 
-The noise model takes the impulse sensitivity function from charge steps at 16 phases of the cycle at tank_p, s, x and the varactor gate, and each device's noise from .noise at the terminal voltages of those phases. Its estimate at 1 MHz offset and 24.125 GHz is -98.5 dBc/Hz at tt and -95.5 dBc/Hz at slow_hot, the worst corner, against -90 dBc/Hz, and it meets the -97 dBc/Hz stretch figure at tt. The pair takes the largest share at every corner. Every figure of the noise model is an estimate.
+The noise model takes the impulse sensitivity function from charge steps at 16 phases of the cycle at tank_p, s, x and the varactor gate, and each device's noise from .noise at the terminal voltages of those phases. Its estimate at 1 MHz offset and 24.125 GHz is -100.2 dBc/Hz at tt and -96.5 dBc/Hz at slow_cold, the worst corner, against -90 dBc/Hz, and it meets the -97 dBc/Hz stretch figure at tt. The pair takes the largest share at every corner but slow_cold, where the tail and bias share (-100.4 dBc/Hz) leads. Every figure of the noise model is an estimate.
 
 .. figure:: plots/phase_noise.png
    :width: 600
 
-   Phase noise against offset with its shares at tt and at the worst corner, noise model (estimate) on the extracted core, clean-clone CI run of commit 1d428e5.
+   Phase noise against offset with its shares at tt and at the worst corner, noise model (estimate) on the extracted core, clean-clone CI run of commit bbdc2e7.
 
 Start-up
 --------
 
-In simulation the tank envelope grows from a small noise current fed into tank_p, and it reaches 90 % of its final amplitude within 8 ns of the enable edge at every corner. The dots mark the start-up time that the osc bench reports.
+In simulation the tank envelope grows from a small noise current fed into tank_p, and it reaches 90 % of its final amplitude within 9.1 ns of the enable edge at every corner. The dots mark the start-up time that the osc bench reports.
 
 .. figure:: plots/startup.png
    :width: 600
 
-   Differential tank amplitude after en rises at 2 ns, osc bench at each corner (clean-clone CI run of commit 1d428e5, extracted core).
+   Differential tank amplitude after en rises at 2 ns, osc bench at each corner (clean-clone CI run of commit bbdc2e7, extracted core).
 
 Layout
 ------

@@ -145,3 +145,5 @@ CI time of the redrawn core
 The clean-clone `.ci/run` of c587057 took 42 min 6 s on 8 cores with 284 min of user CPU, against 27 min 51 s and 206 min for b4fa2db. The core has 16 buffer fingers and 14 bank-switch fingers with rfmode=1 against 10 and 7, and the tune walk's plateaus went from 5.5 to 6 ns, so a tune run took 658 to 972 s against 461 to 748 s, and the whole tune bench took about 141 min of CPU. On a 2-core machine 284 min would take about 142 min, over the 120 min limit. Fix: open. The walk's CPU scales with the RF finger count, so the bank switch could return to one finger a unit, which the earlier core used at 8 um.
 
 The same two models at slow_hot, rerun with `signoff sim` beside the next clean-clone CI run, both stopped at the benches' 20 minute limit. The redrawn core's RF finger count and a machine shared by some 16 ngspice runs put the slow-corner model runs past it, which is likely also why the slow_cold noise model of c587057 left no figures. Fix: the model benches get 45 minutes in both configurations. This was not run in a clean-clone CI.
+
+The clean-clone `.ci/run` of bbdc2e7, with the fixes above but the models still at 20 minutes, ended in SIGNOFF OPEN for both configurations in 38 min 48 s with 270 min of user CPU. Its models gave values at every corner, so the 45 minute limit has not yet been exercised by a CI run.
