@@ -212,6 +212,31 @@ def classify(found, core, tank):
     return groups
 
 
+def split_pair(copy, tank, copies, extra, net_of=None):
+    """The pair device with its gate moved to the AC ground, and a copy that
+    keeps the gate with its drain on that ground; copies and extra gather the
+    source followers. net_of names the net of a node, for pieces of a net."""
+    net_of = net_of or (lambda node: node)
+
+    # the pair keeps its drain on the tank, and a copy keeps its gate there
+    drain = 0 if net_of(copy.nodes[0]) in tank else 2
+    source = 2 - drain
+    gate = copy.nodes[1]
+    twin = Element(copy.name + "_gate", list(copy.nodes), copy.model, dict(copy.params), copy.rest,
+                   copy.where)
+    copy.nodes[1] = GROUND_NET
+    twin.nodes[drain] = GROUND_NET
+    twin.nodes[1] = gate
+
+    # the copy's source follows the pair's source, so the tail still feeds only the pair
+    net = copy.nodes[source]
+    if net not in copies:
+        copies[net] = f"{net}_copy"
+        extra.append(f"E{net}_copy {net}_copy 0 {net} 0 1")
+    twin.nodes[source] = copies[net]
+    return [copy, twin]
+
+
 def rewrite(found, groups, tank, rfmode):
     """Deck lines of the flat circuit with the pair's gain removed and a
     zero-volt source on each terminal through which power can leave a group."""
@@ -231,23 +256,7 @@ def rewrite(found, groups, tank, rfmode):
             labels.append(group)
             continue
 
-        # the pair keeps its drain on the tank, and a copy keeps its gate there
-        drain = 0 if copy.nodes[0] in tank else 2
-        source = 2 - drain
-        gate = copy.nodes[1]
-        twin = Element(copy.name + "_gate", list(copy.nodes), copy.model, dict(copy.params), copy.rest,
-                       copy.where)
-        copy.nodes[1] = GROUND_NET
-        twin.nodes[drain] = GROUND_NET
-        twin.nodes[1] = gate
-
-        # the copy's source follows the pair's source, so the tail still feeds only the pair
-        net = copy.nodes[source]
-        if net not in copies:
-            copies[net] = f"{net}_copy"
-            extra.append(f"E{net}_copy {net}_copy 0 {net} 0 1")
-        twin.nodes[source] = copies[net]
-        elements += [copy, twin]
+        elements += split_pair(copy, tank, copies, extra)
         labels += ["pair_drain", "pair_gate"]
 
     if not copies:
@@ -413,7 +422,17 @@ def core_deck(lines, senses, settings, header):
 * circuit, flat, with sensing sources
 {body}
 
-* supply, reference and enable
+{bench_sources()}
+.options reltol=1e-4
+.control
+{commands}
+.endc
+.end
+"""
+
+
+def bench_sources():
+    return f"""* supply, reference and enable
 vdd vdd 0 {{vdd}}
 vrefsup refsup 0 {{vdd}}
 iref refsup iref 250u
@@ -438,13 +457,7 @@ cpp outp 0 50f
 cpn outn 0 50f
 
 * differential drive
-{drive("tank_p", "tank_n")}
-.options reltol=1e-4
-.control
-{commands}
-.endc
-.end
-"""
+{drive("tank_p", "tank_n")}"""
 
 
 def tank_alone(found, groups):
