@@ -11,9 +11,9 @@ setup:
 osc: gds
 	signoff sim signoff/tidlo.toml osc --corner tt
 
-# osc at tt with the core's wiring resistance extracted, outside CI
+# osc and the tank's wiring loss at tt and slow_hot with the core's wiring resistance extracted, outside CI
 wiring: gds
-	signoff sim benches/wiring.toml osc --corner tt --out build/wiring
+	signoff sim benches/wiring.toml osc wiring_loss --corner tt,slow_hot -j 4 --out build/wiring
 
 # always redrawn (a second), so that a patched copy never keeps a stale GDS
 gds:
