@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tidlo import netlist, tank, wiring_loss
+from tidlo import netlist, spice, tank, wiring_loss
 from tidlo.netlist import NetlistError
 from tidlo.wiring_loss import WiringError
 
@@ -234,3 +234,39 @@ def test_zero_drive_voltage_fails():
                                          ("3meg", 3e6), ("4f", 4e-15)])
 def test_numbers(text, value):
     assert wiring_loss.number(text) == pytest.approx(value)
+
+
+# command
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi.mkdir(parents=True)
+    for name in spice.OSDI:
+        (osdi / name).write_text("")
+    values = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_NETLIST": str(CASES / "wiring_c.spice"), "SIGNOFF_TEMP": "105",
+              "PDK_ROOT": str(tmp_path / "pdk")}
+    for key, value in values.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.chdir(CASES.parent.parent)
+    return tmp_path
+
+
+def test_command_fails_on_capacitance_only_netlist(bench, capsys):
+    with pytest.raises(SystemExit) as stop:
+        wiring_loss.main()
+    assert stop.value.code == 1
+    assert "no wiring resistors" in capsys.readouterr().err
+    assert not list((bench / "run").glob("*.sp"))
+
+
+@pytest.mark.parametrize("key", ["SIGNOFF_TEMP", "SIGNOFF_NETLIST"])
+def test_command_fails_without_variable(bench, monkeypatch, capsys, key):
+    monkeypatch.delenv(key)
+    with pytest.raises(SystemExit) as stop:
+        wiring_loss.main()
+    assert stop.value.code == 1
+    assert key in capsys.readouterr().err
