@@ -131,10 +131,25 @@ def test_pair_found_once_shorted():
     assert parts["X_xcore_X2"][1:5] == ["s", "ac_ground", "tank_n", "0"]
 
 
-def test_core_without_pair_fails(tmp_path):
+def test_pair_left_whole_in_intact_deck():
+    flat = cells()
+    found, _, _ = tank.leaves(flat)
+    lines = wiring_loss.circuit(flat, intact=True)
+    parts = {line.split()[0]: line.split() for line in lines}
+
+    assert list(parts) == [netlist.flat_name(leaf) for leaf in found]
+    assert parts["X_xcore_X1"][1:5] == ["xcore_tank_p__label1xt0", "xcore_tank_n__label2xt0", "xcore_s__label3xt0",
+                                        "xcore_vss__label4xt0"]
+    assert parts["X_xcore_X2"][1:5] == ["xcore_s__label3xt1", "xcore_tank_p__label1xt1", "xcore_tank_n__label2xt1",
+                                        "xcore_vss__label4xt1"]
+    assert not any("ac_ground" in line or "_copy" in line for line in lines)
+
+
+@pytest.mark.parametrize("intact", [False, True])
+def test_core_without_pair_fails(tmp_path, intact):
     flat = edited(tmp_path, "X2 s__label3xt1 tank_p__label1xt1", "X2 s__label3xt1 vtail")
     with pytest.raises(WiringError, match="no cross-coupled pair"):
-        wiring_loss.circuit(flat)
+        wiring_loss.circuit(flat, intact)
 
 
 # bad netlists
@@ -218,6 +233,39 @@ def test_share_of_a_series_resistor():
     assert out["share_sum_ms"] == pytest.approx(out["wiring_share_ms"], rel=1e-9)
     assert out["wiring_share_pct"] == pytest.approx(100 * out["wiring_share_ms"] / 2.0, rel=1e-9)
     assert out["g_extracted_ms"] == pytest.approx(2.0 + out["wiring_share_ms"], rel=1e-9)
+
+
+@pytest.mark.parametrize("net_extracted, net_s, g_extracted, g_s, gain_share, pair_share", [
+    (-1.0e-3, -1.2e-3, 3.0e-3, 2.95e-3, 0.2, 0.15),
+    (-1.2e-3, -1.0e-3, 2.95e-3, 3.0e-3, -0.2, -0.15),
+])
+def test_pair_share_of_one_net(net_extracted, net_s, g_extracted, g_s, gain_share, pair_share):
+    g = {name: wiring_loss.conductance(point(value)) for name, value in
+         {"net_extracted": net_extracted, "net_s": net_s, "g_extracted": g_extracted, "g_s": g_s}.items()}
+    tank_figures = wiring_loss.shares(g["g_extracted"], 2.9e-3, {"s": g["g_s"]})
+    out = wiring_loss.gain_shares(g["net_extracted"], -1.5e-3, {"s": g["net_s"]}, tank_figures)
+
+    assert out["gain_share_s_ms"] == pytest.approx(gain_share, rel=1e-9)
+    assert out["pair_share_s_ms"] == pytest.approx(pair_share, rel=1e-9)
+    assert out["gain_share_sum_ms"] == pytest.approx(gain_share, rel=1e-9)
+
+
+def test_excess_gain_lost():
+    tank_figures = wiring_loss.shares(3.3e-3, 3.0e-3, {})
+    out = wiring_loss.gain_shares(-1.0e-3, -1.5e-3, {}, tank_figures)
+
+    assert out["gnet_extracted_ms"] == pytest.approx(-1.0)
+    assert out["gnet_shorted_ms"] == pytest.approx(-1.5)
+    assert out["gain_lost_ms"] == pytest.approx(0.5)
+    assert out["gain_lost_pct"] == pytest.approx(100 / 3)
+    assert out["pair_lost_ms"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("bare", [0.0, 0.4e-3])
+def test_no_excess_gain_fails(bare):
+    tank_figures = wiring_loss.shares(3.3e-3, 3.0e-3, {})
+    with pytest.raises(WiringError, match="no excess gain"):
+        wiring_loss.gain_shares(-1.0e-3, bare, {}, tank_figures)
 
 
 def test_metal_scale():

@@ -181,9 +181,9 @@ def find_pair(found, core, tank_nets, net):
     return pair
 
 
-def circuit(cells):
+def circuit(cells, intact=False):
     """Deck lines of the flat circuit with the pair's gain removed as the tank
-    bench removes it."""
+    bench removes it, or with the pair intact."""
     found, core, tank_nets = tank.leaves(cells)
     if tank_nets != tank.TANK_PORTS:
         raise WiringError(f"the core's tank pins reach nets {' '.join(tank_nets)} in {tank.TOP}, "
@@ -195,11 +195,12 @@ def circuit(cells):
         element = leaf.element
         copy = Element(netlist.flat_name(leaf), list(element.nodes), element.model, dict(element.params),
                        element.rest, element.where)
-        if index in pair:
+        if index in pair and not intact:
             lines += [part.line() for part in tank.split_pair(copy, set(tank_nets), copies, extra, net)]
         else:
             lines.append(copy.line())
-    extra.append(f"V{tank.GROUND_NET} {tank.GROUND_NET} 0 dc {{vdd}}")
+    if not intact:
+        extra.append(f"V{tank.GROUND_NET} {tank.GROUND_NET} 0 dc {{vdd}}")
     return lines + extra
 
 
@@ -238,10 +239,10 @@ def conductance(point):
     return (tank.DRIVE / vd).real
 
 
-def simulate(folder, name, cells, header, resonance=False):
+def simulate(folder, name, cells, header, resonance=False, intact=False):
     point = f"{name}_point.raw"
     sweep = f"{name}_sweep.raw" if resonance else None
-    text = deck(name, circuit(cells), header, point, sweep)
+    text = deck(name, circuit(cells, intact), header, point, sweep)
     spice.run(folder, name, text, [point] + ([sweep] if sweep else []))
     value = conductance(rawfile.load(folder / point))
     if not resonance:
@@ -270,6 +271,26 @@ def shares(extracted, bare, shorted):
     return out
 
 
+def gain_shares(extracted, bare, shorted, tank_shares):
+    """Figures in mS and % from net conductances in S with the pair intact,
+    and the part of each group's share that is the pair's lost gain."""
+    if not bare < 0:
+        raise WiringError(f"net conductance with no wiring resistance is {bare * 1e3:.4g} mS, "
+                          f"so the pair has no excess gain to lose")
+    out = {"gnet_extracted_ms": extracted * 1e3, "gnet_shorted_ms": bare * 1e3}
+    lost = extracted - bare
+    out["gain_lost_ms"] = lost * 1e3
+    out["gain_lost_pct"] = 100 * lost / -bare
+    out["pair_lost_ms"] = out["gain_lost_ms"] - tank_shares["wiring_share_ms"]
+    parts = {name: (extracted - value) * 1e3 for name, value in shorted.items()}
+    for name, value in parts.items():
+        out[f"gain_share_{name}_ms"] = value
+    out["gain_share_sum_ms"] = sum(parts.values())
+    for name, value in parts.items():
+        out[f"pair_share_{name}_ms"] = value - tank_shares[f"share_{name}_ms"]
+    return out
+
+
 def metal_scale(temp):
     return 1 + ALPHA * (temp - T_NOMINAL)
 
@@ -289,22 +310,33 @@ def figures(folder, env, root, temp):
     core = cells.cell(tank.CORE)
     groups = groups_of(wired_nets(core))
 
-    extracted, fr_extracted = simulate(folder, "wiring_extracted", cells, header, resonance=True)
     every = [net for nets in groups.values() for net in nets]
-    bare, fr_bare = simulate(folder, "wiring_shorted", with_core(cells, short(core, every)), header,
-                             resonance=True)
-    shorted = {}
-    for name, nets in groups.items():
-        shorted[name], _ = simulate(folder, f"wiring_{name}", with_core(cells, short(core, nets)), header)
+    variants = {"extracted": cells, "shorted": with_core(cells, short(core, every))}
+    variants.update((name, with_core(cells, short(core, nets))) for name, nets in groups.items())
+    if len(variants) != 2 + len(groups):
+        raise WiringError(f"a net of {tank.CORE} is named extracted or shorted")
 
-    out = shares(extracted, bare, shorted)
+    passive, peaks, net = {}, {}, {}
+    for name, variant in variants.items():
+        passive[name], peaks[name] = simulate(folder, f"wiring_{name}", variant, header,
+                                              resonance=name in ("extracted", "shorted"))
+        net[name], _ = simulate(folder, f"wiring_intact_{name}", variant, header, intact=True)
+    fr_extracted, fr_bare = peaks["extracted"], peaks["shorted"]
+
+    # headline figures ahead of the shares of each net, which the run summary cuts off
+    tank_figures = shares(passive.pop("extracted"), passive.pop("shorted"), passive)
+    pair_figures = gain_shares(net.pop("extracted"), net.pop("shorted"), net, tank_figures)
+    every_figure = {**tank_figures, **pair_figures}
+    out = {key: value for key, value in every_figure.items()
+           if not key.startswith(("share_", "gain_share_", "pair_share_"))}
+    out.update(every_figure)
     out["metal_scale"] = metal_scale(temp)
     out["wiring_share_scaled_pct"] = out["wiring_share_pct"] * out["metal_scale"]
     out["fr_extracted_ghz"] = fr_extracted / 1e9
     out["fr_no_wiring_ghz"] = fr_bare / 1e9
     out["resistive_shift_pct"] = 100 * (fr_extracted - fr_bare) / fr_bare
     out.update(capacitance_figures(capacitances(core)))
-    out["runs"] = 2 + len(groups)
+    out["runs"] = 2 * len(variants)
     return out
 
 
