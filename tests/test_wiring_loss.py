@@ -311,6 +311,17 @@ def test_command_fails_on_capacitance_only_netlist(bench, capsys):
     assert not list((bench / "run").glob("*.sp"))
 
 
+def test_command_fails_on_a_net_named_like_a_run(bench, monkeypatch, capsys):
+    path = bench / "core.spice"
+    path.write_text((CASES / "wiring_rc.spice").read_text().replace("gvp", "shorted"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    with pytest.raises(SystemExit) as stop:
+        wiring_loss.main()
+    assert stop.value.code == 1
+    assert "named extracted or shorted" in capsys.readouterr().err
+    assert not list((bench / "run").glob("*.sp"))
+
+
 @pytest.mark.parametrize("key", ["SIGNOFF_TEMP", "SIGNOFF_NETLIST"])
 def test_command_fails_without_variable(bench, monkeypatch, capsys, key):
     monkeypatch.delenv(key)
