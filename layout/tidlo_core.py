@@ -42,11 +42,15 @@ METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 VIAS = [("V1", 0.19, 0.29, 0.05), ("V2", 0.19, 0.29, 0.05), ("V3", 0.19, 0.29, 0.05),
         ("V4", 0.19, 0.29, 0.05), ("TV1", 0.42, 0.42, 0.42), ("TV2", 0.9, 1.06, 0.5)]
 
-# half gap between the tank plates, inner edge of the device halves, varactor and bank row pitch
+# half gap between the tank rails, rail width, inner edge of the device halves, bank row pitch
 GAP = 1.1
+RAIL = 4.8
 INNER = 1.2
-ROW = 6.1
 PITCH = 8.6
+
+# contact rows under the varactor and buffer gates, since each poly contact counts 15 ohm
+GATE_ROWS = 2
+GATE_DROP = 0.55 + 0.34 * (GATE_ROWS - 1)
 
 
 def snap(v):
@@ -142,15 +146,17 @@ def mos_geometry(x0, y0, w, l, ng):
     return strips, gates, (x0, y0, x0 + width, y0 + w)
 
 
-def gate_bar(d, gates, y_edge, side):
+def gate_bar(d, gates, y_edge, side, rows=1):
     s = -1 if side == "bottom" else 1
-    py = sorted((y_edge + s * 0.15, y_edge + s * 0.55))
-    cy = sorted((y_edge + s * 0.27, y_edge + s * 0.43))
-    my = sorted((y_edge + s * 0.22, y_edge + s * 0.48))
+    extra = 0.34 * (rows - 1)
+    py = sorted((y_edge + s * 0.15, y_edge + s * (0.55 + extra)))
+    my = sorted((y_edge + s * 0.22, y_edge + s * (0.48 + extra)))
     centres = [(g0 + g1) / 2 for g0, g1 in gates]
     d.rect("GatPoly", min(centres) - 0.15, py[0], max(centres) + 0.15, py[1])
-    for c in centres:
-        d.rect("Cont", c - 0.08, cy[0], c + 0.08, cy[1])
+    for k in range(rows):
+        cy = sorted((y_edge + s * (0.27 + 0.34 * k), y_edge + s * (0.43 + 0.34 * k)))
+        for c in centres:
+            d.rect("Cont", c - 0.08, cy[0], c + 0.08, cy[1])
     bar = (min(centres) - 0.13, my[0], max(centres) + 0.13, my[1])
     d.rect("M1", *bar)
     return bar
@@ -188,6 +194,10 @@ def place_cap(d, dev, key, xc, yc):
     return (x0, y0, x0 + w, y0 + l), (x0 + t[0], y0 + t[1], x0 + t[2], y0 + t[3])
 
 
+
+
+def var_row():
+    return SIZES["var"]["w"] + 1.87 + GATE_DROP
 
 
 def width_of(dev):
@@ -318,16 +328,16 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     # varactor rows
     vw = width_of(vr)
     v_edge = INNER + vw
-    rows = [r0 + ROW * k for k in range(vr["rows"])]
+    rows = [r0 + var_row() * k for k in range(vr["rows"])]
     for y0 in rows:
         x0 = left_x(vw)
         d.place(dev["var_row"], x0, y0)
         v_strips, v_gates, _ = mos_geometry(x0, y0, vr["w"], vr["l"], vr["per_row"])
-        gate_column(gate_bar(d, v_gates, y0, "bottom"), y0, v_edge, y0 + vr["w"] - 1.2)
+        gate_column(gate_bar(d, v_gates, y0, "bottom", GATE_ROWS), y0, v_edge, y0 + vr["w"] - 1.2)
         for st in v_strips:
             strap(d, st, y0, y0 + vr["w"], top="M2", m2=(y0 + 0.05, y0 + vr["w"] + 0.6))
         for layer in ("M2", "M3"):
-            hrect(layer, INNER - 0.03, v_edge + 0.03, y0 + vr["w"] + 0.3, y0 + vr["w"] + 1.1)
+            hrect(layer, 0.0, v_edge + 0.03, y0 + vr["w"] + 0.3, y0 + vr["w"] + 1.1)
         d.vias("M2", m * INNER, y0 + vr["w"] + 0.3, m * v_edge, y0 + vr["w"] + 1.1)
     top = rows[-1] + vr["w"] + 0.3
     d.rect("M3", m * (INNER + vw / 2) - 0.6, rows[0] + vr["w"] + 0.3, m * (INNER + vw / 2) + 0.6, top)
@@ -352,7 +362,7 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     x0 = left_x(bw)
     d.place(dev["buf_dev"], x0, by0)
     b_strips, b_gates, _ = mos_geometry(x0, by0, bf["w"], bf["l"], bf["fingers"])
-    gate_column(gate_bar(d, b_gates, by0, "bottom"), by0, b_edge, by1 - 0.1)
+    gate_column(gate_bar(d, b_gates, by0, "bottom", GATE_ROWS), by0, b_edge, by1 - 0.1)
     out_bar = (by1 + 3.6, by1 + 4.8)
     for k, st in enumerate(b_strips):
         if k % 2 == 0:
@@ -467,7 +477,7 @@ def draw_pair(d, dev, yp):
 def draw(out_path):
     S = SIZES
     tail_w = width_of(S["tail"])
-    var_h = ROW * (S["var"]["rows"] - 1) + S["var"]["w"]
+    var_h = var_row() * (S["var"]["rows"] - 1) + S["var"]["w"]
     specs = {
         "pair_finger": ("nmos", dict(w=f"{S['pair']['w']}u", l=f"{S['pair']['l']}u", ng="1")),
         "tail_dev": ("nmos", dict(w=f"{S['tail']['w'] * S['tail']['fingers']:g}u", l=f"{S['tail']['l']}u",
@@ -547,7 +557,7 @@ def draw(out_path):
     # varactors, fixed cap and buffers, one half each side
     r0 = drain_top + 1.3
     vss_bar = None
-    by0 = r0 - 0.2 + S["c_var"][1] + 0.6 + 0.3 + 1.6
+    by0 = r0 - 0.2 + S["c_var"][1] + 0.6 + 0.3 + 1.6 + GATE_DROP - 0.2
     by1 = by0 + S["buf"]["w"]
     vss_bar = (by1 + 0.3, by1 + 3.3)
     vbuf_y = (r0 + var_h + 3.4, r0 + var_h + 4.4)
@@ -577,8 +587,9 @@ def draw(out_path):
 
     # buffers' shared source strap, the vss pin
     bw = INNER + width_of(S["buf"])
-    d.place(dev["ptap_buf"], -bw + 0.2, by0 - 1.9)
-    d.rect("M1", -0.4, by0 - 1.81, 0.4, vss_bar[0])
+    tap_y = by0 - 1.35 - GATE_DROP
+    d.place(dev["ptap_buf"], -bw + 0.2, tap_y)
+    d.rect("M1", -0.4, tap_y + 0.09, 0.4, vss_bar[0])
     for layer in ("M1", "M2"):
         d.rect(layer, lanes.vss - 0.6, vss_bar[0], -lanes.vss, vss_bar[1])
     d.vias("M1", -bw, vss_bar[0], bw, vss_bar[1])
