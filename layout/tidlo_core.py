@@ -242,7 +242,7 @@ def draw_bank_unit(d, dev, inst, yb, lanes):
         place_cap(d, dev, "c_bank", side * xc, cy)
         d.rect("TM1", side * xc - pad, cy - pad, side * xc + pad, cy + pad)
         d.vias("TM1", side * xc - pad, cy - pad, side * xc + pad, cy + pad)
-        d.stack(lo, "M5", side * xc - 0.5, bar[0] - 0.6, side * xc + 0.5, bar[1] + 0.6)
+        d.stack(lo, "M5", side * xc - cb / 2, cy - cb / 2, side * xc + cb / 2, cy + cb / 2)
 
     # resistors
     g_l, g_r = rppd_rotated(d, dev["r_bank"], -x_in - 0.28, yb + 0.2, rl)
