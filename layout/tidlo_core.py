@@ -99,6 +99,7 @@ class Drawing:
     def __init__(self, cell):
         self.cell = cell
         self.ox = 0.0
+        self.tops = []
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0 + self.ox), snap(x1 + self.ox)))
@@ -115,6 +116,8 @@ class Drawing:
 
     def vias(self, lower, x0, y0, x1, y1, ex=None, ey=None):
         name, size, space, enc = VIAS[METALS.index(lower)]
+        if name == "TV2":
+            self.tops.append((min(x0, x1) + self.ox, min(y0, y1), max(x0, x1) + self.ox, max(y0, y1)))
         ex = enc if ex is None else ex
         ey = enc if ey is None else ey
         x0, x1 = sorted((x0, x1))
@@ -474,6 +477,18 @@ def draw_pair(d, dev, yp):
     return col, dN[1]
 
 
+def draw_rails(d, y0, y1):
+    # TopMetal2 only along the rails and out to each TopVia2 array, because wide plates add
+    # wiring capacitance that dilutes the varactors
+    for m in (-1, 1):
+        tabs = sorted((min(abs(a), abs(c)), b, max(abs(a), abs(c)), e) for a, b, c, e in d.tops if min(a * m, c * m) > 0)
+        d.rect("TM2", m * GAP, y0, m * (GAP + RAIL), y1)
+        for k, (a, b, c, e) in enumerate(tabs):
+            d.rect("TM2", m * GAP, b, m * max(c, GAP + RAIL), e)
+            if k + 1 < len(tabs) and tabs[k + 1][1] - e < 2.0:
+                d.rect("TM2", m * GAP, e, m * min(c, tabs[k + 1][2]), tabs[k + 1][1])
+
+
 def draw(out_path):
     S = SIZES
     tail_w = width_of(S["tail"])
@@ -635,14 +650,12 @@ def draw(out_path):
     d.stack("M3", "M4", -(INNER + width_of(S["var"]) / 2) - 0.3, vy[0], -2.0, vy[1])
     d.label("M4", "vctrl", lanes.vctrl, 30.0)
 
-    # tank plates, pins at the outer corners beside the pair
-    plate_top = y_top + 0.5
-    d.rect("TM2", -outer - 0.1, plate_y0, -GAP, plate_top)
-    d.rect("TM2", GAP, plate_y0, outer + 0.1, plate_top)
+    # tank rails, pins beside the pair
     for x in (-1, 1):
         d.vias("TM1", x * col[0], plate_y0, x * col[1], drain_top)
-    d.label("TM2", "tank_p", -outer + 1.0, plate_y0 + 1.0)
-    d.label("TM2", "tank_n", outer - 1.0, plate_y0 + 1.0)
+    draw_rails(d, plate_y0, y_top + 0.5)
+    d.label("TM2", "tank_p", -GAP - RAIL / 2, plate_y0 + 1.0)
+    d.label("TM2", "tank_n", GAP + RAIL / 2, plate_y0 + 1.0)
 
     os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
     lib.write_gds(out_path)
