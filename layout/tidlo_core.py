@@ -49,7 +49,7 @@ INNER = 1.2
 PITCH = 8.6
 
 # contact rows under the varactor and buffer gates, since each poly contact counts 15 ohm
-GATE_ROWS = 2
+GATE_ROWS = 3
 GATE_DROP = 0.55 + 0.34 * (GATE_ROWS - 1)
 
 
