@@ -326,7 +326,7 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
         for layer in ("M1", "M2"):
             hrect(layer, inner, edge + 0.88, gb[1] - 0.22, gb[3])
         d.vias("M1", m * inner, gb[1] - 0.22, m * edge, gb[3])
-        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.7, m * (edge + 2.28), top)
+        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.7, m * (edge + 3.28), top)
 
     # varactor rows
     vw = width_of(vr)
