@@ -321,12 +321,12 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
         return -INNER - width if m < 0 else INNER
 
     # gate bar doubled on Metal2 into a via column as tall as the device
-    def gate_column(gb, y0, edge, top):
+    def gate_column(gb, y0, edge, top, width=3.0):
         inner = min(abs(gb[0]), abs(gb[2]))
         for layer in ("M1", "M2"):
             hrect(layer, inner, edge + 0.88, gb[1] - 0.22, gb[3])
         d.vias("M1", m * inner, gb[1] - 0.22, m * edge, gb[3])
-        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.7, m * (edge + 3.28), top)
+        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.7, m * (edge + 0.28 + width), top)
 
     # varactor rows
     vw = width_of(vr)
@@ -351,7 +351,7 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     place_cap(d, dev, "c_var", m * (x_cap + cvw / 2), r0 - 0.2 + cvl / 2)
     cap_tm1 = (x_cap + 0.665, r0 + 0.465, x_cap + cvw - 0.665, r0 - 0.2 + cvl - 0.665)
     d.vias("TM1", m * cap_tm1[0], cap_tm1[1], m * cap_tm1[2], cap_tm1[3])
-    rx = m * (v_edge + 4.0) - 0.25
+    rx = m * (v_edge + 7.0) - 0.25
     d.place(dev["r_var"], rx, r0 + 0.8)
     yb = r0 + 0.8 - 0.28
     d.stack("M1", "M5", rx - 0.05, yb - 0.3, rx + 0.55, yb + 0.3)
@@ -366,7 +366,7 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     x0 = left_x(bw)
     d.place(dev["buf_dev"], x0, by0)
     b_strips, b_gates, _ = mos_geometry(x0, by0, bf["w"], bf["l"], bf["fingers"])
-    gate_column(gate_bar(d, b_gates, by0, "bottom", GATE_ROWS), by0, b_edge, by1 - 0.1)
+    gate_column(gate_bar(d, b_gates, by0, "bottom", GATE_ROWS), by0, b_edge, by1 - 0.1, 6.0)
     out_bar = (by1 + 3.6, by1 + 4.8)
     for k, st in enumerate(b_strips):
         if k % 2 == 0:
