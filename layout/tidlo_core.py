@@ -337,7 +337,7 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
         d.place(dev["var_row"], x0, y0)
         v_strips, v_gates, _ = mos_geometry(x0, y0, vr["w"], vr["l"], vr["per_row"])
         col_top = rows[k + 1] - 0.7 if k + 1 < len(rows) else y0 + vr["w"] - 1.2
-        gate_column(gate_bar(d, v_gates, y0, "bottom", GATE_ROWS), y0, v_edge, col_top)
+        gate_column(gate_bar(d, v_gates, y0, "bottom", GATE_ROWS), y0, v_edge, col_top, 6.0)
         for st in v_strips:
             strap(d, st, y0, y0 + vr["w"], top="M2", m2=(y0 + 0.05, y0 + vr["w"] + 0.6))
         for layer in ("M2", "M3"):
