@@ -418,17 +418,29 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     return max(v_edge + 1.2 + cvw, x_cap + cbw) + 0.6, r_out[0], top
 
 
+def pair_pattern(n):
+    # left half of the row nearest to common centroid, the right half its mirror with A and B swapped
+    best = None
+    for bits in range(2 ** n):
+        half = "".join("B" if bits >> (n - 1 - k) & 1 else "A" for k in range(n))
+        offset = abs(sum((k - n + 0.5) * (1 if c == "A" else -1) for k, c in enumerate(half)))
+        key = (offset, -sum(a != b for a, b in zip(half, half[1:])), half)
+        best = min(best or key, key)
+    half = best[2]
+    return half + "".join("B" if c == "A" else "A" for c in reversed(half))
+
+
 def draw_pair(d, dev, yp):
     S = SIZES
     pr = S["pair"]
     n_f = 2 * pr["fingers"]
     pitch = 1.5
     span_x = (n_f - 1) * pitch + 0.81
-    pattern = "ABBABAAB" if pr["fingers"] == 4 else ("AB" * pr["fingers"])
+    pattern = pair_pattern(pr["fingers"])
     yt = yp + pr["w"]
     gB = (yp - 2.0, yp - 1.25)
     gA = (yp - 3.1, yp - 2.2)
-    sb = (yp - 3.1, yp - 0.6)
+    sb = (gA[0], yp - 0.6)
     dP = (yt + 0.5, yt + 2.1)
     dN = (yt + 2.5, yt + 4.1)
     for i, kind in enumerate(pattern):
@@ -444,10 +456,11 @@ def draw_pair(d, dev, yp):
         d.vias("M3", s_st[0] - 0.25, sb[0], s_st[1] + 0.25, sb[1], ex=0.035, ey=0.05)
         bus = dP if kind == "A" else dN
         strap(d, d_st, yp, yt, top="M3", m3=(yp + 0.05, bus[1]))
-        d.rect("M3", d_st[0] - 0.25, yt + 0.25, d_st[1] + 0.25, bus[1])
+        riser = (d_st[0] - 0.25, d_st[1] + 0.25)
+        d.rect("M3", riser[0], yt + 0.25, riser[1], bus[1])
         d.rect("M4", s_st[0], sb[0], s_st[1], yt - 0.05)
         d.vias("M3", s_st[0], yp + 0.1, s_st[1], yt - 0.1, ex=0.035, ey=0.0)
-        d.vias("M3", d_st[0] - 0.25, bus[0], d_st[1] + 0.25, bus[1], ex=0.035, ey=0.05)
+        d.vias("M3", riser[0], bus[0], riser[1], bus[1], ex=0.035, ey=0.05)
 
         # gate pad with two rows of contacts
         gc = (gates[0][0] + gates[0][1]) / 2
@@ -455,17 +468,18 @@ def draw_pair(d, dev, yp):
         for dx in (-0.34, 0.0, 0.34):
             for cy in (-0.35, -0.69):
                 d.rect("Cont", gc + dx - 0.08, yp + cy - 0.08, gc + dx + 0.08, yp + cy + 0.08)
-        d.rect("M1", gc - 0.5, yp - 1.05, gc + 0.5, yp - 0.2)
+        pad = (gc - 0.5, yp - 1.05, gc + 0.5, yp - 0.2)
+        d.rect("M1", *pad)
         if kind == "A":
-            d.vias("M1", gc - 0.5, yp - 1.05, gc + 0.5, yp - 0.2, ex=0.05, ey=0.055)
-            d.rect("M2", gc - 0.5, yp - 1.05, gc + 0.5, yp - 0.2)
-            d.rect("M2", gc - 0.4, gA[0], gc + 0.4, yp - 1.05)
+            d.vias("M1", *pad, ex=0.05, ey=0.055)
+            d.rect("M2", *pad)
+            d.rect("M2", gc - 0.4, gA[0], gc + 0.4, pad[1])
         else:
-            d.rect("M1", gc - 0.4, gB[0], gc + 0.4, yp - 1.05)
+            d.rect("M1", gc - 0.4, gB[0], gc + 0.4, pad[1])
     xmin, xmax = -span_x / 2 - 0.5, span_x / 2 + 0.5
 
     # drains and cross-coupled gates into solid columns up to the plates, tank_p on the left
-    col = (7.2, 9.2)
+    col = (max(7.2, xmax + 1.05), max(7.2, xmax + 1.05) + 2.0)
     d.rect("M1", -col[1], gB[0], xmax, gB[1])
     d.rect("M2", xmin, gA[0], col[1], gA[1])
     d.rect("M4", -col[1], dP[0], xmax, dP[1])
@@ -474,7 +488,7 @@ def draw_pair(d, dev, yp):
         d.stack("M1", "TM1", x * col[0], gA[0], x * col[1], dN[1])
         d.rect("TM1", x * col[0], dN[1], x * col[1], dN[1] + 2.2)
     d.rect("M4", xmin, sb[0], xmax, sb[1])
-    d.stack("M4", "TM2", -2.2, yp - 4.8, 2.2, sb[1])
+    d.stack("M4", "TM2", -2.2, gA[0] - 1.7, 2.2, sb[1])
     return col, dN[1]
 
 
