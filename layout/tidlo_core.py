@@ -650,6 +650,9 @@ def draw(out_path):
     d.place(dev["ptap_pair"], -col[1] - 2.0, yp)
     d.rect("M1", lanes.vss - 0.6, yp + 3.0, -col[1] - 1.6, yp + 4.0)
     d.stack("M1", "M3", lanes.vss - 0.6, yp + 3.0, lanes.vss + 0.6, yp + 4.0)
+    d.place(dev["ptap_pair"], col[1] + 1.22, yp)
+    d.rect("M1", col[1] + 1.3, 4.54, col[1] + 1.9, yp + 1.0)
+    d.rect("M1", ptx - 0.5, 4.54, col[1] + 1.9, 5.04)
     vc = S["c_vc"][0]
     vc_mim, _ = place_cap(d, dev, "c_vc", -7.0 - vc / 2, 3.0 + S["c_vc"][1] / 2)
     d.stack("M3", "M5", vc_mim[0] - 0.6, 11.0, vc_mim[0] + 0.4, 13.0)
