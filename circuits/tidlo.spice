@@ -6,10 +6,10 @@ Xcore vdd vss vctrl b2 b1 b0 outp outn tank_p tank_n s x vtail vbuf vsst tidlo_c
 
 * tank and filter inductors with their feed wires, 0.5 pH per drawn um of the core's
 * path from the devices to the pin plus 15 pH from the core edge to the inductor
-* tank pins on the plates' outer corners, 16 um of plate from the pair's drain columns
+* tank pins at the rails' lower ends, 5 um of rail and tab from the pair's drain columns
 Xtank ltank_p ltank_n vdd tidlo_ltank
-Xfeedp tank_p ltank_p tidlo_lwire lw=23p
-Xfeedn tank_n ltank_n tidlo_lwire lw=23p
+Xfeedp tank_p ltank_p tidlo_lwire lw=18p
+Xfeedn tank_n ltank_n tidlo_lwire lw=18p
 
 * s runs 39 um down the axis on TopMetal2, x 17 um on Metal4 from the tail's drain bus
 Xfilter lfilter_s lfilter_x tidlo_lfilter
