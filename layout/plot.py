@@ -4,6 +4,7 @@ import os
 import sys
 
 import klayout.lay as lay
+from PIL import Image
 
 
 def main():
@@ -22,10 +23,13 @@ def main():
 
     # image shaped like the cell
     box = view.active_cellview().cell.dbbox()
-    width = 1600
+    width = 900
     height = max(200, int(width * box.height() / box.width()) + 40)
     os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
     view.save_image(png, width, height)
+
+    # a palette image keeps the file small enough for the repository
+    Image.open(png).convert("RGB").quantize(colors=64).save(png, optimize=True)
     print(f"wrote {png}")
 
 

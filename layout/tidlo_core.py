@@ -2,6 +2,7 @@
 import os
 import sys
 import tempfile
+from types import SimpleNamespace
 
 import gdstk
 
@@ -43,10 +44,7 @@ VIAS = [("V1", 0.19, 0.29, 0.05), ("V2", 0.19, 0.29, 0.05), ("V3", 0.19, 0.29, 0
         ("V4", 0.19, 0.29, 0.05), ("TV1", 0.42, 0.42, 0.42), ("TV2", 0.9, 1.06, 0.5)]
 
 # half gap between the tank rails, rail width, inner edge of the device halves, bank row pitch
-GAP = 1.1
-RAIL = 4.8
-INNER = 1.2
-PITCH = 8.6
+GAP, RAIL, INNER, PITCH = 1.1, 4.8, 1.2, 8.6
 
 # contact rows under the varactor and buffer gates, since each poly contact counts 15 ohm
 GATE_ROWS = 3
@@ -85,14 +83,6 @@ def make_pcells(specs):
         lib = gdstk.read_gds(path)
     cells = {c.name: c for c in lib.cells}
     return {key: cells[key] for key in specs}
-
-
-def bbox_of(cell, layer):
-    lay, dt = LAYERS[layer]
-    polys = cell.get_polygons(layer=lay, datatype=dt)
-    xs = [p[0] for poly in polys for p in poly.points]
-    ys = [p[1] for poly in polys for p in poly.points]
-    return min(xs), min(ys), max(xs), max(ys)
 
 
 class Drawing:
@@ -193,9 +183,7 @@ def place_cap(d, dev, key, xc, yc):
     w, l = SIZES[key]
     x0, y0 = snap(xc - w / 2), snap(yc - l / 2)
     d.place(dev[key], x0, y0)
-    t = bbox_of(dev[key], "TM1")
-    return (x0, y0, x0 + w, y0 + l), (x0 + t[0], y0 + t[1], x0 + t[2], y0 + t[3])
-
+    return x0, y0, x0 + w, y0 + l
 
 
 
@@ -207,19 +195,10 @@ def width_of(dev):
     return mos_geometry(0, 0, dev["w"], dev["l"], dev.get("fingers", dev.get("per_row", 1)))[2][2]
 
 
-class Lanes:
-    def __init__(self, x_inverter):
-        self.b0, self.b1, self.b2 = x_inverter - 7.0, x_inverter - 7.75, x_inverter - 8.5
-        self.vss = x_inverter - 10.5
-        self.vdd = x_inverter - 12.5
-        self.vctrl = x_inverter - 15.0
-
-
 def draw_bank_unit(d, dev, inst, yb, lanes):
     S = SIZES
     sw, cb, rl = S["sw"], S["c_bank"][0], S["r_bank"][1]
-    xc = cb / 2 + 1.2
-    x_in = xc + cb / 2 + 0.9
+    xc, x_in = cb / 2 + 1.2, cb + 2.1
     nx0 = -(x_in + rl + 0.56) - 3.0
     bit = "b" + inst[4]
 
@@ -231,10 +210,7 @@ def draw_bank_unit(d, dev, inst, yb, lanes):
     gbar = gate_bar(d, gates, sy0, "bottom")
     bar = (sy1 + 0.3, sy1 + 0.6)
     for k, st in enumerate(strips):
-        if k % 2 == 0:
-            strap(d, st, sy0, sy1, top="M2", m2=(sy0 + 0.05, bar[1]))
-        else:
-            strap(d, st, sy0, sy1, top="M3", m3=(sy0 + 0.05, bar[1]))
+        strap(d, st, sy0, sy1, top="M3" if k % 2 else "M2", **{"m3" if k % 2 else "m2": (sy0 + 0.05, bar[1])})
     d.rect("M2", -x_in - 0.15, bar[0], max(st[1] for st in strips[::2]), bar[1])
     d.rect("M3", min(st[0] for st in strips[1::2]), bar[0], x_in + 0.15, bar[1])
 
@@ -269,8 +245,7 @@ def draw_bank_unit(d, dev, inst, yb, lanes):
     ny0, py0 = yb + 3.3, yb + 5.4
     d.place(dev["inv_n"], nx0, ny0)
     d.place(dev["inv_p"], nx0, py0)
-    wn, wp = S["inv_n"]["w"], S["inv_p"]["w"]
-    gx = nx0 + 0.34
+    wn, wp, gx = S["inv_n"]["w"], S["inv_p"]["w"], nx0 + 0.34
     d.rect("GatPoly", gx, ny0 + wn + 0.18, gx + 0.13, py0 - 0.18)
     gc = gx + 0.065
     d.rect("GatPoly", gc - 0.15, yb + 4.3, gc + 0.15, yb + 4.7)
@@ -311,8 +286,7 @@ def draw_bank_unit(d, dev, inst, yb, lanes):
 def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     S = SIZES
     vr, bf = S["var"], S["buf"]
-    cvw, cvl = S["c_var"]
-    cbw, cbl = S["c_buf"]
+    (cvw, cvl), (cbw, cbl) = S["c_var"], S["c_buf"]
 
     def hrect(layer, a, b, y0, y1):
         d.rect(layer, m * a, y0, m * b, y1)
@@ -351,18 +325,15 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     place_cap(d, dev, "c_var", m * (x_cap + cvw / 2), r0 - 0.2 + cvl / 2)
     cap_tm1 = (x_cap + 0.665, r0 + 0.465, x_cap + cvw - 0.665, r0 - 0.2 + cvl - 0.665)
     d.vias("TM1", m * cap_tm1[0], cap_tm1[1], m * cap_tm1[2], cap_tm1[3])
-    rx = m * (v_edge + 7.0) - 0.25
+    rx, yb, yt = m * (v_edge + 7.0) - 0.25, r0 + 0.52, r0 + 1.08 + S["r_var"][1]
     d.place(dev["r_var"], rx, r0 + 0.8)
-    yb = r0 + 0.8 - 0.28
     d.stack("M1", "M5", rx - 0.05, yb - 0.3, rx + 0.55, yb + 0.3)
-    yt = r0 + 0.8 + S["r_var"][1] + 0.28
     contact_pad(d, rx + 0.25, yt)
     d.rect("M2", rx + 0.1, yt, rx + 0.4, vss_bar[1])
 
     # buffer
     bw = width_of(bf)
-    b_edge = INNER + bw
-    by1 = by0 + bf["w"]
+    b_edge, by1 = INNER + bw, by0 + bf["w"]
     x0 = left_x(bw)
     d.place(dev["buf_dev"], x0, by0)
     b_strips, b_gates, _ = mos_geometry(x0, by0, bf["w"], bf["l"], bf["fingers"])
@@ -390,10 +361,8 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     # bias resistor under the cap, vbuf down its outer end
     rl = S["r_buf"][1]
     inner_x = b_edge + 1.1
-    if m < 0:
-        r_in, r_out = rppd_rotated(d, dev["r_buf"], -inner_x - 0.28, by1 + 5.4, rl)[::-1]
-    else:
-        r_in, r_out = rppd_rotated(d, dev["r_buf"], inner_x + rl + 0.28, by1 + 5.4, rl)
+    ends = rppd_rotated(d, dev["r_buf"], -inner_x - 0.28 if m < 0 else inner_x + rl + 0.28, by1 + 5.4, rl)
+    r_in, r_out = ends[::m]
     d.stack("M1", "M5", r_in[0] - 0.3, r_in[1] - 0.3, r_in[0] + 0.3, r_in[1] + 0.3)
     contact_pad(d, r_out[0], r_out[1], hi="M3")
     d.rect("M3", r_out[0] - 0.15, vbuf_y[0], r_out[0] + 0.15, r_out[1])
@@ -420,14 +389,10 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
 
 def pair_pattern(n):
     # left half of the row nearest to common centroid, the right half its mirror with A and B swapped
-    best = None
-    for bits in range(2 ** n):
-        half = "".join("B" if bits >> (n - 1 - k) & 1 else "A" for k in range(n))
-        offset = abs(sum((k - n + 0.5) * (1 if c == "A" else -1) for k, c in enumerate(half)))
-        key = (offset, -sum(a != b for a, b in zip(half, half[1:])), half)
-        best = min(best or key, key)
-    half = best[2]
-    return half + "".join("B" if c == "A" else "A" for c in reversed(half))
+    halves = ["".join("AB"[bits >> (n - 1 - k) & 1] for k in range(n)) for bits in range(2 ** n)]
+    half = min(halves, key=lambda h: (abs(sum((k - n + 0.5) * (1 if c == "A" else -1) for k, c in enumerate(h))),
+                                      -sum(a != b for a, b in zip(h, h[1:])), h))
+    return half + half[::-1].translate(str.maketrans("AB", "BA"))
 
 
 def draw_pair(d, dev, yp):
@@ -508,29 +473,23 @@ def draw(out_path):
     S = SIZES
     tail_w = width_of(S["tail"])
     var_h = var_row() * (S["var"]["rows"] - 1) + S["var"]["w"]
+    def mos(kind, key, fingers_key=None):
+        size = S[key]
+        ng = size.get(fingers_key, 1) if fingers_key else 1
+        return kind, dict(w=f"{size['w'] * ng:g}u", l=f"{size['l']}u", ng=str(ng))
+
     specs = {
-        "pair_finger": ("nmos", dict(w=f"{S['pair']['w']}u", l=f"{S['pair']['l']}u", ng="1")),
-        "tail_dev": ("nmos", dict(w=f"{S['tail']['w'] * S['tail']['fingers']:g}u", l=f"{S['tail']['l']}u",
-                                  ng=str(S["tail"]["fingers"]))),
-        "var_row": ("pmos", dict(w=f"{S['var']['w'] * S['var']['per_row']:g}u", l=f"{S['var']['l']}u",
-                                 ng=str(S["var"]["per_row"]))),
-        "buf_dev": ("nmos", dict(w=f"{S['buf']['w'] * S['buf']['fingers']:g}u", l=f"{S['buf']['l']}u",
-                                 ng=str(S["buf"]["fingers"]))),
-        "sw_dev": ("nmos", dict(w=f"{S['sw']['w'] * S['sw']['fingers']:g}u", l=f"{S['sw']['l']}u",
-                                ng=str(S["sw"]["fingers"]))),
-        "inv_p": ("pmos", dict(w=f"{S['inv_p']['w']}u", l=f"{S['inv_p']['l']}u", ng="1")),
-        "inv_n": ("nmos", dict(w=f"{S['inv_n']['w']}u", l=f"{S['inv_n']['l']}u", ng="1")),
-        "ntap_bank": ("ntap1", dict(w="1u", l="1u")),
-        "ptap_bank": ("ptap1", dict(w="0.78u", l="0.78u")),
+        "pair_finger": mos("nmos", "pair"), "tail_dev": mos("nmos", "tail", "fingers"),
+        "var_row": mos("pmos", "var", "per_row"), "buf_dev": mos("nmos", "buf", "fingers"),
+        "sw_dev": mos("nmos", "sw", "fingers"), "inv_p": mos("pmos", "inv_p"), "inv_n": mos("nmos", "inv_n"),
+        "ntap_bank": ("ntap1", dict(w="1u", l="1u")), "ptap_bank": ("ptap1", dict(w="0.78u", l="0.78u")),
         "ptap_pair": ("ptap1", dict(w="0.78u", l=f"{S['pair']['w']:g}u")),
         "ptap_tail": ("ptap1", dict(w=f"{tail_w - 0.4:.2f}u", l="0.78u")),
         "ptap_buf": ("ptap1", dict(w=f"{2 * (INNER + width_of(S['buf'])) - 0.4:.2f}u", l="0.78u")),
         "ntap_var": ("ntap1", dict(w="1u", l=f"{var_h:g}u")),
     }
-    for key in ("r_var", "r_buf", "r_bank"):
-        specs[key] = ("rppd", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
-    for key in ("c_tail", "c_var", "c_vc", "c_fix", "c_buf", "c_neut", "c_bank"):
-        specs[key] = ("cmim", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
+    for key in ("r_var", "r_buf", "r_bank", "c_tail", "c_var", "c_vc", "c_fix", "c_buf", "c_neut", "c_bank"):
+        specs[key] = ("rppd" if key[0] == "r" else "cmim", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
 
     dev = make_pcells(specs)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -561,8 +520,7 @@ def draw(out_path):
     ptx = snap((tail_w - 0.4) / 2)
     d.place(dev["ptap_tail"], -ptx, 4.4)
 
-    ct_w, ct_l = S["c_tail"]
-    ct_x0 = 7.0
+    (ct_w, ct_l), ct_x0 = S["c_tail"], 7.0
     ct_y0 = ty0 + 15.0 - ct_l
     place_cap(d, dev, "c_tail", ct_x0 + ct_w / 2, ct_y0 + ct_l / 2)
     d.stack("M1", "M2", t_act[0] - 0.2, sb[0], ct_x0 + ct_w / 2, sb[1])
@@ -586,13 +544,13 @@ def draw(out_path):
 
     # varactors, fixed cap and buffers, one half each side
     r0 = drain_top + 1.3
-    vss_bar = None
     by0 = r0 - 0.2 + S["c_var"][1] + 0.6 + 0.3 + 1.6 + GATE_DROP - 0.2
     by1 = by0 + S["buf"]["w"]
     vss_bar = (by1 + 0.3, by1 + 3.3)
     vbuf_y = (r0 + var_h + 3.4, r0 + var_h + 4.4)
     x_inverter = -(S["c_bank"][0] * 1.5 + 2.1 + S["r_bank"][1] + 0.56) - 3.0
-    lanes = Lanes(x_inverter)
+    lanes = SimpleNamespace(**{name: x_inverter - offset for name, offset in
+                               (("b0", 7.0), ("b1", 7.75), ("b2", 8.5), ("vss", 10.5), ("vdd", 12.5), ("vctrl", 15.0))})
     for m in (-1, 1):
         outer, vbuf_x, vtop = draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar)
     d.rect("M3", -(INNER + width_of(S["var"]) / 2) - 0.3, vtop, INNER + width_of(S["var"]) / 2 + 0.3, vtop + 2.0)
@@ -607,7 +565,7 @@ def draw(out_path):
 
     fw = S["c_fix"][0]
     fy = vtop + 2.0 + 1.0 + max(1.0, fw / 2)
-    fix_mim, _ = place_cap(d, dev, "c_fix", -GAP - 0.25 - fw / 2, fy)
+    fix_mim = place_cap(d, dev, "c_fix", -GAP - 0.25 - fw / 2, fy)
     half = max(1.0, fw / 2)
     d.rect("TM1", -GAP - 0.2 - max(2.0, fw), fy - half, -GAP - 0.2, fy + half)
     d.vias("TM1", -GAP - 0.2 - max(2.0, fw), fy - half, -GAP - 0.2, fy + half)
@@ -653,8 +611,7 @@ def draw(out_path):
     d.place(dev["ptap_pair"], col[1] + 1.22, yp)
     d.rect("M1", col[1] + 1.3, 4.54, col[1] + 1.9, yp + 1.0)
     d.rect("M1", ptx - 0.5, 4.54, col[1] + 1.9, 5.04)
-    vc = S["c_vc"][0]
-    vc_mim, _ = place_cap(d, dev, "c_vc", -7.0 - vc / 2, 3.0 + S["c_vc"][1] / 2)
+    vc_mim = place_cap(d, dev, "c_vc", -7.0 - S["c_vc"][0] / 2, 3.0 + S["c_vc"][1] / 2)
     d.stack("M3", "M5", vc_mim[0] - 0.6, 11.0, vc_mim[0] + 0.4, 13.0)
     d.rect("M3", lanes.vss - 0.6, 11.0, vc_mim[0] + 0.4, 13.0)
 
