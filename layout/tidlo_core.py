@@ -2,6 +2,7 @@
 import os
 import sys
 import tempfile
+from types import SimpleNamespace
 
 import gdstk
 
@@ -42,11 +43,12 @@ METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 VIAS = [("V1", 0.19, 0.29, 0.05), ("V2", 0.19, 0.29, 0.05), ("V3", 0.19, 0.29, 0.05),
         ("V4", 0.19, 0.29, 0.05), ("TV1", 0.42, 0.42, 0.42), ("TV2", 0.9, 1.06, 0.5)]
 
-# half gap between the tank plates, inner edge of the device halves, varactor and bank row pitch
-GAP = 1.1
-INNER = 1.2
-ROW = 6.1
-PITCH = 8.6
+# half gap between the tank rails, rail width, inner edge of the device halves, bank row pitch
+GAP, RAIL, INNER, PITCH = 1.1, 4.8, 1.2, 8.6
+
+# contact rows under the varactor and buffer gates, since each poly contact counts 15 ohm
+GATE_ROWS = 3
+GATE_DROP = 0.55 + 0.34 * (GATE_ROWS - 1)
 
 
 def snap(v):
@@ -83,18 +85,11 @@ def make_pcells(specs):
     return {key: cells[key] for key in specs}
 
 
-def bbox_of(cell, layer):
-    lay, dt = LAYERS[layer]
-    polys = cell.get_polygons(layer=lay, datatype=dt)
-    xs = [p[0] for poly in polys for p in poly.points]
-    ys = [p[1] for poly in polys for p in poly.points]
-    return min(xs), min(ys), max(xs), max(ys)
-
-
 class Drawing:
     def __init__(self, cell):
         self.cell = cell
         self.ox = 0.0
+        self.tops = []
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0 + self.ox), snap(x1 + self.ox)))
@@ -111,6 +106,8 @@ class Drawing:
 
     def vias(self, lower, x0, y0, x1, y1, ex=None, ey=None):
         name, size, space, enc = VIAS[METALS.index(lower)]
+        if name == "TV2":
+            self.tops.append((min(x0, x1) + self.ox, min(y0, y1), max(x0, x1) + self.ox, max(y0, y1)))
         ex = enc if ex is None else ex
         ey = enc if ey is None else ey
         x0, x1 = sorted((x0, x1))
@@ -142,15 +139,17 @@ def mos_geometry(x0, y0, w, l, ng):
     return strips, gates, (x0, y0, x0 + width, y0 + w)
 
 
-def gate_bar(d, gates, y_edge, side):
+def gate_bar(d, gates, y_edge, side, rows=1):
     s = -1 if side == "bottom" else 1
-    py = sorted((y_edge + s * 0.15, y_edge + s * 0.55))
-    cy = sorted((y_edge + s * 0.27, y_edge + s * 0.43))
-    my = sorted((y_edge + s * 0.22, y_edge + s * 0.48))
+    extra = 0.34 * (rows - 1)
+    py = sorted((y_edge + s * 0.15, y_edge + s * (0.55 + extra)))
+    my = sorted((y_edge + s * 0.22, y_edge + s * (0.48 + extra)))
     centres = [(g0 + g1) / 2 for g0, g1 in gates]
     d.rect("GatPoly", min(centres) - 0.15, py[0], max(centres) + 0.15, py[1])
-    for c in centres:
-        d.rect("Cont", c - 0.08, cy[0], c + 0.08, cy[1])
+    for k in range(rows):
+        cy = sorted((y_edge + s * (0.27 + 0.34 * k), y_edge + s * (0.43 + 0.34 * k)))
+        for c in centres:
+            d.rect("Cont", c - 0.08, cy[0], c + 0.08, cy[1])
     bar = (min(centres) - 0.13, my[0], max(centres) + 0.13, my[1])
     d.rect("M1", *bar)
     return bar
@@ -184,29 +183,22 @@ def place_cap(d, dev, key, xc, yc):
     w, l = SIZES[key]
     x0, y0 = snap(xc - w / 2), snap(yc - l / 2)
     d.place(dev[key], x0, y0)
-    t = bbox_of(dev[key], "TM1")
-    return (x0, y0, x0 + w, y0 + l), (x0 + t[0], y0 + t[1], x0 + t[2], y0 + t[3])
+    return x0, y0, x0 + w, y0 + l
 
 
+
+def var_row():
+    return SIZES["var"]["w"] + 1.87 + GATE_DROP
 
 
 def width_of(dev):
     return mos_geometry(0, 0, dev["w"], dev["l"], dev.get("fingers", dev.get("per_row", 1)))[2][2]
 
 
-class Lanes:
-    def __init__(self, x_inverter):
-        self.b0, self.b1, self.b2 = x_inverter - 7.0, x_inverter - 7.75, x_inverter - 8.5
-        self.vss = x_inverter - 10.5
-        self.vdd = x_inverter - 12.5
-        self.vctrl = x_inverter - 15.0
-
-
 def draw_bank_unit(d, dev, inst, yb, lanes):
     S = SIZES
     sw, cb, rl = S["sw"], S["c_bank"][0], S["r_bank"][1]
-    xc = cb / 2 + 1.2
-    x_in = xc + cb / 2 + 0.9
+    xc, x_in = cb / 2 + 1.2, cb + 2.1
     nx0 = -(x_in + rl + 0.56) - 3.0
     bit = "b" + inst[4]
 
@@ -218,10 +210,7 @@ def draw_bank_unit(d, dev, inst, yb, lanes):
     gbar = gate_bar(d, gates, sy0, "bottom")
     bar = (sy1 + 0.3, sy1 + 0.6)
     for k, st in enumerate(strips):
-        if k % 2 == 0:
-            strap(d, st, sy0, sy1, top="M2", m2=(sy0 + 0.05, bar[1]))
-        else:
-            strap(d, st, sy0, sy1, top="M3", m3=(sy0 + 0.05, bar[1]))
+        strap(d, st, sy0, sy1, top="M3" if k % 2 else "M2", **{"m3" if k % 2 else "m2": (sy0 + 0.05, bar[1])})
     d.rect("M2", -x_in - 0.15, bar[0], max(st[1] for st in strips[::2]), bar[1])
     d.rect("M3", min(st[0] for st in strips[1::2]), bar[0], x_in + 0.15, bar[1])
 
@@ -232,7 +221,7 @@ def draw_bank_unit(d, dev, inst, yb, lanes):
         place_cap(d, dev, "c_bank", side * xc, cy)
         d.rect("TM1", side * xc - pad, cy - pad, side * xc + pad, cy + pad)
         d.vias("TM1", side * xc - pad, cy - pad, side * xc + pad, cy + pad)
-        d.stack(lo, "M5", side * xc - 0.5, bar[0] - 0.6, side * xc + 0.5, bar[1] + 0.6)
+        d.stack(lo, "M5", side * xc - cb / 2, cy - cb / 2, side * xc + cb / 2, cy + cb / 2)
 
     # resistors
     g_l, g_r = rppd_rotated(d, dev["r_bank"], -x_in - 0.28, yb + 0.2, rl)
@@ -256,8 +245,7 @@ def draw_bank_unit(d, dev, inst, yb, lanes):
     ny0, py0 = yb + 3.3, yb + 5.4
     d.place(dev["inv_n"], nx0, ny0)
     d.place(dev["inv_p"], nx0, py0)
-    wn, wp = S["inv_n"]["w"], S["inv_p"]["w"]
-    gx = nx0 + 0.34
+    wn, wp, gx = S["inv_n"]["w"], S["inv_p"]["w"], nx0 + 0.34
     d.rect("GatPoly", gx, ny0 + wn + 0.18, gx + 0.13, py0 - 0.18)
     gc = gx + 0.065
     d.rect("GatPoly", gc - 0.15, yb + 4.3, gc + 0.15, yb + 4.7)
@@ -298,8 +286,7 @@ def draw_bank_unit(d, dev, inst, yb, lanes):
 def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     S = SIZES
     vr, bf = S["var"], S["buf"]
-    cvw, cvl = S["c_var"]
-    cbw, cbl = S["c_buf"]
+    (cvw, cvl), (cbw, cbl) = S["c_var"], S["c_buf"]
 
     def hrect(layer, a, b, y0, y1):
         d.rect(layer, m * a, y0, m * b, y1)
@@ -308,26 +295,27 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
         return -INNER - width if m < 0 else INNER
 
     # gate bar doubled on Metal2 into a via column as tall as the device
-    def gate_column(gb, y0, edge, top):
+    def gate_column(gb, y0, edge, top, width=3.0):
         inner = min(abs(gb[0]), abs(gb[2]))
         for layer in ("M1", "M2"):
             hrect(layer, inner, edge + 0.88, gb[1] - 0.22, gb[3])
         d.vias("M1", m * inner, gb[1] - 0.22, m * edge, gb[3])
-        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.7, m * (edge + 2.28), top)
+        d.stack("M1", "M5", m * (edge + 0.28), y0 - 0.7, m * (edge + 0.28 + width), top)
 
     # varactor rows
     vw = width_of(vr)
     v_edge = INNER + vw
-    rows = [r0 + ROW * k for k in range(vr["rows"])]
-    for y0 in rows:
+    rows = [r0 + var_row() * k for k in range(vr["rows"])]
+    for k, y0 in enumerate(rows):
         x0 = left_x(vw)
         d.place(dev["var_row"], x0, y0)
         v_strips, v_gates, _ = mos_geometry(x0, y0, vr["w"], vr["l"], vr["per_row"])
-        gate_column(gate_bar(d, v_gates, y0, "bottom"), y0, v_edge, y0 + vr["w"] - 1.2)
+        col_top = rows[k + 1] - 0.7 if k + 1 < len(rows) else y0 + vr["w"] - 1.2
+        gate_column(gate_bar(d, v_gates, y0, "bottom", GATE_ROWS), y0, v_edge, col_top, 6.0)
         for st in v_strips:
             strap(d, st, y0, y0 + vr["w"], top="M2", m2=(y0 + 0.05, y0 + vr["w"] + 0.6))
         for layer in ("M2", "M3"):
-            hrect(layer, INNER - 0.03, v_edge + 0.03, y0 + vr["w"] + 0.3, y0 + vr["w"] + 1.1)
+            hrect(layer, 0.0, v_edge + 0.03, y0 + vr["w"] + 0.3, y0 + vr["w"] + 1.1)
         d.vias("M2", m * INNER, y0 + vr["w"] + 0.3, m * v_edge, y0 + vr["w"] + 1.1)
     top = rows[-1] + vr["w"] + 0.3
     d.rect("M3", m * (INNER + vw / 2) - 0.6, rows[0] + vr["w"] + 0.3, m * (INNER + vw / 2) + 0.6, top)
@@ -337,22 +325,19 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     place_cap(d, dev, "c_var", m * (x_cap + cvw / 2), r0 - 0.2 + cvl / 2)
     cap_tm1 = (x_cap + 0.665, r0 + 0.465, x_cap + cvw - 0.665, r0 - 0.2 + cvl - 0.665)
     d.vias("TM1", m * cap_tm1[0], cap_tm1[1], m * cap_tm1[2], cap_tm1[3])
-    rx = m * (v_edge + 4.0) - 0.25
+    rx, yb, yt = m * (v_edge + 7.0) - 0.25, r0 + 0.52, r0 + 1.08 + S["r_var"][1]
     d.place(dev["r_var"], rx, r0 + 0.8)
-    yb = r0 + 0.8 - 0.28
     d.stack("M1", "M5", rx - 0.05, yb - 0.3, rx + 0.55, yb + 0.3)
-    yt = r0 + 0.8 + S["r_var"][1] + 0.28
     contact_pad(d, rx + 0.25, yt)
     d.rect("M2", rx + 0.1, yt, rx + 0.4, vss_bar[1])
 
     # buffer
     bw = width_of(bf)
-    b_edge = INNER + bw
-    by1 = by0 + bf["w"]
+    b_edge, by1 = INNER + bw, by0 + bf["w"]
     x0 = left_x(bw)
     d.place(dev["buf_dev"], x0, by0)
     b_strips, b_gates, _ = mos_geometry(x0, by0, bf["w"], bf["l"], bf["fingers"])
-    gate_column(gate_bar(d, b_gates, by0, "bottom"), by0, b_edge, by1 - 0.1)
+    gate_column(gate_bar(d, b_gates, by0, "bottom", GATE_ROWS), by0, b_edge, by1 - 0.1, 6.0)
     out_bar = (by1 + 3.6, by1 + 4.8)
     for k, st in enumerate(b_strips):
         if k % 2 == 0:
@@ -376,10 +361,8 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     # bias resistor under the cap, vbuf down its outer end
     rl = S["r_buf"][1]
     inner_x = b_edge + 1.1
-    if m < 0:
-        r_in, r_out = rppd_rotated(d, dev["r_buf"], -inner_x - 0.28, by1 + 5.4, rl)[::-1]
-    else:
-        r_in, r_out = rppd_rotated(d, dev["r_buf"], inner_x + rl + 0.28, by1 + 5.4, rl)
+    ends = rppd_rotated(d, dev["r_buf"], -inner_x - 0.28 if m < 0 else inner_x + rl + 0.28, by1 + 5.4, rl)
+    r_in, r_out = ends[::m]
     d.stack("M1", "M5", r_in[0] - 0.3, r_in[1] - 0.3, r_in[0] + 0.3, r_in[1] + 0.3)
     contact_pad(d, r_out[0], r_out[1], hi="M3")
     d.rect("M3", r_out[0] - 0.15, vbuf_y[0], r_out[0] + 0.15, r_out[1])
@@ -404,17 +387,25 @@ def draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar):
     return max(v_edge + 1.2 + cvw, x_cap + cbw) + 0.6, r_out[0], top
 
 
+def pair_pattern(n):
+    # left half of the row nearest to common centroid, the right half its mirror with A and B swapped
+    halves = ["".join("AB"[bits >> (n - 1 - k) & 1] for k in range(n)) for bits in range(2 ** n)]
+    half = min(halves, key=lambda h: (abs(sum((k - n + 0.5) * (1 if c == "A" else -1) for k, c in enumerate(h))),
+                                      -sum(a != b for a, b in zip(h, h[1:])), h))
+    return half + half[::-1].translate(str.maketrans("AB", "BA"))
+
+
 def draw_pair(d, dev, yp):
     S = SIZES
     pr = S["pair"]
     n_f = 2 * pr["fingers"]
     pitch = 1.5
     span_x = (n_f - 1) * pitch + 0.81
-    pattern = "ABBABAAB" if pr["fingers"] == 4 else ("AB" * pr["fingers"])
+    pattern = pair_pattern(pr["fingers"])
     yt = yp + pr["w"]
     gB = (yp - 2.0, yp - 1.25)
     gA = (yp - 3.1, yp - 2.2)
-    sb = (yp - 3.1, yp - 0.6)
+    sb = (gA[0], yp - 0.6)
     dP = (yt + 0.5, yt + 2.1)
     dN = (yt + 2.5, yt + 4.1)
     for i, kind in enumerate(pattern):
@@ -430,10 +421,11 @@ def draw_pair(d, dev, yp):
         d.vias("M3", s_st[0] - 0.25, sb[0], s_st[1] + 0.25, sb[1], ex=0.035, ey=0.05)
         bus = dP if kind == "A" else dN
         strap(d, d_st, yp, yt, top="M3", m3=(yp + 0.05, bus[1]))
-        d.rect("M3", d_st[0] - 0.25, yt + 0.25, d_st[1] + 0.25, bus[1])
+        riser = (d_st[0] - 0.25, d_st[1] + 0.25)
+        d.rect("M3", riser[0], yt + 0.25, riser[1], bus[1])
         d.rect("M4", s_st[0], sb[0], s_st[1], yt - 0.05)
         d.vias("M3", s_st[0], yp + 0.1, s_st[1], yt - 0.1, ex=0.035, ey=0.0)
-        d.vias("M3", d_st[0] - 0.25, bus[0], d_st[1] + 0.25, bus[1], ex=0.035, ey=0.05)
+        d.vias("M3", riser[0], bus[0], riser[1], bus[1], ex=0.035, ey=0.05)
 
         # gate pad with two rows of contacts
         gc = (gates[0][0] + gates[0][1]) / 2
@@ -441,17 +433,18 @@ def draw_pair(d, dev, yp):
         for dx in (-0.34, 0.0, 0.34):
             for cy in (-0.35, -0.69):
                 d.rect("Cont", gc + dx - 0.08, yp + cy - 0.08, gc + dx + 0.08, yp + cy + 0.08)
-        d.rect("M1", gc - 0.5, yp - 1.05, gc + 0.5, yp - 0.2)
+        pad = (gc - 0.5, yp - 1.05, gc + 0.5, yp - 0.2)
+        d.rect("M1", *pad)
         if kind == "A":
-            d.vias("M1", gc - 0.5, yp - 1.05, gc + 0.5, yp - 0.2, ex=0.05, ey=0.055)
-            d.rect("M2", gc - 0.5, yp - 1.05, gc + 0.5, yp - 0.2)
-            d.rect("M2", gc - 0.4, gA[0], gc + 0.4, yp - 1.05)
+            d.vias("M1", *pad, ex=0.05, ey=0.055)
+            d.rect("M2", *pad)
+            d.rect("M2", gc - 0.4, gA[0], gc + 0.4, pad[1])
         else:
-            d.rect("M1", gc - 0.4, gB[0], gc + 0.4, yp - 1.05)
+            d.rect("M1", gc - 0.4, gB[0], gc + 0.4, pad[1])
     xmin, xmax = -span_x / 2 - 0.5, span_x / 2 + 0.5
 
     # drains and cross-coupled gates into solid columns up to the plates, tank_p on the left
-    col = (7.2, 9.2)
+    col = (max(7.2, xmax + 1.05), max(7.2, xmax + 1.05) + 2.0)
     d.rect("M1", -col[1], gB[0], xmax, gB[1])
     d.rect("M2", xmin, gA[0], col[1], gA[1])
     d.rect("M4", -col[1], dP[0], xmax, dP[1])
@@ -460,37 +453,43 @@ def draw_pair(d, dev, yp):
         d.stack("M1", "TM1", x * col[0], gA[0], x * col[1], dN[1])
         d.rect("TM1", x * col[0], dN[1], x * col[1], dN[1] + 2.2)
     d.rect("M4", xmin, sb[0], xmax, sb[1])
-    d.stack("M4", "TM2", -2.2, yp - 4.8, 2.2, sb[1])
+    d.stack("M4", "TM2", -2.2, gA[0] - 1.7, 2.2, sb[1])
     return col, dN[1]
+
+
+def draw_rails(d, y0, y1):
+    # TopMetal2 only along the rails and out to each TopVia2 array, because wide plates add
+    # wiring capacitance that dilutes the varactors
+    for m in (-1, 1):
+        tabs = sorted((min(abs(a), abs(c)), b, max(abs(a), abs(c)), e) for a, b, c, e in d.tops if min(a * m, c * m) > 0)
+        d.rect("TM2", m * GAP, y0, m * (GAP + RAIL), y1)
+        for k, (a, b, c, e) in enumerate(tabs):
+            d.rect("TM2", m * GAP, b, m * max(c, GAP + RAIL), e)
+            if k + 1 < len(tabs) and tabs[k + 1][1] - e < 2.0:
+                d.rect("TM2", m * GAP, e, m * min(c, tabs[k + 1][2]), tabs[k + 1][1])
 
 
 def draw(out_path):
     S = SIZES
     tail_w = width_of(S["tail"])
-    var_h = ROW * (S["var"]["rows"] - 1) + S["var"]["w"]
+    var_h = var_row() * (S["var"]["rows"] - 1) + S["var"]["w"]
+    def mos(kind, key, fingers_key=None):
+        size = S[key]
+        ng = size.get(fingers_key, 1) if fingers_key else 1
+        return kind, dict(w=f"{size['w'] * ng:g}u", l=f"{size['l']}u", ng=str(ng))
+
     specs = {
-        "pair_finger": ("nmos", dict(w=f"{S['pair']['w']}u", l=f"{S['pair']['l']}u", ng="1")),
-        "tail_dev": ("nmos", dict(w=f"{S['tail']['w'] * S['tail']['fingers']:g}u", l=f"{S['tail']['l']}u",
-                                  ng=str(S["tail"]["fingers"]))),
-        "var_row": ("pmos", dict(w=f"{S['var']['w'] * S['var']['per_row']:g}u", l=f"{S['var']['l']}u",
-                                 ng=str(S["var"]["per_row"]))),
-        "buf_dev": ("nmos", dict(w=f"{S['buf']['w'] * S['buf']['fingers']:g}u", l=f"{S['buf']['l']}u",
-                                 ng=str(S["buf"]["fingers"]))),
-        "sw_dev": ("nmos", dict(w=f"{S['sw']['w'] * S['sw']['fingers']:g}u", l=f"{S['sw']['l']}u",
-                                ng=str(S["sw"]["fingers"]))),
-        "inv_p": ("pmos", dict(w=f"{S['inv_p']['w']}u", l=f"{S['inv_p']['l']}u", ng="1")),
-        "inv_n": ("nmos", dict(w=f"{S['inv_n']['w']}u", l=f"{S['inv_n']['l']}u", ng="1")),
-        "ntap_bank": ("ntap1", dict(w="1u", l="1u")),
-        "ptap_bank": ("ptap1", dict(w="0.78u", l="0.78u")),
+        "pair_finger": mos("nmos", "pair"), "tail_dev": mos("nmos", "tail", "fingers"),
+        "var_row": mos("pmos", "var", "per_row"), "buf_dev": mos("nmos", "buf", "fingers"),
+        "sw_dev": mos("nmos", "sw", "fingers"), "inv_p": mos("pmos", "inv_p"), "inv_n": mos("nmos", "inv_n"),
+        "ntap_bank": ("ntap1", dict(w="1u", l="1u")), "ptap_bank": ("ptap1", dict(w="0.78u", l="0.78u")),
         "ptap_pair": ("ptap1", dict(w="0.78u", l=f"{S['pair']['w']:g}u")),
         "ptap_tail": ("ptap1", dict(w=f"{tail_w - 0.4:.2f}u", l="0.78u")),
         "ptap_buf": ("ptap1", dict(w=f"{2 * (INNER + width_of(S['buf'])) - 0.4:.2f}u", l="0.78u")),
         "ntap_var": ("ntap1", dict(w="1u", l=f"{var_h:g}u")),
     }
-    for key in ("r_var", "r_buf", "r_bank"):
-        specs[key] = ("rppd", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
-    for key in ("c_tail", "c_var", "c_vc", "c_fix", "c_buf", "c_neut", "c_bank"):
-        specs[key] = ("cmim", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
+    for key in ("r_var", "r_buf", "r_bank", "c_tail", "c_var", "c_vc", "c_fix", "c_buf", "c_neut", "c_bank"):
+        specs[key] = ("rppd" if key[0] == "r" else "cmim", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
 
     dev = make_pcells(specs)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -521,8 +520,7 @@ def draw(out_path):
     ptx = snap((tail_w - 0.4) / 2)
     d.place(dev["ptap_tail"], -ptx, 4.4)
 
-    ct_w, ct_l = S["c_tail"]
-    ct_x0 = 7.0
+    (ct_w, ct_l), ct_x0 = S["c_tail"], 7.0
     ct_y0 = ty0 + 15.0 - ct_l
     place_cap(d, dev, "c_tail", ct_x0 + ct_w / 2, ct_y0 + ct_l / 2)
     d.stack("M1", "M2", t_act[0] - 0.2, sb[0], ct_x0 + ct_w / 2, sb[1])
@@ -546,13 +544,13 @@ def draw(out_path):
 
     # varactors, fixed cap and buffers, one half each side
     r0 = drain_top + 1.3
-    vss_bar = None
-    by0 = r0 - 0.2 + S["c_var"][1] + 0.6 + 0.3 + 1.6
+    by0 = r0 - 0.2 + S["c_var"][1] + 0.6 + 0.3 + 1.6 + GATE_DROP - 0.2
     by1 = by0 + S["buf"]["w"]
     vss_bar = (by1 + 0.3, by1 + 3.3)
     vbuf_y = (r0 + var_h + 3.4, r0 + var_h + 4.4)
     x_inverter = -(S["c_bank"][0] * 1.5 + 2.1 + S["r_bank"][1] + 0.56) - 3.0
-    lanes = Lanes(x_inverter)
+    lanes = SimpleNamespace(**{name: x_inverter - offset for name, offset in
+                               (("b0", 7.0), ("b1", 7.75), ("b2", 8.5), ("vss", 10.5), ("vdd", 12.5), ("vctrl", 15.0))})
     for m in (-1, 1):
         outer, vbuf_x, vtop = draw_half(d, dev, m, r0, by0, vbuf_y, vss_bar)
     d.rect("M3", -(INNER + width_of(S["var"]) / 2) - 0.3, vtop, INNER + width_of(S["var"]) / 2 + 0.3, vtop + 2.0)
@@ -567,7 +565,7 @@ def draw(out_path):
 
     fw = S["c_fix"][0]
     fy = vtop + 2.0 + 1.0 + max(1.0, fw / 2)
-    fix_mim, _ = place_cap(d, dev, "c_fix", -GAP - 0.25 - fw / 2, fy)
+    fix_mim = place_cap(d, dev, "c_fix", -GAP - 0.25 - fw / 2, fy)
     half = max(1.0, fw / 2)
     d.rect("TM1", -GAP - 0.2 - max(2.0, fw), fy - half, -GAP - 0.2, fy + half)
     d.vias("TM1", -GAP - 0.2 - max(2.0, fw), fy - half, -GAP - 0.2, fy + half)
@@ -577,8 +575,9 @@ def draw(out_path):
 
     # buffers' shared source strap, the vss pin
     bw = INNER + width_of(S["buf"])
-    d.place(dev["ptap_buf"], -bw + 0.2, by0 - 1.9)
-    d.rect("M1", -0.4, by0 - 1.81, 0.4, vss_bar[0])
+    tap_y = by0 - 1.35 - GATE_DROP
+    d.place(dev["ptap_buf"], -bw + 0.2, tap_y)
+    d.rect("M1", -0.4, tap_y + 0.09, 0.4, vss_bar[0])
     for layer in ("M1", "M2"):
         d.rect(layer, lanes.vss - 0.6, vss_bar[0], -lanes.vss, vss_bar[1])
     d.vias("M1", -bw, vss_bar[0], bw, vss_bar[1])
@@ -609,8 +608,10 @@ def draw(out_path):
     d.place(dev["ptap_pair"], -col[1] - 2.0, yp)
     d.rect("M1", lanes.vss - 0.6, yp + 3.0, -col[1] - 1.6, yp + 4.0)
     d.stack("M1", "M3", lanes.vss - 0.6, yp + 3.0, lanes.vss + 0.6, yp + 4.0)
-    vc = S["c_vc"][0]
-    vc_mim, _ = place_cap(d, dev, "c_vc", -7.0 - vc / 2, 3.0 + S["c_vc"][1] / 2)
+    d.place(dev["ptap_pair"], col[1] + 1.22, yp)
+    d.rect("M1", col[1] + 1.3, 4.54, col[1] + 1.9, yp + 1.0)
+    d.rect("M1", ptx - 0.5, 4.54, col[1] + 1.9, 5.04)
+    vc_mim = place_cap(d, dev, "c_vc", -7.0 - S["c_vc"][0] / 2, 3.0 + S["c_vc"][1] / 2)
     d.stack("M3", "M5", vc_mim[0] - 0.6, 11.0, vc_mim[0] + 0.4, 13.0)
     d.rect("M3", lanes.vss - 0.6, 11.0, vc_mim[0] + 0.4, 13.0)
 
@@ -624,14 +625,12 @@ def draw(out_path):
     d.stack("M3", "M4", -(INNER + width_of(S["var"]) / 2) - 0.3, vy[0], -2.0, vy[1])
     d.label("M4", "vctrl", lanes.vctrl, 30.0)
 
-    # tank plates, pins at the outer corners beside the pair
-    plate_top = y_top + 0.5
-    d.rect("TM2", -outer - 0.1, plate_y0, -GAP, plate_top)
-    d.rect("TM2", GAP, plate_y0, outer + 0.1, plate_top)
+    # tank rails, pins beside the pair
     for x in (-1, 1):
         d.vias("TM1", x * col[0], plate_y0, x * col[1], drain_top)
-    d.label("TM2", "tank_p", -outer + 1.0, plate_y0 + 1.0)
-    d.label("TM2", "tank_n", outer - 1.0, plate_y0 + 1.0)
+    draw_rails(d, plate_y0, y_top + 0.5)
+    d.label("TM2", "tank_p", -GAP - RAIL / 2, plate_y0 + 1.0)
+    d.label("TM2", "tank_n", GAP + RAIL / 2, plate_y0 + 1.0)
 
     os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
     lib.write_gds(out_path)
