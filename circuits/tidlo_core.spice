@@ -32,8 +32,10 @@ XCt x vsst cap_cmim w=36u l=36u
 * coupling caps 5x the varactor's largest capacitance
 XCvp tank_p gvp cap_cmim w=17u l=17u
 XCvn tank_n gvn cap_cmim w=17u l=17u
-XRvp gvp vss vss rppd w=0.5u l=3u
-XRvn gvn vss vss rppd w=0.5u l=3u
+
+* gate bias, about 4.7 kohm; 3 um (1.6 kohm) took 0.21 mS of the tank at slow_hot
+XRvp gvp vss vss rppd w=0.5u l=9u
+XRvn gvn vss vss rppd w=0.5u l=9u
 XMvp1 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMvp2 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMvp3 vctrl gvp vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1

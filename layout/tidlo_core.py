@@ -21,7 +21,7 @@ SIZES = {
     "c_buf": (14.0, 14.0),
     "c_neut": (3.2, 3.2),
     "c_bank": (2.75, 2.75),
-    "r_var": (0.5, 3.0),
+    "r_var": (0.5, 9.0),
     "r_buf": (0.5, 12.0),
     "r_bank": (0.5, 10.0),
     "bank": ["Xbit2a", "Xbit2b", "Xbit2c", "Xbit2d", "Xbit1a", "Xbit1b", "Xbit0"],
