@@ -15,7 +15,7 @@ XCf vtail vss cap_cmim w=10u l=10u
 XMpdt vtail enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * buffer bias: copy of the reference, 1:4 pmos mirror, one buffer finger as the diode
-* the replica is exactly a buffer finger at 1 mA, so the stage draws 8.7 mA a side within 12 %
+* the replica is exactly a buffer finger at 1 mA, so the stage draws 8.7 mA a side within 15 %
 * over the corners; a 1.25 um replica had set 4.2 to 6.9 mA
 * the mirror is wide so that it stays saturated with vbuf at 0.94 V, 0.2 V below vdd at the slow
 * corners, and short so that its 400 um2 of gate settles within the start-up
@@ -26,6 +26,6 @@ XMpm2 vbuf pd vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
 XMpm3 vbuf pd vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
 XMpm4 vbuf pd vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
 XMpu pd en vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMrep vbuf vbuf vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0
+XMrep vbuf vbuf vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0
 XMpdb vbuf enb vss vss sg13_lv_nmos w=1u l=0.13u
 .ends tidlo_bias

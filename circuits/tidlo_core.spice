@@ -70,8 +70,9 @@ XMvn15 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMvn16 vctrl gvn vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1 pre_layout=0 rfmode=1
 XCvc vctrl vss cap_cmim w=18u l=18u
 
-* fixed tank capacitance, differential, trims code 4 at vctrl 0.6 V to about 24.04 GHz at tt
-* 0.1 um of side moves the frequency by about 40 MHz
+* fixed tank capacitance, differential, 0.1 um of side moves the frequency by about 40 MHz
+* The drawing's top-plate strip sets 1.64 um as its smallest side, so it cannot take back the
+* 320 MHz of the 7 um buffer fingers; code 4 at vctrl 0.6 V runs at 23.79 GHz at tt.
 XCfix tank_p tank_n cap_cmim w=1.65u l=1.65u
 
 * bank, 4:2:1
@@ -84,37 +85,39 @@ Xbit2c vdd vss b2 tank_p tank_n tidlo_bank_unit
 Xbit2d vdd vss b2 tank_p tank_n tidlo_bank_unit
 
 * output buffers, 8.7 mA a side from vbuf
-* the coupling cap passes about 0.8 of the tank swing to the gate
-XCbp tank_p gbp cap_cmim w=14u l=14u
-XCbn tank_n gbn cap_cmim w=14u l=14u
+* the coupling cap passes about 0.8 of the tank swing to the gate, scaled with the finger width
+XCbp tank_p gbp cap_cmim w=15.1u l=15.1u
+XCbn tank_n gbn cap_cmim w=15.1u l=15.1u
 
 * about 6 kohm, so that the bias costs the gate little conductance
 XRbp gbp vbuf vss rppd w=0.5u l=12u
 XRbn gbn vbuf vss rppd w=0.5u l=12u
 
-* neutralization, each gate to the other side's drain through about its own Cgd
+* neutralization, each gate to the other side's drain through about its own Cgd, scaled with the finger width
 * Without it, the drain swing that Cgd feeds back from the capacitive pad load takes twice
 * the tank conductance of the gate itself and the slow_hot swing falls below 0.2 V.
-XCnp outp gbp cap_cmim w=3.2u l=3.2u
-XCnn outn gbn cap_cmim w=3.2u l=3.2u
+XCnp outp gbp cap_cmim w=3.45u l=3.45u
+XCnn outn gbn cap_cmim w=3.45u l=3.45u
 
-* eight 6 um fingers a side, about 20 mS at 24 GHz at slow_hot
-XMbp1 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbp2 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbp3 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbp4 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbp5 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbp6 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbp7 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbp8 outn gbp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbn1 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbn2 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbn3 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbn4 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbn5 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbn6 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbn7 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
-XMbn8 outp gbn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 pre_layout=0 rfmode=1
+* eight 7 um fingers a side
+* 7 um gave 0.2 dB more output at slow_hot than 6 um at the same current, at the cost of
+* about 320 MHz of tank frequency; 5.3 um fingers with a 20 um coupling cap gave none.
+XMbp1 outn gbp vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp2 outn gbp vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp3 outn gbp vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp4 outn gbp vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp5 outn gbp vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp6 outn gbp vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp7 outn gbp vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbp8 outn gbp vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn1 outp gbn vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn2 outp gbn vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn3 outp gbn vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn4 outp gbn vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn5 outp gbn vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn6 outp gbn vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn7 outp gbn vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMbn8 outp gbn vss vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 .ends tidlo_core
 
 * one LSB: cmim, switch, cmim
