@@ -1,13 +1,14 @@
 * tidlo lumped inductor models
 
-* tank: 185 pH differential, k 0.5, Q 12 at 24.125 GHz; with 2 x 23 pH of feed wire the tank sees 231 pH
-* The coil is lowered for the drawn core's wiring capacitance, so that code 4 at vctrl 0.6 V sits
-* above 24.035 GHz by the estimated shift of the rail inductance, which the extraction does not see.
+* tank: 188 pH differential, k 0.5, Q 12 at 24.125 GHz; with 2 x 18 pH of feed wire the tank sees 224 pH
+* The coil is trimmed on the capacitance-only extraction to put code 4 at vctrl 0.6 V near
+* 24.17 GHz, which is 24.035 GHz raised by the estimated inductive (0.28 %) and resistive
+* (0.39 %) shifts of the wiring that the extraction does not see.
 .subckt tidlo_ltank p n ct
-L1 p a 61.67p
-R1 a ct 1.169
-R2 ct b 1.169
-L2 b n 61.67p
+L1 p a 62.67p
+R1 a ct 1.188
+R2 ct b 1.188
+L2 b n 62.67p
 K1 L1 L2 0.5
 .ends tidlo_ltank
 

@@ -147,3 +147,20 @@ The clean-clone `.ci/run` of c587057 took 42 min 6 s on 8 cores with 284 min of 
 The same two models at slow_hot, rerun with `signoff sim` beside the next clean-clone CI run, both stopped at the benches' 20 minute limit. The redrawn core's RF finger count and a machine shared by some 16 ngspice runs put the slow-corner model runs past it, which is likely also why the slow_cold noise model of c587057 left no figures. Fix: the model benches get 45 minutes in both configurations. This was not run in a clean-clone CI.
 
 The clean-clone `.ci/run` of bbdc2e7, with the fixes above but the models still at 20 minutes, ended in SIGNOFF OPEN for both configurations in 38 min 48 s with 270 min of user CPU. Its models gave values at every corner, so the 45 minute limit has not yet been exercised by a CI run.
+
+Wiring loss measured by net
+---------------------------
+
+The wiring_loss bench (benches/wiring.toml) measures the tank's differential conductance at 24.125 GHz on the core extracted with resistance, with the pair's gain removed as in the tank bench, as extracted, with every wiring resistor shorted and with each net's resistors shorted in turn. On the drawing of adb3a7f it found that the wiring adds 8.56 % of the tank's conductance at tt (0.311 mS) and 8.74 % at slow_hot, while the osc bench loses 22 % of its swing at tt and 39 % at slow_hot with the same resistance. The same runs with the pair left whole gave a net conductance of -0.978 mS with the wiring against -1.446 mS without at tt, and -0.323 against -0.761 mS at slow_hot, so the wiring takes 32 % of the excess gain at tt and 58 % at slow_hot. About a third of that, 0.157 mS at tt, is the pair's own lost gain, in the resistance of s (0.050 mS), vsst (0.050 mS), the tank nets where the pair's fingers sit (0.054 mS) and x (0.006 mS). Cause: a budget set on the tank's loss alone, which misses the degeneration of the pair by its own source and finger wiring. Fix: the bench prints both sets of runs, each net's share of the tank's loss (share_NET_ms) and of the excess gain (gain_share_NET_ms), and the pair's part of each net (pair_share_NET_ms). The s, vsst and pair-finger wiring is not yet redrawn for it (doc/layout.rst).
+
+Redraw for the wiring's loss
+----------------------------
+
+The core was redrawn with 4.8 um TopMetal2 rails in place of the 23.4 um plates, three contact rows and 6 um via columns under every varactor and buffer gate, each varactor row's vctrl bar crossing the axis to the other half, bank via stacks as wide as their capacitors, and the tank pins at the rails' lower ends. That took the wiring's share of the tank's conductance from 8.56 to 4.66 % at tt and to 4.90 % at slow_hot, 6.39 % once scaled by 1.3 for the metal at 105 C (wiring_loss at tt and slow_hot on commit c7ec323). Tries that did not pay, each reverted:
+
+- 2 x 2 TopVia2 arrays on the bank pads raised the tank nets' share from 0.042 and 0.044 mS to 0.055 and 0.069 mS. The cause was not found.
+- Wider columns from the pair to the rails made tank_n's share worse than tank_p's.
+- Larger pair gate pads with twelve contacts, taller gate buses and wider drain risers cut the pair's terminal resistance by a third, but added enough coupling to lower the resonance by 320 MHz for 0.07 % less loss. Wider drain risers alone cost 90 MHz and gained nothing.
+- Drain straps on Metal1 and Metal2 only removed 5.5 fF a side (+0.85 % of frequency) and raised the share at tt from 4.66 to 6.00 %, since the drain terminals moved from 5 to 9 ohm from the pin.
+
+The rails removed 7 fF a side to vss, but the gate columns under the coupling capacitors added capacitance on the varactor and buffer gates, so the tank's differential wiring capacitance fell only from 44.3 to 41.1 fF (signoff extract at commit f8b5600). The osc bench with resistance at slow_hot on commit c7ec323 gave 0.137 V and -11.15 dBm against 0.134 V and -11.26 dBm before the redraw, because the pair's lost gain above was untouched.
