@@ -11,19 +11,21 @@ XMn2 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn3 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn4 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 
-* tail, 11 reference fingers of 17 um (2.75 mA), sources on the filter cap's plate (vsst)
-* fewer, wider fingers keep the extracted device count low
-XMt1 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt2 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt3 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt4 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt5 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt6 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt7 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt8 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt9 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt10 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
-XMt11 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+* tail, 12 fingers of 16.6 um, about 11.7 reference fingers (2.93 mA), sources on the filter cap's plate (vsst)
+* near the most current that keeps the largest terminal voltage within 1.6 V at fast_cold, where
+* 11 reference fingers left 29 mV and 12 none; fewer, wider fingers keep the device count low
+XMt1 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
+XMt2 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
+XMt3 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
+XMt4 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
+XMt5 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
+XMt6 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
+XMt7 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
+XMt8 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
+XMt9 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
+XMt10 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
+XMt11 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
+XMt12 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
 
 * 2f0 filter capacitor, 3 ohm at 48 GHz
 XCt x vsst cap_cmim w=36u l=36u

@@ -9,7 +9,7 @@ import gdstk
 # mos per finger, others (w, l) in um
 SIZES = {
     "pair": dict(w=7.0, l=0.13, fingers=4),
-    "tail": dict(w=17.0, l=0.5, fingers=11),
+    "tail": dict(w=16.6, l=0.5, fingers=12),
     "var": dict(w=4.0, l=0.13, rows=2, per_row=8),
     "buf": dict(w=7.0, l=0.13, fingers=8),
     "sw": dict(w=6.1, l=0.13, fingers=2),
