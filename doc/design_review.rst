@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation against the specification. A second review of the plan added the wire inductance of the core (W1), a review of the revised plan after the first circuit added R12 to R19, and a review of the first drawn core added R20 to R28. The table gives each failing case, its severity, the fix, and the test or run that covers it. Runs are named by bench and corner; their figures are in the sections below the table.
+The plan was reviewed before design work by reading and hand calculation against the specification. A second review of the plan added the wire inductance of the core (W1), a review of the revised plan after the first circuit added R12 to R19, a review of the first drawn core added R20 to R28, and a review of the redrawn core added R29 to R38. The table gives each failing case, its severity, the fix, and the test or run that covers it. Runs are named by bench and corner; their figures are in the sections below the table.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,56 @@ The plan was reviewed before design work by reading and hand calculation against
      - minor
      - osc depends on gds.
      - `make setup osc` in a fresh clone of 3b9172c with an empty HOME drew the core and ran osc at tt (24.035 GHz, 3 min 25 s).
+   * - R29
+     - Extracted with resistance, the redrawn core swung 0.134 V at slow_hot against the 0.2 V of function_corners, gave -11.26 dBm, and at tt lost 22 % of its swing and 0.48 % of its frequency.
+     - serious
+     - The wiring_loss bench measures each net's share of the tank's conductance and of the pair's excess gain on the "rc" netlist, and the core was redrawn with rails, gate contact rows, wide via columns and local vctrl bars, for a share of at most 5 % at tt and at slow_hot scaled by 1.3.
+     - `make wiring` at tt and slow_hot, below. The tank's share is met at tt and missed at slow_hot, and the swing with resistance is missed (signoff/pending, wiring_run).
+   * - R30
+     - Every cut in a loss that the capacitance-only extraction sees lifts fast_cold about as much as slow_hot, and stress_v had 19 mV to spare at fast_cold.
+     - serious
+     - Varactor bias resistors of 9 um (0.07 mS at slow_hot against 0.21), buffer fingers of 7 um with their replica and caps scaled, and the tail current set by stress_v at fast_cold. Each change carries its fast_cold stress_v figure.
+     - osc at slow_hot and fast_cold, stress_v at fast_cold, and the seventh output-power attempt in doc/failures.rst.
+   * - R31
+     - One code spanned about 680 MHz at steps of 158 to 208 MHz, for 35.7 MHz of band margin at tt.
+     - serious
+     - Narrow rails in place of the plates and the coil retrimmed on the new drawing. The span minus the largest step is still short of 550 MHz (below).
+     - tune at every corner and six samples in CI, and at both passive crossings. Listed in signoff/pending.
+   * - R32
+     - The retrim and the crossing bound counted only the inductive shift, while the wiring's resistance moved the frequency by -0.48 % at tt.
+     - serious
+     - The coil puts code 4 at Vctrl 0.6 V near 24.17 GHz with capacitance only, 24.035 GHz raised by the inductive (0.28 %) and resistive (0.39 %) shifts together.
+     - osc at tt in CI and in `make wiring`, below.
+   * - R33
+     - The buffers' 4.0 mV drop lay inside their fingers, and their 0.26 um source strips carried 2 mA against a 1.3 mA rating.
+     - serious
+     - Not fixed. Drawing each buffer as four two-finger devices, so that a source strip serves one finger, is the planned fix.
+     - doc/layout.rst (5.8 mV from the worst finger) and the wiring run's buffer currents. Listed in signoff/pending (layout_buffer_ground).
+   * - R34
+     - The planted tail-gate fault raised the tail share at tt to -101.8 dBc/Hz, inside the -100 dBc/Hz row.
+     - minor
+     - tail_share holds the tail and bias share at tt to -107 dBc/Hz, a tenth of the stretch figure.
+     - The fault in signoff/tidlo_core.toml, in CI.
+   * - R35
+     - At slow_cold the tail share is -100.4 dBc/Hz, 40 % of the total, because the tail gate's filter corner lies near 1 GHz.
+     - minor
+     - Recorded. A lower corner needs a start-up bypass to keep the 30 ns row.
+     - The shares at every corner in the datasheet.
+   * - R36
+     - The extraction's sheet resistances are room-temperature values, about a quarter low at 105 C.
+     - minor
+     - wiring_loss scales its share by 1 + 0.0039 (T - 27 C), 1.30 at slow_hot.
+     - wiring_share_scaled_pct at slow_hot, below.
+   * - R37
+     - The sideband rejection fell from 40.6 to 20.0 dB with the vsst return estimated at 10 pH, and narrowing the rails could detune the filter at 2f0.
+     - minor
+     - The wiring capacitance on s stayed at 51.8 fF, so the filter inductor keeps its value. The vsst return was not shortened.
+     - sideband at tt in CI.
+   * - R38
+     - The clean-clone CI took 38 min 48 s to 52 min 49 s on 8 cores against the 30 min aim, and the tune walk scales with the RF finger count.
+     - minor
+     - No new bench in CI, and no RF finger added. The wiring runs and the crossings stay outside CI.
+     - The ci_time row of signoff/pending names the CI run.
 
 Runs
 ----

@@ -37,6 +37,7 @@ The output power at slow_hot misses the specification's -6 dBm. The buffers see 
 - Attempt 4: 30 um buffers, 16 um tail units, 25 units. -8.55 dBm, tank amplitude 0.23 V (osc bench, slow_hot).
 - Attempt 5: a replica of one buffer finger, eight neutralized 6 um fingers a side, 14 um coupling capacitors. -5.19 dBm on the first drawn core and -6.86 dBm on the redrawn core with its 185 pH coil, tank amplitude 0.218 V (osc bench, slow_hot, run of commit 8dce0d0).
 - Attempt 6: the buffer current held at its design value at slow_hot as a stand-in for a whole-stage replica loop. -6.81 dBm (osc bench, slow_hot, copy of 8dce0d0).
+- Attempt 7: varactor bias resistors of 9 um, buffer fingers of 7 um, the core redrawn with rails, the coil retrimmed to 188 pH, and a tail of twelve 16.6 um fingers. -5.71 dBm, tank amplitude 0.236 V (osc bench, slow_hot, commit c35b3b0), with stress_v at fast_cold estimated at 1.59 V. Met on the capacitance-only extraction, short of the -5 dBm aim.
 
 The drawn core gives -8.24 dBm at slow_hot with a tank amplitude of 0.231 V (clean-clone CI run of commit 1d428e5). No attempt was spent on the row since the core was drawn.
 
@@ -50,6 +51,24 @@ The fifth attempt changed the buffer and its bias together. The buffer current h
 With 5d the buffer current stayed within 7.74 to 9.72 mA over the four corners and the crossings fast_hot_low and slow_fast_passives (8.7 mA design, -11 to +12 %), and the output power was -2.41, -5.19, -2.70 and -0.98 dBm at tt, slow_hot, slow_cold and fast_cold, and -4.11 and -5.40 dBm at the two crossings. The loaded Q rose to 7.33 to 7.62, since the neutralized gates take 0.18 to 0.35 mS of the tank against 0.46 mS before. The larger gates lowered every code by about 0.8 GHz. On the redrawn core the tank coil went from 202 to 185 pH to recentre the band for that and for the new wiring capacitance, and there osc at slow_hot gives -6.86 dBm with 0.218 V of tank swing and 7.67 mA a buffer (run of commit 8dce0d0), so the row is missed again. About a third of the lost swing is the lower parallel resistance of the smaller coil at the same Q.
 
 The sixth attempt asked whether the other bias scheme, a whole-stage replica in a loop on vbuf, would close the gap by holding the buffer current at its design value at slow_hot. As a stand-in for that loop the mirror was raised from 1:4 to 1:4.5, which brought the buffer current at slow_hot from 7.67 to 8.29 mA, and the output power moved only from -6.86 to -6.81 dBm (osc at slow_hot on a copy of 8dce0d0 with one more half-width mirror device). The buffer's fundamental at slow_hot is set by its gate swing, not by its DC current, so neither bias scheme closes the row, and the loop was not built. What limits the row is the tank swing at slow_hot, which the tail current (held by the stress limit at fast_cold) and the coil's parallel resistance set. The row stays in signoff/pending with -6.86 dBm on the redrawn core.
+
+The seventh attempt used the levers that act more where the pair is short of gain, and then spent the stress margin that they left at fast_cold on tail current. Each step is osc at slow_hot with capacitance only, beside the largest terminal voltage of the tune walk at fast_cold (stress_v) where it was run:
+
+==================================================  ===========  ==========  =============
+Change                                              slow_hot     Swing (V)   stress_v (V)
+==================================================  ===========  ==========  =============
+none (clean-clone CI of adb3a7f)                    -6.86 dBm    0.218       1.581
+pair of four 8.75 um fingers a side                 -6.50 dBm    0.224
+buffer of eight 8 um fingers a side                 -6.72 dBm    0.195
+varactor bias resistors 3 to 9 um (0d34376)         -6.05 dBm    0.241       1.602
+and buffer fingers 6 to 7 um (659abdd)              -5.85 dBm    0.228       1.580
+redrawn core, coil 188 pH (bacfdbc)                 -6.56 dBm    0.212       1.571
+and a tail of twelve 17 um fingers                  -5.32 dBm    0.248
+and a tail of twelve 16.3 um fingers                -6.02 dBm    0.227       1.582
+and a tail of twelve 16.6 um fingers (c35b3b0)      -5.71 dBm    0.236
+==================================================  ===========  ==========  =============
+
+The wider pair gave little on the drawn core, because its capacitance lowered the frequency by about 650 MHz, and recentring would take back the gain. The varactor bias resistors were the strongest lever, since their loss grows with the varactor's swing, but alone they took fast_cold past the stress limit. The 7 um buffer fingers load the tank a little more at fast_cold, which brought stress_v back, and gave 0.2 dB at slow_hot. Its -5.85 dBm was measured 325 MHz below the band. Recentred on the redrawn core with a 188 pH coil the same circuit gave -6.56 dBm, with 29 mV of stress margin at fast_cold. Twelve tail fingers of 17 um used all of it (fast_cold swing 0.305 V against 0.275 V), so the tail fingers were narrowed to 16.6 um, about 11.7 reference fingers, for -5.71 dBm. Buffer fingers of 5.3 um behind 20 um coupling capacitors gave no gain and took the buffer current at slow_hot to 6.66 mA, below the buffer_current_low row, and a tail length of 0.6 um did not change the ratio of the tail currents at fast_cold and slow_hot (3.022 against 2.748 mA).
 
 Tune plateaus after the first code switch
 -----------------------------------------
@@ -164,3 +183,8 @@ The core was redrawn with 4.8 um TopMetal2 rails in place of the 23.4 um plates,
 - Drain straps on Metal1 and Metal2 only removed 5.5 fF a side (+0.85 % of frequency) and raised the share at tt from 4.66 to 6.00 %, since the drain terminals moved from 5 to 9 ohm from the pin.
 
 The rails removed 7 fF a side to vss, but the gate columns under the coupling capacitors added capacitance on the varactor and buffer gates, so the tank's differential wiring capacitance fell only from 44.3 to 41.1 fF (signoff extract at commit f8b5600). The osc bench with resistance at slow_hot on commit c7ec323 gave 0.137 V and -11.15 dBm against 0.134 V and -11.26 dBm before the redraw, because the pair's lost gain above was untouched.
+
+Tuning span of the redrawn core
+-------------------------------
+
+The frequency plan needs one code's span over Vctrl, minus the largest code step, to be 550 MHz or more at every corner. On the redrawn core with the 188 pH coil the tune walk at tt gives 657 MHz of span at code 5 and a 176 MHz step, 481 MHz (commit bacfdbc), although the band margin there is 99 MHz. The rails removed only about 3 fF of the tank's differential wiring capacitance, because the gate columns added some back and most of what is left lies in the pair and on s. Twenty varactor fingers a side behind 19 um coupling capacitors, with the coil at 182.2 pH, spanned 813 MHz at code 5 with a 175 MHz step, 623 MHz at tt, and kept stress_v at 1.559 V at fast_cold, but their loss took the slow_hot swing from 0.206 to 0.175 V, below the 0.2 V of function_corners. Eighteen fingers gave 0.191 V at slow_hot (osc and tune on copies of the 16-finger circuit of 46f7935 with the 6 um buffers). Cause: the varactor's loss at slow_hot, where the oscillator is gain-limited. Fix: open. The span row stays in signoff/pending with the larger varactor as its fix once the pair's wiring gives back the swing that the wiring_loss bench attributes to it.
