@@ -356,3 +356,31 @@ ff, wcs passives      2     199.0     133.7        70               1.591 V
 Both passive crossings hold 50 MHz of margin after the estimated shift, and crossing_slow_fast_passives left signoff/pending. Code 7 at ss devices with bcs passives keeps 46.9 MHz if the drawn wiring shifts nothing. One code now spans about 680 MHz over Vctrl at tt against 800 MHz on the first drawn core, because the redrawn core's wiring capacitance dilutes the varactors, so the margin at tt is lower than before.
 
 R28. `make setup osc` in a fresh clone of commit 3b9172c with an empty HOME installed the requirements, drew the core and ran osc at tt (24.035 GHz on that commit's core) in 3 min 25 s.
+
+Runs of the core redrawn for its loss
+-------------------------------------
+
+These runs simulate the core of commit c35b3b0: 4.8 um TopMetal2 rails, gate contact rows and 6 um via columns under the varactors and buffers, the 188 pH coil with 18 pH feeds, varactor bias resistors of 9 um, eight 7 um buffer fingers a side and a tail of twelve 16.6 um fingers. The corner figures come from the clean-clone CI run named in the README, and the others from `make wiring` and `signoff sim` on that commit.
+
+R29, R32 and R36, the wiring run. `make wiring` simulates osc and wiring_loss at tt and slow_hot with tidlo_core extracted with resistance:
+
+==========================  ==========  ==========  ===========================
+Figure                      tt          slow_hot    Limit
+==========================  ==========  ==========  ===========================
+frequency (GHz)             24.066      23.826      within 0.3 % of "c" at tt
+swing per side (V)          0.233       0.170       within 5 % at tt, 0.2 V
+output power (dBm)          -4.31       -8.67       -6 at slow_hot
+start-up (ns)               6.86        12.12       30
+tail current (mA)           2.991       2.853       within 3 % at tt
+buffer current (mA)         8.51        7.53        within 3 % at tt
+wiring share of the tank    6.17 %      8.38 %      5 %, slow_hot scaled by 1.30
+excess gain lost            25.4 %      43.1 %
+==========================  ==========  ==========  ===========================
+
+Against the redrawn core of adb3a7f (0.134 V and -11.26 dBm at slow_hot) the wiring now costs less than half as much swing, but the slow_hot run misses the 0.2 V and -6 dBm that it is held to, and the wiring_run row stays in signoff/pending. The wiring_loss bench shows why a budget on the tank's loss alone did not close it. With the pair whole, 0.172 mS of the 0.399 mS of excess gain that the wiring takes at tt is lost in the resistance of s, vsst and the pair's own fingers, which the capacitance-only redraw did not touch (doc/layout.rst). The small-signal resistive shift of the tank is +0.05 %, while the oscillator's frequency falls by about 0.4 % with the wiring, so the shift lies in the pair's large-signal operation, not in the tank's loss.
+
+R23 and R30, the crossings of output power on commit c35b3b0 (`signoff sim benches/crossings.toml osc --corner fast_hot_low,slow_fast_passives`): -4.35 dBm at fast_hot_low (8.96 mA a buffer) and -5.67 dBm at slow_fast_passives (8.02 mA), both inside the -6 dBm row, so crossing_output_power left signoff/pending.
+
+R27 and R31, tune at the passive crossings on commit c35b3b0 (`signoff sim benches/crossings.toml tune`). With ss devices and bcs passives code 7 runs from 24.597 to 23.973 GHz over Vctrl, a margin of -72.5 MHz at 23.90 GHz with capacitance only. The coil puts code 4 at 24.17 GHz at tt, 0.67 % above the 24.035 GHz expected in silicon, so the same shift moves this crossing's margin to about +89 MHz. stress_v there is 1.445 V.
+
+With ff devices and wcs passives the best code with capacitance only is code 2, from 24.520 to 23.828 GHz, a margin of 72.1 MHz, with a 190 MHz step and stress_v of 1.599 V, 1 mV inside the rating. After the same 0.67 % shift code 2 would keep about 9 MHz at the upper band edge and code 1 about 40 MHz at the lower one, an estimate from the step, so this crossing falls short of the 50 MHz that the frequency plan asks, as the tuning_span row in signoff/pending records.

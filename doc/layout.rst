@@ -247,87 +247,123 @@ A wire resistance R in series with a branch of capacitance C costs about
 R (w C)^2, so the vias and contacts of the capacitive branches dominate.
 Magic counts 9 ohm a cut of Via1 to Via4, 17 ohm a diffusion contact, 15 ohm
 a poly contact, 2.2 ohm a TopVia1 and 1.1 ohm a TopVia2 cut, and an array of
-N cuts as 1/N of one. The table gives each net's share of the tank's
-differential conductance at 24.125 GHz from the wiring_loss bench of
-benches/wiring.toml (code 4, Vctrl 0.6 V), which shorts the extracted
-resistors of one net at a time (``signoff sim benches/wiring.toml wiring_loss
---corner tt``, and the same at slow_hot, at commit c7ec323). The slow_hot
-column is scaled by 1.3 for the aluminium's resistance at 105 C. Shares below 0.001 mS are left out, and the
-bench finds vss, vsst, s and x slightly negative.
+N cuts as 1/N of one. The table gives each net's share of the tank's differential conductance at 24.125 GHz from the
+wiring_loss bench of benches/wiring.toml (code 4, Vctrl 0.6 V), which shorts the extracted
+resistors of one net at a time, first with the pair's gain removed as in the tank bench and then
+with the pair whole. The last column is the pair's part, the second share less the first. The runs
+are ``make wiring`` at commit c35b3b0 (tt and slow_hot). The slow_hot column is scaled by 1.30 for
+the aluminium's resistance at 105 C. Shares below 0.001 mS are left out.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 30 17 17 18 18
 
    * - Net
      - tt (mS)
      - slow_hot (mS)
      - slow_hot x 1.30 (mS)
+     - pair's part, tt (mS)
    * - tank_p
-     - 0.0425
-     - 0.0432
-     - 0.0563
+     - 0.0467
+     - 0.0476
+     - 0.0620
+     - 0.0266
    * - tank_n
-     - 0.0442
-     - 0.0447
-     - 0.0583
+     - 0.0696
+     - 0.0701
+     - 0.0914
+     - 0.0378
    * - gbp (buffer gate)
-     - 0.0139
-     - 0.0135
-     - 0.0176
+     - 0.0186
+     - 0.0182
+     - 0.0238
+     - 0.0000
    * - gbn (buffer gate)
-     - 0.0139
-     - 0.0136
-     - 0.0177
+     - 0.0183
+     - 0.0179
+     - 0.0233
+     - -0.0000
    * - gvp (varactor gate)
-     - 0.0102
-     - 0.0098
-     - 0.0128
+     - 0.0127
+     - 0.0120
+     - 0.0157
+     - 0.0000
    * - gvn (varactor gate)
-     - 0.0102
-     - 0.0098
-     - 0.0128
+     - 0.0127
+     - 0.0120
+     - 0.0157
+     - 0.0000
    * - vctrl
      - 0.0121
      - 0.0113
      - 0.0148
+     - 0.0000
    * - outp
-     - 0.0071
-     - 0.0073
-     - 0.0095
+     - 0.0097
+     - 0.0099
+     - 0.0129
+     - -0.0000
    * - outn
-     - 0.0067
-     - 0.0070
-     - 0.0091
+     - 0.0089
+     - 0.0093
+     - 0.0121
+     - 0.0000
+   * - s
+     - -0.0026
+     - -0.0020
+     - -0.0027
+     - 0.0536
+   * - vsst
+     - -0.0027
+     - -0.0020
+     - -0.0025
+     - 0.0508
+   * - x
+     - -0.0003
+     - -0.0003
+     - -0.0004
+     - 0.0061
+   * - vss
+     - 0.0019
+     - 0.0061
+     - 0.0080
+     - -0.0026
    * - Xbit2a to Xbit2d (switched on), together
      - 0.0205
      - 0.0239
-     - 0.0311
-   * - Xbit1a, Xbit1b, Xbit0 (off), together
-     - 0.0008
-     - 0.0011
-     - 0.0014
+     - 0.0312
+     - 0.0000
    * - all wiring
-     - 0.176
-     - 0.184
-     - 0.240
+     - 0.2271
+     - 0.2354
+     - 0.3069
+     - 0.1724
    * - tank without wiring
-     - 3.770
-     - 3.762
+     - 3.6809
+     - 3.6611
+     -
      -
    * - share of the tank
-     - 4.66 %
-     - 4.90 %
-     - 6.39 %
+     - 6.17 %
+     - 6.43 %
+     - 8.38 %
+     -
 
-The wiring adds 4.66 % of the tank's conductance at tt, within the 5 %
-budget, and 6.39 % at slow_hot once scaled, above it. The earlier drawing
-(commit 49648c7, same bench, with the 23 pH tank feeds of that commit) gave
-8.56 % at tt. The gain came from the contact rows and 6 um via columns under
-the varactor and buffer gates (0.039 to 0.014 mS for each buffer gate, 0.037
-to 0.010 mS for each varactor gate), the vctrl bars across the axis (0.029 to
-0.012 mS) and the bank units' via stacks (0.011 to 0.005 mS a unit that is
-switched on).
+The wiring adds 6.17 % of the tank's conductance at tt and 8.38 % at slow_hot once scaled,
+against the 5 % budget. The drawing of commit c7ec323, with the 6 um buffers and 14 um coupling
+capacitors of that commit, gave 4.66 % at tt and 6.39 % scaled at slow_hot, and the drawing of
+commit 49648c7, before the redraw, 8.56 % at tt. The gain came from the contact rows and 6 um via
+columns under the varactor and buffer gates (0.039 to 0.014 mS for each buffer gate, 0.037 to
+0.010 mS for each varactor gate), the vctrl bars across the axis (0.029 to 0.012 mS) and the bank
+units' via stacks (0.011 to 0.005 mS a unit that is switched on). Since then the 7 um buffers and
+the twelve-finger tail raised tank_n's share from 0.044 to 0.070 mS and tank_p's from 0.043 to
+0.047 mS. The cause of that asymmetry was not found.
+
+With the pair whole the wiring takes 25 % of the pair's excess gain at tt (-1.170 mS of net
+conductance with the wiring against -1.570 mS without) and 43 % at slow_hot (-0.490 against
+-0.860 mS). Of the 0.399 mS lost at tt, 0.172 mS is the pair's own, in the resistance of s and vsst
+(0.054 and 0.051 mS) and of the pair's fingers on the tank nets (0.064 mS). The wiring's resistive
+shift of the tank's resonance is +0.05 %.
 
 The largest share left is the pair itself. In the resistance extraction the
 pair's drain terminals lie 4.3 to 5.5 ohm from the tank pin and its gate

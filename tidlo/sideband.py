@@ -107,9 +107,10 @@ def filter_off(top, core):
     return "\n".join(lines) + "\n"
 
 
-def fit_window(stop, beat, span=FIT_SPAN):
+def fit_window(stop, beat, span=FIT_SPAN, count=None):
     # an even count lets each half of the window hold whole beat periods too
-    count = 2 * round(span * beat / 2)
+    if count is None:
+        count = 2 * round(span * beat / 2)
     if count < 2:
         raise BenchError(f"a {span * 1e9:g} ns window holds no two beat periods at {beat / 1e6:g} MHz")
     return stop - count / beat, stop
@@ -149,9 +150,13 @@ def tone_result(run, tone_hz):
 
     # carrier from the nominal span first, then again over the chosen window, whose
     # length follows the carrier, so the two are settled together a few times
+    # The count of beat periods is chosen once: near an odd count the rounding would
+    # otherwise flip between its two even neighbours from pass to pass.
     carrier_hz = measure.frequency(t, diff, stop - FIT_SPAN, stop)
+    count = None
     for _ in range(WINDOW_PASSES):
-        start, stop = fit_window(stop, tone_hz - 2 * carrier_hz)
+        start, stop = fit_window(stop, tone_hz - 2 * carrier_hz, count=count)
+        count = round((stop - start) * (tone_hz - 2 * carrier_hz))
         carrier_hz = measure.frequency(t, diff, start, stop)
     sideband_hz = tone_hz - carrier_hz
     if sideband_hz <= carrier_hz:
