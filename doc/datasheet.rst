@@ -167,20 +167,20 @@ The IP is characterised at four corners, each with the kit's process corner for 
      - -40
      - bcs
 
-The crossings of the corners were run outside CI. With ss devices and bcs passives code 7 covers the band with 46.9 MHz of margin, and with ff devices and wcs passives code 2 covers it with 133.7 MHz (tune bench), and each keeps 50 MHz or more after the estimated wiring shift of 0.26 %. The output power is -5.26 dBm with ff devices at 105 C and 1.14 V, and -6.82 dBm with ss devices and bcs passives, which misses -6 dBm and is open (osc bench, commit 8dce0d0).
+The crossings of the corners were run outside CI on commit c35b3b0. With ss devices and bcs passives code 7 reaches down to 23.973 GHz, 72.5 MHz short of 23.90 GHz with capacitance only and about 89 MHz inside it after the estimated 0.67 % wiring shift. With ff devices and wcs passives code 2 covers the band with 72.1 MHz of margin with capacitance only and about 40 MHz after the shift, short of the 50 MHz that the frequency plan asks (tune bench). The output power is -4.35 dBm with ff devices at 105 C and 1.14 V, and -5.67 dBm with ss devices and bcs passives (osc bench).
 
 The IP has no logic that acts during its run, since the bank pins are static. There is therefore no logic bench and no OpenROAD flow.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit bbdc2e7. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. The tuning and noise models are estimates, made at the code and vctrl of 24.125 GHz that the tuning model picks at each corner. The table is generated from the run's outputs by doc/characteristics.py (``make characteristics``).
+Every figure below comes from the clean-clone CI run of commit ba688f6. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. The tuning and noise models are estimates, made at the code and vctrl of 24.125 GHz that the tuning model picks at each corner. The table is generated from the run's outputs by doc/characteristics.py (``make characteristics``).
 
 .. include:: characteristics.rst
 
-The drawn core's area is 11,510 um2 (tidlo_core's configuration in the same run).
+The drawn core's area is 11,806 um2 (tidlo_core's configuration in the same run).
 
-The output power at slow_hot, -6.86 dBm, misses the specification's -6 dBm, because the tank swings least there (0.218 V per side) and the neutralized buffers' fundamental follows their gate swing. It is listed in signoff/pending with its attempts in doc/failures.rst. The buffers draw 7.67 to 9.65 mA a side over the corners, within 15 % of their 8.7 mA design value. The average Kvco is the frequency change of the best code from vctrl 0.1 to 1.1 V, divided by 1 V. The local Kvco is the tuning model's slope at the vctrl of 24.125 GHz, -1.46 to -1.70 GHz/V over the corners, and a loop designer adds the loop filter's noise through it. The tail sideband rejection compares the sideband at f0 + 250 MHz with the filter in place against the same circuit with the filter inductor shorted and the tail capacitor removed. On the redrawn core the sideband with the filter in place is -69.4 dBc and the rejection 20.0 dB, against 40.6 dB on the first drawn core, whose 2f0 return was estimated at 5 pH against 10 pH now.
+The output power at slow_hot is -5.71 dBm with a tank swing of 0.236 V per side, within the specification's -6 dBm on the capacitance-only extraction. With the core's wiring resistance extracted it falls to -8.67 dBm (doc/layout.rst). The buffers draw 7.81 to 9.94 mA a side over the corners, within 15 % of their 8.7 mA design value. The average Kvco is the frequency change of the best code from vctrl 0.1 to 1.1 V, divided by 1 V. The local Kvco is the slope at the vctrl of 24.125 GHz, -1.41 to -1.60 GHz/V over the corners in the noise model, and a loop designer adds the loop filter's noise through it. The tail sideband rejection compares the sideband at f0 + 250 MHz with the filter in place against the same circuit with the filter inductor shorted and the tail capacitor removed. In this run the sideband is -55.0 dBc with the filter in place and -54.2 dBc without, a rejection of 0.86 dB against the specification's 12 dB, down from 20.0 dB on the redrawn core of bbdc2e7. The row is listed in signoff/pending and its cause is open (doc/failures.rst).
 
 At each corner one bank code covers 23.90 to 24.35 GHz over the vctrl range. The table gives the code with the largest margin as the tune bench chose it, and the code and vctrl of 24.125 GHz as the tuning model found them.
 
@@ -197,69 +197,69 @@ At each corner one bank code covers 23.90 to 24.35 GHz over the vctrl range. The
      - vctrl of 24.125 GHz (V)
    * - tt
      - 5
-     - 23.678
-     - 24.475
-     - 124.6
+     - 23.807
+     - 24.461
+     - 93.4
      - 5
-     - 0.484
+     - 0.499
    * - slow_hot
-     - 3
-     - 23.756
-     - 24.557
-     - 143.8
-     - 3
-     - 0.540
+     - 4
+     - 23.717
+     - 24.367
+     - 16.5
+     - 4
+     - 0.449
    * - slow_cold
-     - 2
-     - 23.758
-     - 24.583
-     - 142.2
-     - 2
-     - 0.621
+     - 4
+     - 23.705
+     - 24.370
+     - 20.2
+     - 4
+     - 0.512
    * - fast_cold
      - 6
-     - 23.692
-     - 24.486
-     - 135.9
+     - 23.851
+     - 24.502
+     - 48.7
      - 6
-     - 0.480
+     - 0.517
 
-The six mismatch samples at tt chose code 4 or 5, with margins from 34.3 to 48.8 MHz.
+The six mismatch samples at tt chose code 5, with margins from 67.2 to 99.5 MHz. The margins at the slow corners are below the 50 MHz that the frequency plan asks, because one code's span less the code step is short of 550 MHz (signoff/pending).
 
 Tuning
 ------
 
-The tuning model drives the extracted core with differential sinusoids, finds its amplitude by energy balance and its frequency from the zero of the tank admittance with the coil's resistance, the feed inductance and the harmonic correction. Against the transistors at the model's code and five vctrl points it differs by 0.061 to 0.129 % over the corners (limit 0.5 %). The curves are the model's, an estimate.
+The tuning model drives the extracted core with differential sinusoids, finds its amplitude by energy balance and its frequency from the zero of the tank admittance with the coil's resistance, the feed inductance and the harmonic correction. Against the transistors at the model's code and five vctrl points it differs by 0.126 to 0.198 % over the corners (limit 0.5 %). The curves are the model's, an estimate.
 
 .. figure:: plots/tuning_curves.png
    :width: 600
 
-   Frequency of every bank code against vctrl at each corner, tuning model (estimate) on the extracted core, clean-clone CI run of commit bbdc2e7. The shaded band is 23.90 to 24.35 GHz.
+   Frequency of every bank code against vctrl at each corner, tuning model (estimate) on the extracted core, clean-clone CI run of commit ba688f6. The shaded band is 23.90 to 24.35 GHz.
 
 Phase noise
 -----------
 
-The noise model takes the impulse sensitivity function from charge steps at 16 phases of the cycle at tank_p, s, x and the varactor gate, and each device's noise from .noise at the terminal voltages of those phases. Its estimate at 1 MHz offset and 24.125 GHz is -100.2 dBc/Hz at tt and -96.5 dBc/Hz at slow_cold, the worst corner, against -90 dBc/Hz, and it meets the -97 dBc/Hz stretch figure at tt. The pair takes the largest share at every corner but slow_cold, where the tail and bias share (-100.4 dBc/Hz) leads. Every figure of the noise model is an estimate.
+The noise model takes the impulse sensitivity function from charge steps at 16 phases of the cycle at tank_p, s, x and the varactor gate, and each device's noise from .noise at the terminal voltages of those phases. Its estimate at 1 MHz offset and 24.125 GHz is -97.6 dBc/Hz at tt and -95.3 dBc/Hz at slow_cold, the worst corner, against -90 dBc/Hz, and it meets the -97 dBc/Hz stretch figure at tt by 0.6 dB. The tank takes the largest share at tt, slow_hot and fast_cold and the pair at slow_cold, and the tail and bias share is -107.6 dBc/Hz at tt and -101.5 dBc/Hz at slow_cold. Every figure of the noise model is an estimate.
 
 .. figure:: plots/phase_noise.png
    :width: 600
 
-   Phase noise against offset with its shares at tt and at the worst corner, noise model (estimate) on the extracted core, clean-clone CI run of commit bbdc2e7.
+   Phase noise against offset with its shares at tt and at the worst corner, noise model (estimate) on the extracted core, clean-clone CI run of commit ba688f6.
 
 Start-up
 --------
 
-In simulation the tank envelope grows from a small noise current fed into tank_p, and it reaches 90 % of its final amplitude within 9.1 ns of the enable edge at every corner. The dots mark the start-up time that the osc bench reports.
+In simulation the tank envelope grows from a small noise current fed into tank_p, and it reaches 90 % of its final amplitude within 8.7 ns of the enable edge at every corner. The dots mark the start-up time that the osc bench reports.
 
 .. figure:: plots/startup.png
    :width: 600
 
-   Differential tank amplitude after en rises at 2 ns, osc bench at each corner (clean-clone CI run of commit bbdc2e7, extracted core).
+   Differential tank amplitude after en rises at 2 ns, osc bench at each corner (clean-clone CI run of commit ba688f6, extracted core).
 
 Layout
 ------
 
-The drawn core measures 78.9 um by 148.0 um, an area of 11,677 um2. It has zero DRC errors and matches its schematic in LVS in the same CI run. The inductors are not part of this area. doc/layout.rst gives the floorplan and the estimated resistance and loop inductance of the wiring, which the capacitance-only extraction does not see.
+The drawn core measures 78.9 um by 149.7 um, an area of 11,806 um2. It has zero DRC errors and matches its schematic in LVS in the same CI run. The inductors are not part of this area. doc/layout.rst gives the floorplan, the wiring's loss by net from the wiring_loss bench, its capacitance on each tank side and the estimated loop inductance, which the capacitance-only extraction does not see.
 
 .. figure:: plots/tidlo_core_layout.png
    :width: 600

@@ -201,7 +201,7 @@ The plan was reviewed before design work by reading and hand calculation against
      - The sideband rejection fell from 40.6 to 20.0 dB with the vsst return estimated at 10 pH, and narrowing the rails could detune the filter at 2f0.
      - minor
      - The wiring capacitance on s stayed at 51.8 fF, so the filter inductor keeps its value. The vsst return was not shortened.
-     - sideband at tt in CI.
+     - sideband at tt in CI, 0.86 dB on the final circuit against 12 dB, listed in signoff/pending (doc/failures.rst).
    * - R38
      - The clean-clone CI took 38 min 48 s to 52 min 49 s on 8 cores against the 30 min aim, and the tune walk scales with the RF finger count.
      - minor

@@ -188,3 +188,10 @@ Tuning span of the redrawn core
 -------------------------------
 
 The frequency plan needs one code's span over Vctrl, minus the largest code step, to be 550 MHz or more at every corner. On the redrawn core with the 188 pH coil the tune walk at tt gives 657 MHz of span at code 5 and a 176 MHz step, 481 MHz (commit bacfdbc), although the band margin there is 99 MHz. The rails removed only about 3 fF of the tank's differential wiring capacitance, because the gate columns added some back and most of what is left lies in the pair and on s. Twenty varactor fingers a side behind 19 um coupling capacitors, with the coil at 182.2 pH, spanned 813 MHz at code 5 with a 175 MHz step, 623 MHz at tt, and kept stress_v at 1.559 V at fast_cold, but their loss took the slow_hot swing from 0.206 to 0.175 V, below the 0.2 V of function_corners. Eighteen fingers gave 0.191 V at slow_hot (osc and tune on copies of the 16-finger circuit of 46f7935 with the 6 um buffers). Cause: the varactor's loss at slow_hot, where the oscillator is gain-limited. Fix: open. The span row stays in signoff/pending with the larger varactor as its fix once the pair's wiring gives back the swing that the wiring_loss bench attributes to it.
+
+Sideband fit window and rejection
+---------------------------------
+
+The sideband bench stopped at tt in the clean-clone CI run of 7e0044d with "fit window of 10.1525 beat periods is not an even whole number". In the run with the filter defeated, the carrier of the tone run lies about 14 MHz below the free-running f0 from which the tone was placed, so the beat is near 278 MHz and the 40 ns span holds about 11 beat periods. The even count rounded to 12 on one pass and to 10 on the next, and the window never settled. Cause: the count of beat periods rounded afresh on every pass. Fix: the count is chosen on the first pass and kept, and on the same tone runs both configurations then settle on 12 periods.
+
+On those tone runs the bench gives -55.0 dBc with the filter and -54.2 dBc without, a rejection of 0.86 dB against 12 dB, where the redrawn core of bbdc2e7 gave -69.4 and -49.4 dBc, 20.0 dB. The carrier of the tone runs drifts by about 4 MHz across the fit window and sits 14 to 18 MHz below the free-running f0 of the 25 ns runs, so the oscillator has not settled when the tone is placed. A free fit of both sidebands around the carrier shows them at about one level (-49.6 and -50.4 dBc with the filter), which suggests that the tone's response is real rather than a floor of the fit. The sideband bench on commit bacfdbc, the redrawn core with the new buffer and varactor-bias sizes and the 188 pH coil but the earlier tail of eleven 17 um fingers, gives -55.6 dBc with the filter and -51.7 dBc without, 3.95 dB (`signoff sim signoff/tidlo.toml sideband --corner tt` with the fixed fit window), so the tail change is not the main cause. The redraw, the new sizes and the coil lie between that run and the 20.0 dB of bbdc2e7, and no run has separated them yet, so the cause is open and the row stands in signoff/pending.

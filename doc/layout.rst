@@ -425,6 +425,15 @@ fell from 8.6 to 4.7 % at tt. Most of the swing that the resistance costs is
 therefore lost outside the capacitive branches that the wiring_loss bench
 measures. The capacitance-only osc at slow_hot was not run on this drawing.
 
+On the final circuit (commit c35b3b0, with the 188 pH coil, 7 um buffer fingers, 9 um varactor
+bias resistors and the twelve-finger tail) ``make wiring`` gave 24.066 GHz, 0.233 V, -4.31 dBm,
+2.991 mA of tail current and 8.51 mA a buffer at tt, and 23.826 GHz, 0.170 V, -8.67 dBm, 12.1 ns
+of start-up and 7.53 mA a buffer at slow_hot. Against the capacitance-only figures of the
+clean-clone CI run of ba688f6 (24.177 GHz, 0.281 V, 3.065 mA and 8.91 mA at tt, 0.236 V and
+-5.71 dBm at slow_hot) the frequency moves by -0.46 %, the swing by -17 %, the tail current by
+-2.4 % and the buffer current by -4.5 % at tt. Only the tail current is within its limit, and
+slow_hot stays short of 0.2 V and -6 dBm.
+
 Wiring capacitance
 ------------------
 

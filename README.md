@@ -18,36 +18,44 @@ Tidlo is a 24 GHz LC voltage-controlled oscillator for the local-oscillator path
 
 ## Results
 
-Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. signoff's table labels the osc rows as met or missed on the schematic, although the cells.spice of those runs holds the extracted core beside the bias schematic. The figures come from the clean-clone CI run of commit bbdc2e7, in which `signoff run signoff/tidlo.toml` ended in SIGNOFF OPEN, because of output_power in signoff/pending, and `signoff run signoff/tidlo_core.toml` ended in SIGNOFF OPEN, because the planted tail-gate fault is no longer caught and stands in signoff/pending as a listed miss. The run before it, of c587057, failed on the models at slow_hot, the sideband's fit window and that fault, and bbdc2e7 carries the fixes (doc/failures.rst). The model figures are estimates.
+Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. signoff's table labels the osc rows as met or missed on the schematic, although the cells.spice of those runs holds the extracted core beside the bias schematic. The figures come from the clean-clone CI run of commit ba688f6, in which `signoff run signoff/tidlo.toml` ended in SIGNOFF OPEN, because of tail_sideband_rejection in signoff/pending, and `signoff run signoff/tidlo_core.toml` ended in SIGNOFF PASS, with all three planted faults caught. The model figures are estimates.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
-| frequency at code 4, Vctrl 0.6 V (GHz) | 24.084 | 23.848 | 23.970 | 24.217 | 24.00 to 24.25 at tt | osc |
-| start-up (ns) | 6.00 | 9.02 | 6.37 | 5.00 | 30 or less | osc |
-| tank amplitude per side (V) | 0.267 | 0.218 | 0.260 | 0.283 | 0.2 or more | osc |
-| envelope ripple (%) | 0.27 | 0.60 | 0.36 | 0.18 | 2 or less | osc |
-| output power, weaker side (dBm) | -3.29 | -6.86 | -3.60 | -1.65 | -6 or more | osc |
-| buffer DC current, weaker side (mA) | 8.69 | 7.67 | 7.68 | 9.65 | 7.395 to 10.005 (8.7 within 15 %, project rows) | osc |
-| supply power (mW) | 26.27 | 22.36 | 22.27 | 30.32 | 32 or less at tt | osc |
-| band margin at the best code (MHz) | 35.7 (code 5) | 84.3 (code 3) | 96.5 (code 3) | 69.9 (code 6) | 0 or more | tune |
-| code step (MHz) | 182.6 | 207.5 | 208.1 | 157.9 | | tune |
-| largest terminal voltage (V) | 1.518 | 1.438 | 1.456 | 1.581 | 1.6 or less | tune |
-| tuning model against transistors (%) | 0.102 | 0.061 | 0.129 | 0.092 | 0.5 or less | tuning_model |
-| phase noise at 1 MHz (dBc/Hz, estimate) | -100.2 | -96.7 | -96.5 | -101.2 | -90 or less, stretch -97 at tt | noise_model |
-| tail and bias share at 1 MHz (dBc/Hz, estimate) | -118.0 | -105.8 | -100.4 | -112.5 | -100 or less at tt (project row) | noise_model |
-| smallest loaded Q, codes 0 to 7, Vctrl 0.1 to 1.1 V | 7.63 | 7.55 | 7.77 | 7.52 | 6 or more (project row) | tank |
+| frequency at code 4, Vctrl 0.6 V (GHz) | 24.177 | 23.937 | 24.052 | 24.312 | 24.00 to 24.25 at tt | osc |
+| start-up (ns) | 6.03 | 8.69 | 6.41 | 5.08 | 30 or less | osc |
+| tank amplitude per side (V) | 0.281 | 0.236 | 0.274 | 0.294 | 0.2 or more | osc |
+| envelope ripple (%) | 0.50 | 0.91 | 0.68 | 0.31 | 2 or less | osc |
+| output power, weaker side (dBm) | -2.50 | -5.71 | -2.84 | -1.02 | -6 or more | osc |
+| buffer DC current, weaker side (mA) | 8.91 | 7.81 | 7.86 | 9.94 | 7.395 to 10.005 (8.7 within 15 %, project rows) | osc |
+| supply power (mW) | 27.01 | 22.88 | 22.87 | 31.28 | 32 or less at tt | osc |
+| band margin at the best code (MHz) | 93.4 (code 5) | 16.5 (code 4) | 20.2 (code 4) | 48.7 (code 6) | 0 or more | tune |
+| code step (MHz) | 174.6 | 198.4 | 199.3 | 151.1 | | tune |
+| largest terminal voltage (V) | 1.530 | 1.453 | 1.468 | 1.590 | 1.6 or less | tune |
+| tuning model against transistors (%) | 0.175 | 0.126 | 0.198 | 0.159 | 0.5 or less | tuning_model |
+| phase noise at 1 MHz (dBc/Hz, estimate) | -97.6 | -97.4 | -95.3 | -98.9 | -90 or less, stretch -97 at tt | noise_model |
+| tail and bias share at 1 MHz (dBc/Hz, estimate) | -107.6 | -120.1 | -101.5 | -112.7 | -107 or less at tt (project row) | noise_model |
+| smallest loaded Q, codes 0 to 7, Vctrl 0.1 to 1.1 V | 7.74 | 7.68 | 7.90 | 7.58 | 6 or more (project row) | tank |
 
-The six mismatch samples at tt give band margins from 34.3 to 48.8 MHz at codes 4 and 5. One code spans about 680 MHz of Vctrl tuning, less than the 800 MHz of the first drawn core, because the redrawn core's wiring capacitance dilutes the varactors. The tail sideband rejection is 20.0 dB (sideband -69.4 dBc with the filter, -49.4 dBc without) against 12 dB, down from 40.6 dB on the first drawn core. The buffers hold their 8.7 mA design current within -11.8 % and +10.9 % at the four corners. The phase-noise shares at every corner, the supply current when disabled and the other figures are in the datasheet, doc/datasheet.rst, whose table of electrical characteristics is generated from the run by doc/characteristics.py and whose plots come from doc/plots.py.
+The six mismatch samples at tt give band margins from 67.2 to 99.5 MHz, all at code 5. One code spans about 660 MHz of Vctrl tuning at a step of 151 to 199 MHz, short of the 550 MHz of span less step that 50 MHz of margin at every corner needs, so the margin is 16.5 and 20.2 MHz at the slow corners and the tuning_span row stands in signoff/pending. The tail sideband rejection is 0.86 dB (sideband -55.0 dBc with the filter, -54.2 dBc without) against 12 dB, down from 20.0 dB on the redrawn core of bbdc2e7, and stands in signoff/pending with its cause open (doc/failures.rst). output_power is met at every corner on the capacitance-only extraction, by its seventh recorded attempt (-5.71 dBm at slow_hot against the -5 dBm aimed at). The buffers hold their 8.7 mA design current within -10.3 % and +14.3 % at the four corners. The phase-noise shares at every corner, the supply current when disabled and the other figures are in the datasheet, doc/datasheet.rst, whose table of electrical characteristics is generated from the run by doc/characteristics.py and whose plots come from doc/plots.py.
 
-The drawn core is 78.9 um by 148.0 um, 11,677 um2, with zero DRC errors and an LVS match (signoff/tidlo_core.toml), and doc/layout.rst gives its floorplan and the estimated resistance and loop inductance of its wiring. `make wiring`, the osc bench at tt with the core's resistance extracted, gave 24.177 GHz, 0.206 V per side, 2.825 mA of tail current and 8.33 mA a buffer, against 24.296 GHz, 0.266 V, 2.898 mA and 8.69 mA with capacitance only on the same drawing (commit 2701746, with a 181 pH coil). Frequency (-0.49 % against 0.3 %), swing (-22.6 % against 5 %) and buffer current (-4.1 % against 3 %) miss, and the wiring run stands in signoff/pending with the layout rules that the drawing does not yet meet. Its plot is doc/plots/tidlo_core_layout.png, made by `make plot`. The IP has no logic that acts during its run (the bank pins are static), so there is no logic bench or OpenROAD flow.
+The drawn core is 78.9 um by 149.7 um, 11,806 um2, with zero DRC errors and an LVS match (signoff/tidlo_core.toml), and doc/layout.rst gives its floorplan, the resistance, loss and loop inductance of its wiring and each tank side's wiring capacitance. `make wiring` on commit c35b3b0, osc and wiring_loss with the core's resistance extracted, gave the figures below beside the capacitance-only ones of the CI run. The wiring adds 6.17 % of the tank's conductance at tt and 8.38 % at slow_hot once scaled for the metal at 105 C, against 5 %, and takes 25 % and 43 % of the pair's excess gain. The misses stand in signoff/pending as wiring_run. Its plot is doc/plots/tidlo_core_layout.png, made by `make plot`. The IP has no logic that acts during its run (the bank pins are static), so there is no logic bench or OpenROAD flow.
 
-The clean-clone `.ci/run` of bbdc2e7 took 38 min 48 s on 8 cores with 270 min of user CPU, and that of c587057 42 min 6 s with 284 min, against the 30 min aim, which is missed and stands in signoff/pending. On a 2-core machine 270 min would take about 135 min, over the 120 min limit; this is estimated from the CPU time, not run. The core has 16 buffer and 14 bank-switch RF fingers against 10 and 7 on the first drawn core, and the tune walk's plateaus are 6 ns against 5.5 ns. The CPU time of each bench in the run of c587057, where it was read:
+| Figure | tt, capacitance only | tt, with resistance | slow_hot, capacitance only | slow_hot, with resistance | Limit with resistance |
+|---|---|---|---|---|---|
+| frequency (GHz) | 24.177 | 24.066 (-0.46 %) | 23.937 | 23.826 | within 0.3 % at tt |
+| tank amplitude per side (V) | 0.281 | 0.233 (-17 %) | 0.236 | 0.170 | within 5 % at tt, 0.2 V at slow_hot |
+| output power (dBm) | -2.50 | -4.31 | -5.71 | -8.67 | -6 at slow_hot |
+| tail current (mA) | 3.065 | 2.991 (-2.4 %) | 2.915 | 2.853 | within 3 % at tt |
+| buffer current (mA) | 8.91 | 8.51 (-4.5 %) | 7.81 | 7.53 | within 3 % at tt |
+
+The clean-clone `.ci/run` of ba688f6 took CITIME on 8 cores with CICPU of user CPU, against the 30 min aim, which is missed and stands in signoff/pending. The run of 7e0044d, which failed on the sideband window and the stale tank-coil fault, took 45 min 22 s with 302 min. On a 2-core machine 302 min would take about 151 min, over the 120 min limit; this is estimated from the CPU time, not run. The core has the same RF fingers as before (8 pair, 32 varactor, 16 buffer and 14 bank-switch fingers). The CPU time of each bench in the run of 7e0044d, where it was read:
 
 | Bench | Runs | CPU a run | Total |
 |---|---|---|---|
-| tune | 4 corners, 6 samples | 658 to 972 s | about 141 min |
-| noise_model | 4 corners in bbdc2e7, tt in tidlo_core.toml and its fault | 542 to 750 s | about 55 min |
-| tuning_model | 4 corners in bbdc2e7 | 372 to 502 s | about 29 min |
+| tune | 4 corners, 6 samples | 669 to 1090 s | about 132 min |
+| noise_model | 4 corners, tt in tidlo_core.toml and its fault | 661 to 774 s | about 60 min without the fault's run |
+| tuning_model | 4 corners | 380 to 518 s | about 31 min |
 | sideband, osc, tank | | not read | |
 
 The runs behind the design review, the crossings and the CPU budget are in doc/design_review.rst.
