@@ -49,7 +49,7 @@ The drawn core is 78.9 um by 149.7 um, 11,806 um2, with zero DRC errors and an L
 | tail current (mA) | 3.065 | 2.991 (-2.4 %) | 2.915 | 2.853 | within 3 % at tt |
 | buffer current (mA) | 8.91 | 8.51 (-4.5 %) | 7.81 | 7.53 | within 3 % at tt |
 
-The clean-clone `.ci/run` of ba688f6 took CITIME on 8 cores with CICPU of user CPU, against the 30 min aim, which is missed and stands in signoff/pending. The run of 7e0044d, which failed on the sideband window and the stale tank-coil fault, took 45 min 22 s with 302 min. On a 2-core machine 302 min would take about 151 min, over the 120 min limit; this is estimated from the CPU time, not run. The core has the same RF fingers as before (8 pair, 32 varactor, 16 buffer and 14 bank-switch fingers). The CPU time of each bench in the run of 7e0044d, where it was read:
+The clean-clone `.ci/run` of ba688f6 took 50 min 44 s on 8 cores with 310 min of user CPU, against the 30 min aim, which is missed and stands in signoff/pending. The run of 7e0044d, which failed on the sideband window and the stale tank-coil fault, took 45 min 22 s with 302 min. On a 2-core machine 310 min would take about 155 min, over the 120 min limit; this is estimated from the CPU time, not run. The core has the same RF fingers as before (8 pair, 32 varactor, 16 buffer and 14 bank-switch fingers). The CPU time of each bench in the run of 7e0044d, where it was read:
 
 | Bench | Runs | CPU a run | Total |
 |---|---|---|---|
