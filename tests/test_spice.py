@@ -8,20 +8,10 @@ class BenchError(Exception):
 
 
 @pytest.fixture
-def signoff(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
+def signoff(tmp_path, signoff_env):
     netlist = tmp_path / "cells.spice"
-    header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    osdi.mkdir(parents=True)
-    for name in spice.OSDI:
-        (osdi / name).write_text("")
-    values = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
-              "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.14", "PDK_ROOT": str(tmp_path / "pdk")}
-    for key, value in values.items():
-        monkeypatch.setenv(key, value)
-    return tmp_path
+    return signoff_env(netlist, SIGNOFF_VDD="1.14")
 
 
 def test_bench_environment(signoff):

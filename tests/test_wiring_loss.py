@@ -287,20 +287,10 @@ def test_numbers(text, value):
 # command
 
 @pytest.fixture
-def bench(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    osdi.mkdir(parents=True)
-    for name in spice.OSDI:
-        (osdi / name).write_text("")
-    values = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
-              "SIGNOFF_NETLIST": str(CASES / "wiring_c.spice"), "SIGNOFF_TEMP": "105",
-              "PDK_ROOT": str(tmp_path / "pdk")}
-    for key, value in values.items():
-        monkeypatch.setenv(key, value)
+def bench(signoff_env, monkeypatch):
+    folder = signoff_env(CASES / "wiring_c.spice", SIGNOFF_TEMP="105")
     monkeypatch.chdir(CASES.parent.parent)
-    return tmp_path
+    return folder
 
 
 def test_command_fails_on_capacitance_only_netlist(bench, capsys):
