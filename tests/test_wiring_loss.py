@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tidlo import netlist, spice, tank, wiring_loss
+from tidlo import netlist, tank, wiring_loss
 from tidlo.netlist import NetlistError
 from tidlo.wiring_loss import WiringError
 
