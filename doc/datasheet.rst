@@ -239,7 +239,7 @@ The tuning model drives the extracted core with differential sinusoids, finds it
 Phase noise
 -----------
 
-The noise model takes the impulse sensitivity function from charge steps at 16 phases of the cycle at tank_p, s, x and the varactor gate, and each device's noise from .noise at the terminal voltages of those phases. Its estimate at 1 MHz offset and 24.125 GHz is -97.6 dBc/Hz at tt and -95.3 dBc/Hz at slow_cold, the worst corner, against -90 dBc/Hz, and it meets the -97 dBc/Hz stretch figure at tt by 0.6 dB. The tank takes the largest share at tt, slow_hot and fast_cold and the pair at slow_cold, and the tail and bias share is -107.6 dBc/Hz at tt and -101.5 dBc/Hz at slow_cold. Every figure of the noise model is an estimate.
+The noise model takes the impulse sensitivity function from charge steps at 16 phases of the cycle at tank_p, s, x and the varactor gate, and each device's noise from .noise at the terminal voltages of those phases. Its estimate at 1 MHz offset and 24.125 GHz is -97.6 dBc/Hz at tt and -95.3 dBc/Hz at slow_cold, the worst corner, against -90 dBc/Hz. The estimate leaves out the low-frequency noise of the buffer bias (vbuf), which moves the frequency through the buffers' gate capacitance. With it counted, the -97 dBc/Hz stretch figure at tt is missed. The tank takes the largest share at tt, slow_hot and fast_cold and the pair at slow_cold, and the tail and bias share is -107.6 dBc/Hz at tt and -101.5 dBc/Hz at slow_cold. Every figure of the noise model is an estimate.
 
 .. figure:: plots/phase_noise.png
    :width: 600

@@ -207,6 +207,11 @@ The plan was reviewed before design work by reading and hand calculation against
      - minor
      - No new bench in CI, and no RF finger added. The wiring runs and the crossings stay outside CI.
      - The ci_time row of signoff/pending names the CI run.
+   * - R39
+     - The noise model holds the buffer gates at DC, so it leaves out the low-frequency noise of vbuf, which pushes the frequency through the buffers' gate capacitance.
+     - minor
+     - Not fixed. The datasheet withdraws the stretch figure at tt.
+     - None.
 
 Runs
 ----

@@ -18,7 +18,7 @@ Tidlo is a 24 GHz LC voltage-controlled oscillator for the local-oscillator path
 
 ## Results
 
-Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. signoff's table labels the osc rows as met or missed on the schematic, although the cells.spice of those runs holds the extracted core beside the bias schematic. The figures come from the clean-clone CI run of commit ba688f6, in which `signoff run signoff/tidlo.toml` ended in SIGNOFF OPEN, because of tail_sideband_rejection in signoff/pending, and `signoff run signoff/tidlo_core.toml` ended in SIGNOFF PASS, with all three planted faults caught. The model figures are estimates.
+Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. signoff's table labels the osc rows as met or missed on the schematic, although the cells.spice of those runs holds the extracted core beside the bias schematic. The figures come from the clean-clone CI run of commit ba688f6, in which `signoff run signoff/tidlo.toml` ended in SIGNOFF OPEN, because of tail_sideband_rejection in signoff/pending, and `signoff run signoff/tidlo_core.toml` ended in SIGNOFF PASS, with all three planted faults caught. The model figures are estimates, and the phase-noise estimate leaves out the low-frequency noise of the buffer bias (vbuf).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
