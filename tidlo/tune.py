@@ -213,13 +213,13 @@ def bit_level(code, bit, vdd):
     return vdd if code & weight else 0.0
 
 
-def pwl_points(plateaus, vdd):
+def pwl_points(plateaus, vdd, ramp=VCTRL_RAMP):
     levels = {bit: [bit_level(p.code, bit, vdd) for p in plateaus] for bit in BITS}
     levels["vctrl"] = [p.vctrl for p in plateaus]
 
     points = {}
     for source, values in levels.items():
-        edge = VCTRL_RAMP if source == "vctrl" else EDGE
+        edge = ramp if source == "vctrl" else EDGE
         track = [(0.0, values[0])]
         for previous, plateau, value in zip(values, plateaus[1:], values[1:]):
             if value != previous:
@@ -471,8 +471,8 @@ def bench_lines(title, vdd, header, netlist, bits, vctrl):
     ]
 
 
-def deck(title, plateaus, vdd, header, netlist, control, cards=()):
-    points = pwl_points(plateaus, vdd)
+def deck(title, plateaus, vdd, header, netlist, control, cards=(), ramp=VCTRL_RAMP):
+    points = pwl_points(plateaus, vdd, ramp)
     bits = {bit: _source(SOURCES[bit], f"{bit}in", "0", points[bit]) for bit in BITS}
     vctrl = _source(SOURCES["vctrl"], "vcin", "0", points["vctrl"])
     lines = bench_lines(title, vdd, header, netlist, bits, vctrl)

@@ -76,7 +76,7 @@ Set up and run the tests (pytest, the core's GDS, then `signoff run` on every co
 make setup test
 ```
 
-`make gds` draws the core into build/gds/tidlo_core.gds, `make plot` redraws its picture, and `make varactor` remakes the varactor and bank-unit tables in doc/varactor.rst. After a signoff run, `make plots` remakes the datasheet's plots and `make characteristics RUN="..."` its table, naming the run. The crossings of the corners (fast and hot at low supply, and slow or fast devices with the other passives) run outside CI, for example `signoff sim benches/crossings.toml osc --corner fast_hot_low`, and so does `make wiring`, the osc and wiring_loss benches at tt and slow_hot with the core's wiring resistance extracted. wiring_loss prints each net's share of the tank's conductance and of the pair's excess gain. doc/layout.rst gives the core's floorplan, the resistance, loss and loop inductance of its wiring, and each tank side's wiring capacitance.
+`make gds` draws the core into build/gds/tidlo_core.gds, `make plot` redraws its picture, and `make varactor` remakes the varactor and bank-unit tables in doc/varactor.rst. After a signoff run, `make plots` remakes the datasheet's plots and `make characteristics RUN="..."` its table, naming the run. The crossings of the corners (fast and hot at low supply, and slow or fast devices with the other passives) run outside CI, for example `signoff sim benches/crossings.toml osc --corner fast_hot_low`. The band_power bench reads the weaker side's output power at every bank code and Vctrl that fall inside 24.00 to 24.25 GHz, because at slow_fast_passives the osc bench's code 4 at 0.6 V runs above the band (`signoff sim benches/crossings.toml band_power --corner slow_fast_passives`). `make wiring`, the osc and wiring_loss benches at tt and slow_hot with the core's wiring resistance extracted, also runs outside CI. wiring_loss prints each net's share of the tank's conductance and of the pair's excess gain. doc/layout.rst gives the core's floorplan, the resistance, loss and loop inductance of its wiring, and each tank side's wiring capacitance.
 
 ## Files
 
@@ -84,7 +84,7 @@ make setup test
 |---|---|
 | circuits/ | hand-written SPICE, one block a file, and the lumped inductor models |
 | layout/ | the core's layout script (gdstk and the kit's PCells) and its plot |
-| benches/ | ngspice decks, the gm/ID characterisation deck, and the crossings and wiring configurations; the command benches are tidlo/tune.py, tidlo/sideband.py, tidlo/tank.py, tidlo/wiring_loss.py, tidlo/tuning_model.py and tidlo/noise_model.py |
+| benches/ | ngspice decks, the gm/ID characterisation deck, and the crossings and wiring configurations; the command benches are tidlo/tune.py, tidlo/sideband.py, tidlo/tank.py, tidlo/wiring_loss.py, tidlo/tuning_model.py, tidlo/noise_model.py and tidlo/band_power.py |
 | tidlo/ | netlist and raw-file readers, measurements, trim choice, gm/ID and varactor tables, osc figures, command benches, and the describing-function equations of the tuning model (tidlo/describing.py) |
 | tests/ | pytest cases with inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | configurations, the locked limits and the pending list |
