@@ -177,8 +177,8 @@ def code_result(code, windows):
 
 # code 7 holds its weakest in-band point on the n side, code 6 on the p side, and code 7
 # has a weaker point below the band that must be passed over
-CODE_7 = code_result(7, [window(23.95e9, -6.0, -9.0), window(24.05e9, -6.2, -6.6), window(24.108e9, -6.5, -6.73),
-                         window(24.30e9, -6.1, -6.3), window(24.60e9, -5.5, -5.6)])
+CODE_7 = code_result(7, [window(23.95e9, -6.0, -9.0), window(23.999e9, -6.2, -6.3), window(24.05e9, -6.2, -6.6),
+                         window(24.108e9, -6.5, -6.73), window(24.30e9, -6.1, -6.3), window(24.60e9, -5.5, -5.6)])
 CODE_6 = code_result(6, [window(24.112e9, -6.39, -6.2), window(24.20e9, -6.3, -6.25), window(24.75e9, -5.8, -5.9)])
 
 
@@ -195,6 +195,18 @@ def test_band_minimum_on_the_other_code(order):
     assert band_power.band_minimum(results) == (-6.9, 6, 24.112e9)
 
 
+# the weaker output at a band edge lies on the line between the readings either side of it
+@pytest.mark.parametrize("reverse", [False, True])
+def test_band_edges_are_interpolated(reverse):
+    windows = [window(23.98e9, -7.0, -7.5), window(24.02e9, -6.1, -6.0), window(24.2e9, -5.0, -5.1),
+               window(24.3e9, -4.0, -6.1), window(24.4e9, -4.2, -4.0)]
+    result = code_result(7, windows[::-1] if reverse else windows)
+
+    assert band_power.band_minimum([result]) == (pytest.approx(-6.8), 7, 24.0e9)
+    assert sorted(result.in_band, key=lambda reading: reading[1]) == [
+        (pytest.approx(-6.8), 24.0e9), (-6.1, 24.02e9), (-5.1, 24.2e9), (pytest.approx(-5.6), 24.25e9)]
+
+
 def test_figures():
     values = band_power.figures([CODE_7, CODE_6])
 
@@ -204,7 +216,7 @@ def test_figures():
     assert values["pout_c6_band_min_dbm"] == -6.39
     assert (values["f_c7_min_ghz"], values["f_c7_max_ghz"]) == (pytest.approx(23.95), pytest.approx(24.60))
     assert (values["f_c6_min_ghz"], values["f_c6_max_ghz"]) == (pytest.approx(24.112), pytest.approx(24.75))
-    assert values["lag_start_db"] == pytest.approx(2.4)
+    assert values["lag_start_db"] == pytest.approx(2.7)
     assert values["lag_end_db"] == pytest.approx(-0.7)
     assert values["codes_walked"] == 2
 

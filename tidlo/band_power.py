@@ -108,7 +108,16 @@ class CodeResult:
 
     @property
     def in_band(self):
-        return [window for window in self.windows if BAND[0] <= window.freq <= BAND[1]]
+        """(weaker dBm, Hz) of every reading inside the band, and at each band edge that two
+        neighbouring readings straddle, the weaker output interpolated to the edge."""
+        points = sorted((window.freq, window.weaker) for window in self.windows)
+        found = [(pout, freq) for freq, pout in points if BAND[0] <= freq <= BAND[1]]
+        for edge in BAND:
+            for (f_low, p_low), (f_high, p_high) in zip(points, points[1:]):
+                if f_low < edge < f_high:
+                    found.append((p_low + (p_high - p_low) * (edge - f_low) / (f_high - f_low), edge))
+                    break
+        return found
 
     @property
     def lag_start(self):
@@ -199,7 +208,7 @@ def unreached(ranges, band=BAND):
 
 def band_minimum(results):
     """The weaker side's lowest output inside the band over every code, as (dBm, code, Hz)."""
-    found = [(window.weaker, result.code, window.freq) for result in results for window in result.in_band]
+    found = [(pout, result.code, freq) for result in results for pout, freq in result.in_band]
     if not found:
         raise BandPowerError("no reading lies inside the band")
     return min(found)
@@ -223,7 +232,7 @@ def figures(results):
         values[f"f_c{result.code}_min_ghz"] = result.f_min / 1e9
         values[f"f_c{result.code}_max_ghz"] = result.f_max / 1e9
         if result.in_band:
-            values[f"pout_c{result.code}_band_min_dbm"] = min(window.weaker for window in result.in_band)
+            values[f"pout_c{result.code}_band_min_dbm"] = min(pout for pout, _ in result.in_band)
     pout, code, freq = band_minimum(results)
     values["pout_band_min_dbm"] = pout
     values["pout_band_code"] = code
