@@ -1,14 +1,15 @@
 * tidlo lumped inductor models
 
-* tank: 188 pH differential, k 0.5, Q 12 at 24.125 GHz; with 2 x 18 pH of feed wire the tank sees 224 pH
-* The coil is trimmed on the capacitance-only extraction to put code 4 at vctrl 0.6 V near
-* 24.17 GHz, which is 24.035 GHz raised by the estimated inductive (0.28 %) and resistive
-* (0.39 %) shifts of the wiring that the extraction does not see.
+* tank: 190 pH differential, k 0.5, Q 12 at 24.125 GHz; with 2 x 18 pH of feed wire the tank sees 226 pH
+* The coil is trimmed on the capacitance-only extraction so that code 7 reaches below
+* 23.90 GHz with ss devices and bcs passives, while code 4 at vctrl 0.6 V stays near
+* 24.07 GHz at tt. The wiring's estimated shift in silicon, about -0.67 %, moves every
+* code down and is taken up by the bank.
 .subckt tidlo_ltank p n ct
-L1 p a 62.67p
-R1 a ct 1.188
-R2 ct b 1.188
-L2 b n 62.67p
+L1 p a 63.33p
+R1 a ct 1.2006
+R2 ct b 1.2006
+L2 b n 63.33p
 K1 L1 L2 0.5
 .ends tidlo_ltank
 

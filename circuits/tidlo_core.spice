@@ -11,21 +11,21 @@ XMn2 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn3 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMn4 tank_n tank_p s vss sg13_lv_nmos w=7u l=0.13u ng=1 pre_layout=0 rfmode=1
 
-* tail, 12 fingers of 16.6 um, about 11.7 reference fingers (2.93 mA), sources on the filter cap's plate (vsst)
-* near the most current that keeps the largest terminal voltage within 1.6 V at fast_cold, where
-* 11 reference fingers left 29 mV and 12 none; fewer, wider fingers keep the device count low
-XMt1 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
-XMt2 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
-XMt3 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
-XMt4 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
-XMt5 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
-XMt6 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
-XMt7 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
-XMt8 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
-XMt9 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
-XMt10 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
-XMt11 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
-XMt12 x vtail vsst vss sg13_lv_nmos w=16.6u l=0.5u ng=1 pre_layout=0
+* tail, 12 fingers of 17 um, 12 reference fingers (3.0 mA), sources on the filter cap's plate (vsst)
+* near the most current that keeps the largest terminal voltage within 1.6 V at fast_cold and
+* with ff devices and wcs passives; fewer, wider fingers keep the device count low
+XMt1 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt2 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt3 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt4 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt5 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt6 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt7 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt8 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt9 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt10 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt11 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
+XMt12 x vtail vsst vss sg13_lv_nmos w=17u l=0.5u ng=1 pre_layout=0
 
 * 2f0 filter capacitor, 3 ohm at 48 GHz
 XCt x vsst cap_cmim w=36u l=36u
@@ -77,14 +77,14 @@ XCvc vctrl vss cap_cmim w=18u l=18u
 * 320 MHz of the 7 um buffer fingers; code 4 at vctrl 0.6 V runs at 23.79 GHz at tt.
 XCfix tank_p tank_n cap_cmim w=1.65u l=1.65u
 
-* bank, 4:2:1
+* bank, 4:2:1, the MSB's four units with three switch fingers
 Xbit0 vdd vss b0 tank_p tank_n tidlo_bank_unit
 Xbit1a vdd vss b1 tank_p tank_n tidlo_bank_unit
 Xbit1b vdd vss b1 tank_p tank_n tidlo_bank_unit
-Xbit2a vdd vss b2 tank_p tank_n tidlo_bank_unit
-Xbit2b vdd vss b2 tank_p tank_n tidlo_bank_unit
-Xbit2c vdd vss b2 tank_p tank_n tidlo_bank_unit
-Xbit2d vdd vss b2 tank_p tank_n tidlo_bank_unit
+Xbit2a vdd vss b2 tank_p tank_n tidlo_bank_msb
+Xbit2b vdd vss b2 tank_p tank_n tidlo_bank_msb
+Xbit2c vdd vss b2 tank_p tank_n tidlo_bank_msb
+Xbit2d vdd vss b2 tank_p tank_n tidlo_bank_msb
 
 * output buffers, 8.7 mA a side from vbuf
 * the coupling cap passes about 0.8 of the tank swing to the gate, scaled with the finger width
@@ -133,10 +133,32 @@ XCb tank_n db cap_cmim w=2.75u l=2.75u
 XMsw1 da gate db vss sg13_lv_nmos w=6.1u l=0.13u ng=1 pre_layout=0 rfmode=1
 XMsw2 da gate db vss sg13_lv_nmos w=6.1u l=0.13u ng=1 pre_layout=0 rfmode=1
 XRg bit gate vss rppd w=0.5u l=10u
-XRa bitb da vss rppd w=0.5u l=10u
-XRb bitb db vss rppd w=0.5u l=10u
+
+* The bias resistors load an open unit about as much as a closed switch loads a closed one,
+* so the swing at fast_cold no longer peaks at code 0 and the tail can carry more current.
+XRa bitb da vss rppd w=0.5u l=5u
+XRb bitb db vss rppd w=0.5u l=5u
 
 * open switches get vdd on drain and source
 XMip bitb bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 pre_layout=0
 XMin bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 pre_layout=0
 .ends tidlo_bank_unit
+
+* one MSB unit, the LSB unit with a three-finger switch
+.subckt tidlo_bank_msb vdd vss bit tank_p tank_n
+XCa tank_p da cap_cmim w=2.75u l=2.75u
+XCb tank_n db cap_cmim w=2.75u l=2.75u
+
+* The MSB units are closed at codes 4 to 7, which reach the band with ss devices and bcs
+* passives, so a third finger cuts their on-resistance there. Its off capacitance lowers
+* codes 0 to 3 only.
+XMsw1 da gate db vss sg13_lv_nmos w=6.1u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMsw2 da gate db vss sg13_lv_nmos w=6.1u l=0.13u ng=1 pre_layout=0 rfmode=1
+XMsw3 da gate db vss sg13_lv_nmos w=6.1u l=0.13u ng=1 pre_layout=0 rfmode=1
+XRg bit gate vss rppd w=0.5u l=10u
+XRa bitb da vss rppd w=0.5u l=5u
+XRb bitb db vss rppd w=0.5u l=5u
+
+XMip bitb bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 pre_layout=0
+XMin bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 pre_layout=0
+.ends tidlo_bank_msb

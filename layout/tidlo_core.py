@@ -9,10 +9,11 @@ import gdstk
 # mos per finger, others (w, l) in um
 SIZES = {
     "pair": dict(w=7.0, l=0.13, fingers=4),
-    "tail": dict(w=16.6, l=0.5, fingers=12),
+    "tail": dict(w=17.0, l=0.5, fingers=12),
     "var": dict(w=4.0, l=0.13, rows=2, per_row=8),
     "buf": dict(w=7.0, l=0.13, fingers=8),
     "sw": dict(w=6.1, l=0.13, fingers=2),
+    "sw_msb": dict(w=6.1, l=0.13, fingers=3),
     "inv_p": dict(w=0.6, l=0.13),
     "inv_n": dict(w=0.3, l=0.13),
     "c_tail": (36.0, 36.0),
@@ -25,6 +26,7 @@ SIZES = {
     "r_var": (0.5, 9.0),
     "r_buf": (0.5, 12.0),
     "r_bank": (0.5, 10.0),
+    "r_bank_bias": (0.5, 5.0),
     "bank": ["Xbit2a", "Xbit2b", "Xbit2c", "Xbit2d", "Xbit1a", "Xbit1b", "Xbit0"],
 }
 
@@ -197,7 +199,8 @@ def width_of(dev):
 
 def draw_bank_unit(d, dev, inst, yb, lanes):
     S = SIZES
-    sw, cb, rl = S["sw"], S["c_bank"][0], S["r_bank"][1]
+    msb = inst.startswith("Xbit2")
+    sw, cb, rl = S["sw_msb" if msb else "sw"], S["c_bank"][0], S["r_bank"][1]
     xc, x_in = cb / 2 + 1.2, cb + 2.1
     nx0 = -(x_in + rl + 0.56) - 3.0
     bit = "b" + inst[4]
@@ -205,7 +208,7 @@ def draw_bank_unit(d, dev, inst, yb, lanes):
     # switch, even strips da to the left cap, odd strips db to the right one
     sx0, sy0 = snap(-width_of(sw) / 2), yb + 0.8
     strips, gates, _ = mos_geometry(sx0, sy0, sw["w"], sw["l"], sw["fingers"])
-    d.place(dev["sw_dev"], sx0, sy0)
+    d.place(dev["sw_msb_dev" if msb else "sw_dev"], sx0, sy0)
     sy1 = sy0 + sw["w"]
     gbar = gate_bar(d, gates, sy0, "bottom")
     bar = (sy1 + 0.3, sy1 + 0.6)
@@ -225,8 +228,9 @@ def draw_bank_unit(d, dev, inst, yb, lanes):
 
     # resistors
     g_l, g_r = rppd_rotated(d, dev["r_bank"], -x_in - 0.28, yb + 0.2, rl)
-    a_l, a_r = rppd_rotated(d, dev["r_bank"], -x_in - 0.28, yb + 2.0, rl)
-    b_l, b_r = rppd_rotated(d, dev["r_bank"], x_in + rl + 0.28, yb + 2.0, rl)
+    rb = S["r_bank_bias"][1]
+    a_l, a_r = rppd_rotated(d, dev["r_bank_bias"], -x_in - 0.28, yb + 2.0, rb)
+    b_l, b_r = rppd_rotated(d, dev["r_bank_bias"], x_in + rb + 0.28, yb + 2.0, rb)
     d.rect("M1", g_r[0] - 0.15, gbar[1], gbar[0], gbar[3])
     contact_pad(d, a_r[0], a_r[1])
     d.rect("M2", a_r[0] - 0.15, a_r[1], a_r[0] + 0.15, bar[1])
@@ -481,14 +485,14 @@ def draw(out_path):
     specs = {
         "pair_finger": mos("nmos", "pair"), "tail_dev": mos("nmos", "tail", "fingers"),
         "var_row": mos("pmos", "var", "per_row"), "buf_dev": mos("nmos", "buf", "fingers"),
-        "sw_dev": mos("nmos", "sw", "fingers"), "inv_p": mos("pmos", "inv_p"), "inv_n": mos("nmos", "inv_n"),
+        "sw_dev": mos("nmos", "sw", "fingers"), "sw_msb_dev": mos("nmos", "sw_msb", "fingers"), "inv_p": mos("pmos", "inv_p"), "inv_n": mos("nmos", "inv_n"),
         "ntap_bank": ("ntap1", dict(w="1u", l="1u")), "ptap_bank": ("ptap1", dict(w="0.78u", l="0.78u")),
         "ptap_pair": ("ptap1", dict(w="0.78u", l=f"{S['pair']['w']:g}u")),
         "ptap_tail": ("ptap1", dict(w=f"{tail_w - 0.4:.2f}u", l="0.78u")),
         "ptap_buf": ("ptap1", dict(w=f"{2 * (INNER + width_of(S['buf'])) - 0.4:.2f}u", l="0.78u")),
         "ntap_var": ("ntap1", dict(w="1u", l=f"{var_h:g}u")),
     }
-    for key in ("r_var", "r_buf", "r_bank", "c_tail", "c_var", "c_vc", "c_fix", "c_buf", "c_neut", "c_bank"):
+    for key in ("r_var", "r_buf", "r_bank", "r_bank_bias", "c_tail", "c_var", "c_vc", "c_fix", "c_buf", "c_neut", "c_bank"):
         specs[key] = ("rppd" if key[0] == "r" else "cmim", dict(w=f"{S[key][0]}u", l=f"{S[key][1]}u"))
 
     dev = make_pcells(specs)
