@@ -22,7 +22,7 @@ WIDTHS = (1.5, 2.0, 3.0, 4.0)
 LENGTH = 0.13
 VCTRL_STEPS = 21
 TABLE_VCTRL = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
-UNIT = "tidlo_bank_unit"
+UNITS = ("tidlo_bank_unit", "tidlo_bank_msb")
 COMMAND = "make varactor"
 
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
@@ -62,10 +62,13 @@ def header(corner, pdk_root):
 
 def unit_lines():
     cells = netlist.read_files(CORE)
-    unit = cells.cell(UNIT)
-    if unit.ports != ["vdd", "vss", "bit", "tank_p", "tank_n"]:
-        raise CharacterisationError(f"{UNIT} has ports {' '.join(unit.ports)}, expected vdd vss bit tank_p tank_n")
-    return "\n".join(unit.lines()), unit
+    units = []
+    for name in UNITS:
+        unit = cells.cell(name)
+        if unit.ports != ["vdd", "vss", "bit", "tank_p", "tank_n"]:
+            raise CharacterisationError(f"{name} has ports {' '.join(unit.ports)}, expected vdd vss bit tank_p tank_n")
+        units.append(unit)
+    return "\n\n".join("\n".join(unit.lines()) for unit in units), units
 
 
 def vctrl_points():
@@ -88,7 +91,17 @@ def deck(corner, pdk_root):
         control += ["destroy all", f"alterparam vctrl={vctrl}", "reset",
                     f"ac lin 1 {F_REFERENCE:g} {F_REFERENCE:g}", f"write {raw_name(corner, vctrl)}"]
 
+    bank = []
+    for index, name in enumerate(UNITS):
+        bank += [f"xon{index} vdd 0 bon on{index}p on{index}n {name}",
+                 f"von{index}p on{index}p 0 dc {{vdd}} ac 0.5",
+                 f"von{index}n on{index}n 0 dc {{vdd}} ac 0.5 180",
+                 f"xoff{index} vdd 0 0 off{index}p off{index}n {name}",
+                 f"voff{index}p off{index}p 0 dc {{vdd}} ac 0.5",
+                 f"voff{index}n off{index}n 0 dc {{vdd}} ac 0.5 180"]
+
     body = "\n".join(varactors)
+    units = "\n".join(bank)
     commands = "\n".join(control)
     return f"""varactor and bank unit at {F_REFERENCE / 1e9:g} GHz, {corner['name']}
 {header(corner, pdk_root)}
@@ -104,12 +117,7 @@ vvc vc 0 {{vctrl}}
 * bank units, differential drive about the tank's dc level
 vdd vdd 0 {{vdd}}
 vbon bon 0 {{vdd}}
-xon vdd 0 bon onp onn {UNIT}
-vonp onp 0 dc {{vdd}} ac 0.5
-vonn onn 0 dc {{vdd}} ac 0.5 180
-xoff vdd 0 0 offp offn {UNIT}
-voffp offp 0 dc {{vdd}} ac 0.5
-voffn offn 0 dc {{vdd}} ac 0.5 180
+{units}
 
 .options reltol=1e-4
 .control
@@ -127,15 +135,16 @@ def admittance(plot, source):
 def measure(folder, corner):
     omega = 2 * math.pi * F_REFERENCE
     varactor = {width: [] for width in WIDTHS}
-    bank = {"on": [], "off": []}
+    bank = {(name, state): [] for name in UNITS for state in ("on", "off")}
     for vctrl in vctrl_points():
         plot = rawfile.load(folder / raw_name(corner, vctrl))
         for index, width in enumerate(WIDTHS):
             y = admittance(plot, f"vg{index}")
             varactor[width].append((y.imag / omega, y.imag / y.real))
-        for state in bank:
-            y = admittance(plot, f"v{state}p")
-            bank[state].append((y.imag / omega, y.imag / y.real))
+        for index, name in enumerate(UNITS):
+            for state in ("on", "off"):
+                y = admittance(plot, f"v{state}{index}p")
+                bank[(name, state)].append((y.imag / omega, y.imag / y.real))
 
     for width, values in varactor.items():
         values = np.array(values)
@@ -145,11 +154,11 @@ def measure(folder, corner):
 
     # the bank does not depend on vctrl, so the points must agree
     states = {}
-    for state, values in bank.items():
+    for (name, state), values in bank.items():
         values = np.array(values)
         if np.ptp(values[:, 0]) > 1e-3 * abs(values[:, 0].mean()):
-            raise CharacterisationError(f"{corner['name']}: bank unit {state} moves with vctrl")
-        states[state] = {"c_diff": values[0, 0], "q": values[0, 1]}
+            raise CharacterisationError(f"{corner['name']}: {name} {state} moves with vctrl")
+        states.setdefault(name, {})[state] = {"c_diff": values[0, 0], "q": values[0, 1]}
     return varactor, states
 
 
@@ -209,26 +218,28 @@ def describe_unit(unit):
     caps = [e for e in unit.elements if e.model == "cap_cmim"]
     switches = [e for e in unit.elements if e.model == "sg13_lv_nmos" and e.nodes[1] == "gate"]
     if not caps or not switches:
-        raise CharacterisationError(f"{UNIT}: no cap_cmim or no switch on net gate")
+        raise CharacterisationError(f"{unit.name}: no cap_cmim or no switch on net gate")
     cap, switch = caps[0].params, switches[0].params
-    return (f"{len(caps)} cap_cmim of {cap.get('w')} by {cap.get('l')} and a switch of {len(switches)} "
+    return (f"with {len(caps)} cap_cmim of {cap.get('w')} by {cap.get('l')} and a switch of {len(switches)} "
             f"sg13_lv_nmos {'finger' if len(switches) == 1 else 'fingers'} of {switch.get('w')} by {switch.get('l')}")
 
 
-def page(results, unit):
+def page(results, units):
     header = ["Vctrl (V)"] + [f"{width:g} um, {name}" for width in WIDTHS for name in CORNERS]
     widths = [8] + [11] * (len(header) - 1)
     capacitance = table(varactor_rows(results, "c_per_um", 1e9, 3), header, widths)
     quality = table(varactor_rows(results, "q", 1, 1), header, widths)
 
     bank_rows = []
-    for name in CORNERS:
-        on, off = results[name][1]["on"], results[name][1]["off"]
-        step = on["c_diff"] - off["c_diff"]
-        bank_rows.append([name, f"{2 * on['c_diff'] * 1e15:.2f}", f"{2 * off['c_diff'] * 1e15:.2f}",
-                          f"{2 * step * 1e15:.2f}", f"{step * 1e15:.2f}", f"{on['q']:.1f}", f"{off['q']:.1f}"])
-    bank = table(bank_rows, ["Corner", "C on, per side (fF)", "C off, per side (fF)", "Step, per side (fF)",
-                             "Step, differential (fF)", "Q on", "Q off"], [12, 13, 13, 13, 13, 9, 9])
+    for unit in UNITS:
+        for name in CORNERS:
+            on, off = results[name][1][unit]["on"], results[name][1][unit]["off"]
+            step = on["c_diff"] - off["c_diff"]
+            bank_rows.append([f"``{unit}``", name, f"{2 * on['c_diff'] * 1e15:.2f}", f"{2 * off['c_diff'] * 1e15:.2f}",
+                              f"{2 * step * 1e15:.2f}", f"{step * 1e15:.2f}", f"{on['q']:.1f}", f"{off['q']:.1f}"])
+    bank = table(bank_rows, ["Unit", "Corner", "C on, per side (fF)", "C off, per side (fF)", "Step, per side (fF)",
+                             "Step, differential (fF)", "Q on", "Q off"], [16, 10, 12, 12, 12, 12, 8, 8])
+    described = "\n".join(f"- ``{unit.name}``, {describe_unit(unit)}" for unit in units)
 
     corner_text = " and ".join(f"{c['name']} ({c['process']}, {c['vdd']} V, {c['temp']} C, "
                                f"{c.get('cap', 'typical')} passives)" for c in corners())
@@ -267,15 +278,17 @@ Q:
    Capacitance per um and Q of the varactor against Vctrl, made by
    ``{COMMAND}``. Solid lines are tt, dashed lines slow_hot.
 
-Bank unit
----------
+Bank units
+----------
 
-The bank unit is ``{UNIT}`` as written in circuits/tidlo_core.spice, with
-{describe_unit(unit)}. It is simulated whole, with its bias resistors and
-inverter, and driven differentially at tank_p and tank_n about vdd. The bit
-is at vdd for on and at 0 V for off. The capacitance per side is twice the
-differential capacitance, and the step is what one unit adds when it turns
-on.
+The bank has two kinds of unit, as written in circuits/tidlo_core.spice:
+
+{described}
+
+Each is simulated whole, with its bias resistors and inverter, and driven
+differentially at tank_p and tank_n about vdd. The bit is at vdd for on and
+at 0 V for off. The capacitance per side is twice the differential
+capacitance, and the step is what one unit adds when it turns on.
 
 {bank}
 """
@@ -285,7 +298,7 @@ def main():
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     try:
         results = {}
-        _, unit = unit_lines()
+        _, units = unit_lines()
         for corner in corners():
             folder = RUN / corner["name"]
             folder.mkdir(parents=True, exist_ok=True)
@@ -294,7 +307,7 @@ def main():
             spice.run(folder, "varactor", deck(corner, pdk_root), raws)
             results[corner["name"]] = measure(folder, corner)
         plot(results)
-        PAGE.write_text(page(results, unit))
+        PAGE.write_text(page(results, units))
     except (CharacterisationError, netlist.NetlistError, spice.SpiceError, rawfile.RawFileError,
             OSError, tomllib.TOMLDecodeError) as error:
         print(f"varactor: {error}", file=sys.stderr)
