@@ -167,7 +167,7 @@ The IP is characterised at four corners, each with the kit's process corner for 
      - -40
      - bcs
 
-The crossings of the corners were run outside CI on commit c35b3b0. With ss devices and bcs passives code 7 reaches down to 23.973 GHz, 72.5 MHz short of 23.90 GHz with capacitance only and about 89 MHz inside it after the estimated 0.67 % wiring shift. With ff devices and wcs passives code 2 covers the band with 72.1 MHz of margin with capacitance only and about 40 MHz after the shift, short of the 50 MHz that the frequency plan asks (tune bench). The output power is -4.35 dBm with ff devices at 105 C and 1.14 V, and -5.67 dBm with ss devices and bcs passives (osc bench).
+The crossings of the corners were run outside CI on commit dbe67b0. With ss devices and bcs passives code 7 reaches down to 23.881 GHz, a band margin of 18.7 MHz with capacitance only (tune bench). Over every code and vctrl whose frequency lies inside 24.00 to 24.25 GHz the weaker output there is -5.60 dBm or more, the lowest at code 7 and 24.00 GHz (band_power bench). With ff devices and wcs passives code 1 covers the band with 118.1 MHz of margin, and the largest terminal voltage is 1.598 V. After the estimated 0.67 % wiring shift of silicon the next code up takes over, with about 52 MHz of margin at the first crossing (code 6) and 110 MHz at the second (code 0). With ff devices at 105 C and 1.14 V the output power is -3.94 dBm at code 4 and vctrl 0.6 V, 24.141 GHz (osc bench).
 
 The IP has no logic that acts during its run, since the bank pins are static. There is therefore no logic bench and no OpenROAD flow.
 

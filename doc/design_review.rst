@@ -175,7 +175,7 @@ The plan was reviewed before design work by reading and hand calculation against
    * - R32
      - The retrim and the crossing bound counted only the inductive shift, while the wiring's resistance moved the frequency by -0.48 % at tt.
      - serious
-     - The coil puts code 4 at Vctrl 0.6 V near 24.17 GHz with capacitance only, 24.035 GHz raised by the inductive (0.28 %) and resistive (0.39 %) shifts together.
+     - The crossing bound counts both shifts. The coil is trimmed for the passive crossings with capacitance only (R40), and the bank takes up the shift in silicon.
      - osc at tt in CI and in `make wiring`, below.
    * - R33
      - The buffers' 4.0 mV drop lay inside their fingers, and their 0.26 um source strips carried 2 mA against a 1.3 mA rating.
@@ -212,6 +212,11 @@ The plan was reviewed before design work by reading and hand calculation against
      - minor
      - Not fixed. The datasheet withdraws the stretch figure at tt.
      - None.
+   * - R40
+     - With ss devices and bcs passives code 7 ended 72.5 MHz above 23.90 GHz, and in-band output fell to -6.43 dBm.
+     - serious
+     - Coil 190 pH, 5 um bank bias resistors, 17 um tail, three-finger MSB switches.
+     - benches/crossings.toml rows.
 
 Runs
 ----

@@ -195,3 +195,14 @@ Sideband fit window and rejection
 The sideband bench stopped at tt in the clean-clone CI run of 7e0044d with "fit window of 10.1525 beat periods is not an even whole number". In the run with the filter defeated, the carrier of the tone run lies about 14 MHz below the free-running f0 from which the tone was placed, so the beat is near 278 MHz and the 40 ns span holds about 11 beat periods. The even count rounded to 12 on one pass and to 10 on the next, and the window never settled. Cause: the count of beat periods rounded afresh on every pass. Fix: the count is chosen on the first pass and kept, and on the same tone runs both configurations then settle on 12 periods.
 
 On those tone runs the bench gives -55.0 dBc with the filter and -54.2 dBc without, a rejection of 0.86 dB against 12 dB, where the redrawn core of bbdc2e7 gave -69.4 and -49.4 dBc, 20.0 dB. The carrier of the tone runs drifts by about 4 MHz across the fit window and sits 14 to 18 MHz below the free-running f0 of the 25 ns runs, so the oscillator has not settled when the tone is placed. A free fit of both sidebands around the carrier shows them at about one level (-49.6 and -50.4 dBc with the filter), which suggests that the tone's response is real rather than a floor of the fit. The sideband bench on commit bacfdbc, the redrawn core with the new buffer and varactor-bias sizes and the 188 pH coil but the earlier tail of eleven 17 um fingers, gives -55.6 dBc with the filter and -51.7 dBc without, 3.95 dB (`signoff sim signoff/tidlo.toml sideband --corner tt` with the fixed fit window), so the tail change is not the main cause. The redraw, the new sizes and the coil lie between that run and the 20.0 dB of bbdc2e7, and no run has separated them yet, so the cause is open and the row stands in signoff/pending.
+
+Band and in-band output with slow devices and fast passives
+-----------------------------------------------------------
+
+With ss devices, bcs passives, 1.14 V and 105 C (slow_fast_passives) no code covered 23.90 to 24.35 GHz. Code 7, the lowest, ended at 23.973 GHz, 72.5 MHz short (tune on c35b3b0), and the weakest output at any code and vctrl inside 24.00 to 24.25 GHz was -6.43 dBm, at code 7 and 24.061 GHz (band_power on 258f8ae). The osc bench had read -5.67 dBm there, but at code 4 and vctrl 0.6 V, which runs near 24.7 GHz at this crossing. Cause: the coil was set 0.67 % high on the capacitance-only extraction, so that code 4 at vctrl 0.6 V would land near 24.035 GHz in silicon after the wiring's estimated shift, which left the lowest code above the band at this crossing. The codes that reach the bottom of the band carry the most bank capacitance. At code 7 the closed switches took 0.31 mS of the tank (tank bench), against 0.007 mS at code 0, and with 0.22 V of swing the buffers fell short. Fix: the third attempt below. The band_power bench and the crossing rows in benches/crossings.toml hold both figures.
+
+- Attempt 1: coil from 188 to 190 pH. Margin met, weakest in-band output about -6.3 dBm (osc at fixed settings, code 7 at vctrl 0.8 V: 23.904 GHz, -6.34 dBm).
+- Attempt 2: with it, the bank units' bias resistors from 10 to 5 um and the tail fingers from 16.6 to 17 um. An open unit's resistors now load the tank about as much as a closed switch, so the swing at fast_cold no longer peaks at code 0 and the tail carries 2.4 % more current for the same stress (stress_v 1.587 V at fast_cold, 1.596 V with ff devices and wcs passives). Margin 25.2 MHz, weakest in-band output -5.93 dBm at code 7 and 24.00 GHz, 0.07 dB inside the row.
+- Attempt 3: with it, a third switch finger in each of the four MSB units, which are closed at codes 4 to 7. Their extra off capacitance lowers codes 0 to 3 only, so code 4 at tt and code 7 at this crossing keep their frequencies. Margin 18.7 MHz, weakest in-band output -5.60 dBm at code 7 and 24.00 GHz, stress_v 1.590 V at fast_cold and 1.598 V with ff devices and wcs passives. Met.
+
+Attempts 2 and 3 were made with `signoff sim` on copies of the circuit, and the kept circuit was run again on its own commit (doc/design_review.rst). The four added fingers raise the core's RF finger count from 70 to 74, and the MSB units' switches are no longer mirrored about the axis in their source and drain strips.

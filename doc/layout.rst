@@ -3,11 +3,11 @@ Layout of the core
 
 The core, tidlo_core, is drawn by layout/tidlo_core.py from the kit's PCells
 and gdstk wiring into build/gds/tidlo_core.gds (``make gds``, and ``make plot``
-for doc/plots/tidlo_core_layout.png). It measures 78.9 um by 149.1 um, an
-area of 11,758 um2 against the 20,000 um2 of the core_area row. Every size
+for doc/plots/tidlo_core_layout.png). It measures 78.9 um by 150.1 um, an
+area of 11,837 um2 against the 20,000 um2 of the core_area row. Every size
 comes from the SIZES table at the head of the script, and the pair's
 interdigitation pattern is computed from its finger count. The picture in
-doc/plots/tidlo_core_layout.png was made by ``make plot`` at commit 25ba40d.
+doc/plots/tidlo_core_layout.png was made by ``make plot`` at commit dbe67b0.
 
 Floorplan
 ---------
@@ -26,7 +26,9 @@ varactor halves side by side with their coupling capacitors outboard, the
 fixed capacitor across the gap, the two buffers side by side on one source
 strap with their coupling capacitors outboard, the two neutralizing
 capacitors (XCnp, XCnn) above the buffers, and the seven bank units, each
-straddling the gap with its switch on the axis.
+straddling the gap with its switch on the axis. The four MSB units, nearest
+the buffers, have three switch fingers and the three others two, on the same
+row pitch.
 
 The pair's fingers follow a pattern whose left half is the one nearest to
 common centroid and whose right half is its mirror with the two devices
@@ -63,7 +65,9 @@ vctrl, vbuf, b2, b1, b0) are lanes on the left edge, and vss is pinned on the
 buffers' source strap, which carries almost all of the core's ground current.
 
 The core is mirror-symmetric about the axis in its tank rails, pair,
-varactors, fixed capacitor, buffers and bank switches. The bank's inverters
+varactors, fixed capacitor, buffers and the LSB units' bank switches. The MSB
+units' three-finger switches are centred on the axis, but their source and
+drain strips alternate from da on the left to db on the right. The bank's inverters
 and gate resistors, the DC lanes, the tail's two neighbours (XCt and XCvc)
 and the fixed capacitor's own plate are not.
 
@@ -251,7 +255,7 @@ N cuts as 1/N of one. The table gives each net's share of the tank's differentia
 wiring_loss bench of benches/wiring.toml (code 4, Vctrl 0.6 V), which shorts the extracted
 resistors of one net at a time, first with the pair's gain removed as in the tank bench and then
 with the pair whole. The last column is the pair's part, the second share less the first. The runs
-are ``make wiring`` at commit c35b3b0 (tt and slow_hot). The slow_hot column is scaled by 1.30 for
+are ``make wiring`` at commit dbe67b0 (tt and slow_hot). The slow_hot column is scaled by 1.30 for
 the aluminium's resistance at 105 C. Shares below 0.001 mS are left out.
 
 .. list-table::
@@ -264,39 +268,39 @@ the aluminium's resistance at 105 C. Shares below 0.001 mS are left out.
      - slow_hot x 1.30 (mS)
      - pair's part, tt (mS)
    * - tank_p
-     - 0.0467
-     - 0.0476
+     - 0.0468
+     - 0.0477
      - 0.0620
-     - 0.0266
+     - 0.0267
    * - tank_n
-     - 0.0696
-     - 0.0701
+     - 0.0698
+     - 0.0703
      - 0.0914
-     - 0.0378
+     - 0.0380
    * - gbp (buffer gate)
      - 0.0186
      - 0.0182
-     - 0.0238
+     - 0.0237
      - 0.0000
    * - gbn (buffer gate)
      - 0.0183
      - 0.0179
-     - 0.0233
+     - 0.0232
      - -0.0000
    * - gvp (varactor gate)
      - 0.0127
      - 0.0120
-     - 0.0157
+     - 0.0156
      - 0.0000
    * - gvn (varactor gate)
      - 0.0127
      - 0.0120
-     - 0.0157
+     - 0.0156
      - 0.0000
    * - vctrl
      - 0.0121
      - 0.0113
-     - 0.0148
+     - 0.0147
      - 0.0000
    * - outp
      - 0.0097
@@ -309,47 +313,47 @@ the aluminium's resistance at 105 C. Shares below 0.001 mS are left out.
      - 0.0121
      - 0.0000
    * - s
-     - -0.0026
-     - -0.0020
      - -0.0027
-     - 0.0536
+     - -0.0021
+     - -0.0028
+     - 0.0554
    * - vsst
-     - -0.0027
+     - -0.0028
      - -0.0020
-     - -0.0025
-     - 0.0508
+     - -0.0026
+     - 0.0524
    * - x
      - -0.0003
      - -0.0003
      - -0.0004
-     - 0.0061
+     - 0.0064
    * - vss
-     - 0.0019
-     - 0.0061
-     - 0.0080
+     - 0.0010
+     - 0.0051
+     - 0.0066
      - -0.0026
    * - Xbit2a to Xbit2d (switched on), together
-     - 0.0205
-     - 0.0239
-     - 0.0312
+     - 0.0162
+     - 0.0191
+     - 0.0248
      - 0.0000
    * - all wiring
-     - 0.2271
-     - 0.2354
-     - 0.3069
-     - 0.1724
+     - 0.2199
+     - 0.2279
+     - 0.2963
+     - 0.1763
    * - tank without wiring
-     - 3.6809
-     - 3.6611
+     - 3.6596
+     - 3.6094
      -
      -
    * - share of the tank
-     - 6.17 %
-     - 6.43 %
-     - 8.38 %
+     - 6.01 %
+     - 6.32 %
+     - 8.21 %
      -
 
-The wiring adds 6.17 % of the tank's conductance at tt and 8.38 % at slow_hot once scaled,
+The wiring adds 6.01 % of the tank's conductance at tt and 8.21 % at slow_hot once scaled,
 against the 5 % budget. The drawing of commit c7ec323, with the 6 um buffers and 14 um coupling
 capacitors of that commit, gave 4.66 % at tt and 6.39 % scaled at slow_hot, and the drawing of
 commit 49648c7, before the redraw, 8.56 % at tt. The gain came from the contact rows and 6 um via
@@ -359,10 +363,10 @@ units' via stacks (0.011 to 0.005 mS a unit that is switched on). Since then the
 the twelve-finger tail raised tank_n's share from 0.044 to 0.070 mS and tank_p's from 0.043 to
 0.047 mS. The cause of that asymmetry was not found.
 
-With the pair whole the wiring takes 25 % of the pair's excess gain at tt (-1.170 mS of net
-conductance with the wiring against -1.570 mS without) and 43 % at slow_hot (-0.490 against
--0.860 mS). Of the 0.399 mS lost at tt, 0.172 mS is the pair's own, in the resistance of s and vsst
-(0.054 and 0.051 mS) and of the pair's fingers on the tank nets (0.064 mS). The wiring's resistive
+With the pair whole the wiring takes 24 % of the pair's excess gain at tt (-1.286 mS of net
+conductance with the wiring against -1.683 mS without) and 37 % at slow_hot (-0.615 against
+-0.981 mS). Of the 0.396 mS lost at tt, 0.176 mS is the pair's own, in the resistance of s and vsst
+(0.055 and 0.052 mS) and of the pair's fingers on the tank nets (0.065 mS). The wiring's resistive
 shift of the tank's resonance is +0.05 %.
 
 The largest share left is the pair itself. In the resistance extraction the
@@ -425,14 +429,14 @@ fell from 8.6 to 4.7 % at tt. Most of the swing that the resistance costs is
 therefore lost outside the capacitive branches that the wiring_loss bench
 measures. The capacitance-only osc at slow_hot was not run on this drawing.
 
-On the final circuit (commit c35b3b0, with the 188 pH coil, 7 um buffer fingers, 9 um varactor
-bias resistors and the twelve-finger tail) ``make wiring`` gave 24.066 GHz, 0.233 V, -4.31 dBm,
-2.991 mA of tail current and 8.51 mA a buffer at tt, and 23.826 GHz, 0.170 V, -8.67 dBm, 12.1 ns
-of start-up and 7.53 mA a buffer at slow_hot. Against the capacitance-only figures of the
-clean-clone CI run of ba688f6 (24.177 GHz, 0.281 V, 3.065 mA and 8.91 mA at tt, 0.236 V and
--5.71 dBm at slow_hot) the frequency moves by -0.46 %, the swing by -17 %, the tail current by
--2.4 % and the buffer current by -4.5 % at tt. Only the tail current is within its limit, and
-slow_hot stays short of 0.2 V and -6 dBm.
+On the final circuit (commit dbe67b0, with the 190 pH coil, 5 um bank bias resistors,
+three-finger MSB switches and twelve 17 um tail fingers) ``make wiring`` gave 23.973 GHz,
+0.247 V, -3.84 dBm, 3.079 mA of tail current and 8.55 mA a buffer at tt, and 23.737 GHz,
+0.194 V, -7.59 dBm, 10.6 ns of start-up and 7.56 mA a buffer at slow_hot. Against the
+capacitance-only osc runs of the same commit (24.078 GHz, 0.294 V, 3.156 mA and 8.95 mA at tt,
+0.255 V and -5.06 dBm at slow_hot) the frequency moves by -0.44 %, the swing by -16 %, the tail
+current by -2.4 % and the buffer current by -4.5 % at tt. Only the tail current is within its
+limit, and slow_hot stays short of 0.2 V and -6 dBm.
 
 Wiring capacitance
 ------------------
