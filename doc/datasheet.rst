@@ -3,7 +3,7 @@ Tidlo datasheet
 
 Tidlo is a 24 GHz LC voltage-controlled oscillator IP for the local-oscillator path of a short-range radar transceiver on IHP SG13G2. It tunes over 24.00 to 24.25 GHz with one analog control (vctrl) and a static three-bit capacitor bank, and drives a differential output into 50 ohm per side.
 
-An NMOS cross-coupled pair of sg13_lv devices sits on a centre-tapped tank to vdd. Inversion-mode PMOS varactors, coupled to the tank through cap_cmim capacitors, tune it from vctrl, and a bank of switched cap_cmim capacitors moves it in steps of about 160 to 230 MHz. The tail current comes from a long-channel NMOS mirror. Its noise near 2f0 is kept out of the pair by a 2f0 filter, a cap_cmim capacitor from the tail drain to ground and an inductor from that node to the pair's common source, which resonates with the source capacitance at 2f0. Open-drain NMOS buffers, AC coupled to the tank, drive the outputs. Each buffer's gate is neutralized by a small capacitor to the other buffer's drain, so that the drain swing on the pad does not load the tank through Cgd, and the buffers are biased from a replica of one buffer finger for 8.7 mA a side.
+An NMOS cross-coupled pair of sg13_lv devices sits on a centre-tapped tank to vdd. Inversion-mode PMOS varactors, coupled to the tank through cap_cmim capacitors, tune it from vctrl, and a bank of switched cap_cmim capacitors moves it in steps of about 135 to 200 MHz, with a smaller step of about 50 MHz from code 3 to code 4. The tail current comes from a long-channel NMOS mirror. Its noise near 2f0 is kept out of the pair by a 2f0 filter, a cap_cmim capacitor from the tail drain to ground and an inductor from that node to the pair's common source, which resonates with the source capacitance at 2f0. Open-drain NMOS buffers, AC coupled to the tank, drive the outputs. Each buffer's gate is neutralized by a small capacitor to the other buffer's drain, so that the drain swing on the pad does not load the tank through Cgd, and the buffers are biased from a replica of one buffer finger for 8.7 mA a side.
 
 The drawn part of the IP is the core (tidlo_core). The bias block is not drawn and is simulated from its schematic. The tank and filter inductors are lumped models with a Q of 12 at 24 GHz and 8 at 48 GHz, with estimated feed-wire inductance, and are not drawn.
 
@@ -174,13 +174,13 @@ The IP has no logic that acts during its run, since the bank pins are static. Th
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit ba688f6. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. The tuning and noise models are estimates, made at the code and vctrl of 24.125 GHz that the tuning model picks at each corner. The table is generated from the run's outputs by doc/characteristics.py (``make characteristics``).
+Every figure below comes from the clean-clone CI run of commit 217e2af. Each bench simulates the top level with tidlo_core extracted from its layout (Magic, capacitance only) and simulated finger by finger, tidlo_bias from its schematic, and the lumped inductor and feed-wire models. Typical is the tt corner. Minimum and maximum are taken over the four corners, and for the tune rows also over six mismatch samples at tt. The osc bench runs at bank code 4 and vctrl 0.6 V. The tuning and noise models are estimates, made at the code and vctrl of 24.125 GHz that the tuning model picks at each corner. The table is generated from the run's outputs by doc/characteristics.py (``make characteristics``).
 
 .. include:: characteristics.rst
 
-The drawn core's area is 11,806 um2 (tidlo_core's configuration in the same run).
+The drawn core's area is 11,837 um2 (tidlo_core's configuration in the same run).
 
-The output power at slow_hot is -5.71 dBm with a tank swing of 0.236 V per side, within the specification's -6 dBm on the capacitance-only extraction. With the core's wiring resistance extracted it falls to -8.67 dBm (doc/layout.rst). The buffers draw 7.81 to 9.94 mA a side over the corners, within 15 % of their 8.7 mA design value. The average Kvco is the frequency change of the best code from vctrl 0.1 to 1.1 V, divided by 1 V. The local Kvco is the slope at the vctrl of 24.125 GHz, -1.41 to -1.60 GHz/V over the corners in the noise model, and a loop designer adds the loop filter's noise through it. The tail sideband rejection compares the sideband at f0 + 250 MHz with the filter in place against the same circuit with the filter inductor shorted and the tail capacitor removed. In this run the sideband is -55.0 dBc with the filter in place and -54.2 dBc without, a rejection of 0.86 dB against the specification's 12 dB, down from 20.0 dB on the redrawn core of bbdc2e7. The row is listed in signoff/pending and its cause is open (doc/failures.rst).
+The output power at slow_hot is -5.06 dBm with a tank swing of 0.255 V per side, within the specification's -6 dBm on the capacitance-only extraction. With the core's wiring resistance extracted it falls to -7.59 dBm (doc/layout.rst). The buffers draw 7.85 to 9.99 mA a side over the corners, within 15 % of their 8.7 mA design value. The average Kvco is the frequency change of the best code from vctrl 0.1 to 1.1 V, divided by 1 V. The local Kvco is the slope at the vctrl of 24.125 GHz, -1.33 to -1.57 GHz/V over the corners in the noise model, and a loop designer adds the loop filter's noise through it. The tail sideband rejection compares the sideband at f0 + 250 MHz with the filter in place against the same circuit with the filter inductor shorted and the tail capacitor removed. In this run the sideband is -55.7 dBc with the filter in place and -50.1 dBc without, a rejection of 5.63 dB against the specification's 12 dB, where the redrawn core of bbdc2e7 gave 20.0 dB. The row is listed in signoff/pending and its cause is open (doc/failures.rst).
 
 At each corner one bank code covers 23.90 to 24.35 GHz over the vctrl range. The table gives the code with the largest margin as the tune bench chose it, and the code and vctrl of 24.125 GHz as the tuning model found them.
 
@@ -196,70 +196,70 @@ At each corner one bank code covers 23.90 to 24.35 GHz over the vctrl range. The
      - Model code
      - vctrl of 24.125 GHz (V)
    * - tt
-     - 5
-     - 23.807
-     - 24.461
-     - 93.4
-     - 5
-     - 0.499
+     - 4
+     - 23.860
+     - 24.523
+     - 40.4
+     - 4
+     - 0.543
    * - slow_hot
-     - 4
-     - 23.717
-     - 24.367
-     - 16.5
-     - 4
-     - 0.449
+     - 2
+     - 23.851
+     - 24.516
+     - 49.2
+     - 2
+     - 0.543
    * - slow_cold
-     - 4
-     - 23.705
-     - 24.370
-     - 20.2
-     - 4
-     - 0.512
+     - 2
+     - 23.841
+     - 24.522
+     - 59.0
+     - 2
+     - 0.622
    * - fast_cold
      - 6
-     - 23.851
-     - 24.502
-     - 48.7
+     - 23.751
+     - 24.397
+     - 46.9
      - 6
-     - 0.517
+     - 0.461
 
-The six mismatch samples at tt chose code 5, with margins from 67.2 to 99.5 MHz. The margins at the slow corners are below the 50 MHz that the frequency plan asks, because one code's span less the code step is short of 550 MHz (signoff/pending).
+The six mismatch samples at tt chose code 4, once code 5, with margins from 24.0 to 50.5 MHz. Every corner but slow_cold and five of the six samples keep less than the 50 MHz that the frequency plan asks, because one code's span less the largest code step is short of 550 MHz (signoff/pending).
 
 Tuning
 ------
 
-The tuning model drives the extracted core with differential sinusoids, finds its amplitude by energy balance and its frequency from the zero of the tank admittance with the coil's resistance, the feed inductance and the harmonic correction. Against the transistors at the model's code and five vctrl points it differs by 0.126 to 0.198 % over the corners (limit 0.5 %). The curves are the model's, an estimate.
+The tuning model drives the extracted core with differential sinusoids, finds its amplitude by energy balance and its frequency from the zero of the tank admittance with the coil's resistance, the feed inductance and the harmonic correction. Against the transistors at the model's code and five vctrl points it differs by 0.114 to 0.143 % over the corners (limit 0.5 %). The curves are the model's, an estimate.
 
 .. figure:: plots/tuning_curves.png
    :width: 600
 
-   Frequency of every bank code against vctrl at each corner, tuning model (estimate) on the extracted core, clean-clone CI run of commit ba688f6. The shaded band is 23.90 to 24.35 GHz.
+   Frequency of every bank code against vctrl at each corner, tuning model (estimate) on the extracted core, clean-clone CI run of commit 217e2af. The shaded band is 23.90 to 24.35 GHz.
 
 Phase noise
 -----------
 
-The noise model takes the impulse sensitivity function from charge steps at 16 phases of the cycle at tank_p, s, x and the varactor gate, and each device's noise from .noise at the terminal voltages of those phases. Its estimate at 1 MHz offset and 24.125 GHz is -97.6 dBc/Hz at tt and -95.3 dBc/Hz at slow_cold, the worst corner, against -90 dBc/Hz. The estimate leaves out the low-frequency noise of the buffer bias (vbuf), which moves the frequency through the buffers' gate capacitance. With it counted, the -97 dBc/Hz stretch figure at tt is missed. The tank takes the largest share at tt, slow_hot and fast_cold and the pair at slow_cold, and the tail and bias share is -107.6 dBc/Hz at tt and -101.5 dBc/Hz at slow_cold. Every figure of the noise model is an estimate.
+The noise model takes the impulse sensitivity function from charge steps at 16 phases of the cycle at tank_p, s, x and the varactor gate, and each device's noise from .noise at the terminal voltages of those phases. Its estimate at 1 MHz offset and 24.125 GHz is -97.2 dBc/Hz at tt and -93.8 dBc/Hz at slow_cold, the worst corner, against -90 dBc/Hz. The estimate leaves out the low-frequency noise of the buffer bias (vbuf), which moves the frequency through the buffers' gate capacitance. With it counted, the -97 dBc/Hz stretch figure at tt is missed. The tank takes the largest share at tt and slow_hot, the pair at fast_cold, and the tank and the tail and bias block equal shares at slow_cold. The tail and bias share is -109.8 dBc/Hz at tt and -98.6 dBc/Hz at slow_cold, where the model's code is 2. Every figure of the noise model is an estimate.
 
 .. figure:: plots/phase_noise.png
    :width: 600
 
-   Phase noise against offset with its shares at tt and at the worst corner, noise model (estimate) on the extracted core, clean-clone CI run of commit ba688f6.
+   Phase noise against offset with its shares at tt and at the worst corner, noise model (estimate) on the extracted core, clean-clone CI run of commit 217e2af.
 
 Start-up
 --------
 
-In simulation the tank envelope grows from a small noise current fed into tank_p, and it reaches 90 % of its final amplitude within 8.7 ns of the enable edge at every corner. The dots mark the start-up time that the osc bench reports.
+In simulation the tank envelope grows from a small noise current fed into tank_p, and it reaches 90 % of its final amplitude within 8.1 ns of the enable edge at every corner. The dots mark the start-up time that the osc bench reports.
 
 .. figure:: plots/startup.png
    :width: 600
 
-   Differential tank amplitude after en rises at 2 ns, osc bench at each corner (clean-clone CI run of commit ba688f6, extracted core).
+   Differential tank amplitude after en rises at 2 ns, osc bench at each corner (clean-clone CI run of commit 217e2af, extracted core).
 
 Layout
 ------
 
-The drawn core measures 78.9 um by 149.7 um, an area of 11,806 um2. It has zero DRC errors and matches its schematic in LVS in the same CI run. The inductors are not part of this area. doc/layout.rst gives the floorplan, the wiring's loss by net from the wiring_loss bench, its capacitance on each tank side and the estimated loop inductance, which the capacitance-only extraction does not see.
+The drawn core measures 78.9 um by 150.1 um, an area of 11,837 um2. It has zero DRC errors and matches its schematic in LVS in the same CI run. The inductors are not part of this area. doc/layout.rst gives the floorplan, the wiring's loss by net from the wiring_loss bench, its capacitance on each tank side and the estimated loop inductance, which the capacitance-only extraction does not see.
 
 .. figure:: plots/tidlo_core_layout.png
    :width: 600

@@ -205,7 +205,7 @@ The plan was reviewed before design work by reading and hand calculation against
    * - R38
      - The clean-clone CI took 38 min 48 s to 52 min 49 s on 8 cores against the 30 min aim, and the tune walk scales with the RF finger count.
      - minor
-     - No new bench in CI, and no RF finger added. The wiring runs and the crossings stay outside CI.
+     - No new bench in CI. The wiring runs and the crossings stay outside CI. The MSB switches' four added RF fingers (R40) raised the CPU of the clean-clone CI from 310 to 316 min.
      - The ci_time row of signoff/pending names the CI run.
    * - R39
      - The noise model holds the buffer gates at DC, so it leaves out the low-frequency noise of vbuf, which pushes the frequency through the buffers' gate capacitance.

@@ -205,4 +205,4 @@ With ss devices, bcs passives, 1.14 V and 105 C (slow_fast_passives) no code cov
 - Attempt 2: with it, the bank units' bias resistors from 10 to 5 um and the tail fingers from 16.6 to 17 um. An open unit's resistors now load the tank about as much as a closed switch, so the swing at fast_cold no longer peaks at code 0 and the tail carries 2.4 % more current for the same stress (stress_v 1.587 V at fast_cold, 1.596 V with ff devices and wcs passives). Margin 25.2 MHz, weakest in-band output -5.93 dBm at code 7 and 24.00 GHz, 0.07 dB inside the row.
 - Attempt 3: with it, a third switch finger in each of the four MSB units, which are closed at codes 4 to 7. Their extra off capacitance lowers codes 0 to 3 only, so code 4 at tt and code 7 at this crossing keep their frequencies. Margin 18.7 MHz, weakest in-band output -5.60 dBm at code 7 and 24.00 GHz, stress_v 1.590 V at fast_cold and 1.598 V with ff devices and wcs passives. Met.
 
-Attempts 2 and 3 were made with `signoff sim` on copies of the circuit, and the kept circuit was run again on its own commit (doc/design_review.rst). The four added fingers raise the core's RF finger count from 70 to 74, and the MSB units' switches are no longer mirrored about the axis in their source and drain strips.
+Attempts 2 and 3 were made with `signoff sim` on copies of the circuit. The kept circuit was run again on commit dbe67b0 (tune, band_power, osc and tank in benches/crossings.toml, and `make wiring`) and in the clean-clone CI run of 217e2af. The four added fingers raise the core's RF finger count from 70 to 74, and the MSB units' switches are no longer mirrored about the axis in their source and drain strips. In the clean-clone CI run of 217e2af the slow corners now use code 2, where codes 0 to 3 carry the open MSB units' larger off capacitance, and the band margins moved with the new trim, from 93.4 to 40.4 MHz at tt and from 16.5 and 20.2 to 49.2 and 59.0 MHz at slow_hot and slow_cold. The phase-noise estimate at slow_cold went from -95.3 to -93.8 dBc/Hz, with the tail and bias share from -101.5 to -98.6 dBc/Hz, still 3.8 dB inside the -90 dBc/Hz row. The cause of that share's rise was not separated.

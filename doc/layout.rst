@@ -433,7 +433,7 @@ On the final circuit (commit dbe67b0, with the 190 pH coil, 5 um bank bias resis
 three-finger MSB switches and twelve 17 um tail fingers) ``make wiring`` gave 23.973 GHz,
 0.247 V, -3.84 dBm, 3.079 mA of tail current and 8.55 mA a buffer at tt, and 23.737 GHz,
 0.194 V, -7.59 dBm, 10.6 ns of start-up and 7.56 mA a buffer at slow_hot. Against the
-capacitance-only osc runs of the same commit (24.078 GHz, 0.294 V, 3.156 mA and 8.95 mA at tt,
+capacitance-only figures of the clean-clone CI run of 217e2af (24.078 GHz, 0.294 V, 3.156 mA and 8.95 mA at tt,
 0.255 V and -5.06 dBm at slow_hot) the frequency moves by -0.44 %, the swing by -16 %, the tail
 current by -2.4 % and the buffer current by -4.5 % at tt. Only the tail current is within its
 limit, and slow_hot stays short of 0.2 V and -6 dBm.

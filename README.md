@@ -18,45 +18,47 @@ Tidlo is a 24 GHz LC voltage-controlled oscillator for the local-oscillator path
 
 ## Results
 
-Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. signoff's table labels the osc rows as met or missed on the schematic, although the cells.spice of those runs holds the extracted core beside the bias schematic. The figures come from the clean-clone CI run of commit ba688f6, in which `signoff run signoff/tidlo.toml` ended in SIGNOFF OPEN, because of tail_sideband_rejection in signoff/pending, and `signoff run signoff/tidlo_core.toml` ended in SIGNOFF PASS, with all three planted faults caught. The model figures are estimates, and the phase-noise estimate leaves out the low-frequency noise of the buffer bias (vbuf).
+Every row below is judged on the drawn core, extracted with Magic (capacitance only) and simulated finger by finger with pre_layout=0 and rfmode=1 on the RF devices. The bias block stays schematic. signoff's table labels the osc rows as met or missed on the schematic, although the cells.spice of those runs holds the extracted core beside the bias schematic. The figures come from the clean-clone CI run of commit 217e2af, in which `signoff run signoff/tidlo.toml` ended in SIGNOFF OPEN, because of tail_sideband_rejection in signoff/pending, and `signoff run signoff/tidlo_core.toml` ended in SIGNOFF PASS, with all three planted faults caught. The model figures are estimates, and the phase-noise estimate leaves out the low-frequency noise of the buffer bias (vbuf).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
-| frequency at code 4, Vctrl 0.6 V (GHz) | 24.177 | 23.937 | 24.052 | 24.312 | 24.00 to 24.25 at tt | osc |
-| start-up (ns) | 6.03 | 8.69 | 6.41 | 5.08 | 30 or less | osc |
-| tank amplitude per side (V) | 0.281 | 0.236 | 0.274 | 0.294 | 0.2 or more | osc |
-| envelope ripple (%) | 0.50 | 0.91 | 0.68 | 0.31 | 2 or less | osc |
-| output power, weaker side (dBm) | -2.50 | -5.71 | -2.84 | -1.02 | -6 or more | osc |
-| buffer DC current, weaker side (mA) | 8.91 | 7.81 | 7.86 | 9.94 | 7.395 to 10.005 (8.7 within 15 %, project rows) | osc |
-| supply power (mW) | 27.01 | 22.88 | 22.87 | 31.28 | 32 or less at tt | osc |
-| band margin at the best code (MHz) | 93.4 (code 5) | 16.5 (code 4) | 20.2 (code 4) | 48.7 (code 6) | 0 or more | tune |
-| code step (MHz) | 174.6 | 198.4 | 199.3 | 151.1 | | tune |
-| largest terminal voltage (V) | 1.530 | 1.453 | 1.468 | 1.590 | 1.6 or less | tune |
-| tuning model against transistors (%) | 0.175 | 0.126 | 0.198 | 0.159 | 0.5 or less | tuning_model |
-| phase noise at 1 MHz (dBc/Hz, estimate) | -97.6 | -97.4 | -95.3 | -98.9 | -90 or less, stretch -97 at tt | noise_model |
-| tail and bias share at 1 MHz (dBc/Hz, estimate) | -107.6 | -120.1 | -101.5 | -112.7 | -107 or less at tt (project row) | noise_model |
-| smallest loaded Q, codes 0 to 7, Vctrl 0.1 to 1.1 V | 7.74 | 7.68 | 7.90 | 7.58 | 6 or more (project row) | tank |
+| frequency at code 4, Vctrl 0.6 V (GHz) | 24.078 | 23.845 | 23.955 | 24.208 | 24.00 to 24.25 at tt | osc |
+| start-up (ns) | 5.81 | 8.08 | 6.25 | 4.96 | 30 or less | osc |
+| tank amplitude per side (V) | 0.294 | 0.255 | 0.288 | 0.305 | 0.2 or more | osc |
+| envelope ripple (%) | 0.49 | 0.76 | 0.61 | 0.28 | 2 or less | osc |
+| output power, weaker side (dBm) | -2.15 | -5.06 | -2.45 | -0.75 | -6 or more | osc |
+| buffer DC current, weaker side (mA) | 8.95 | 7.85 | 7.92 | 9.99 | 7.395 to 10.005 (8.7 within 15 %, project rows) | osc |
+| supply power (mW) | 27.22 | 23.06 | 23.12 | 31.51 | 32 or less at tt | osc |
+| band margin at the best code (MHz) | 40.4 (code 4) | 49.2 (code 2) | 59.0 (code 2) | 46.9 (code 6) | 0 or more | tune |
+| average code step, codes 0 to 4 (MHz) | 140.7 | 160.0 | 160.6 | 121.3 | | tune |
+| largest terminal voltage (V) | 1.529 | 1.450 | 1.466 | 1.590 | 1.6 or less | tune |
+| tuning model against transistors (%) | 0.143 | 0.141 | 0.141 | 0.114 | 0.5 or less | tuning_model |
+| phase noise at 1 MHz (dBc/Hz, estimate) | -97.2 | -95.6 | -93.8 | -101.3 | -90 or less, stretch -97 at tt | noise_model |
+| tail and bias share at 1 MHz (dBc/Hz, estimate) | -109.8 | -106.3 | -98.6 | -120.0 | -107 or less at tt (project row) | noise_model |
+| smallest loaded Q, codes 0 to 7, Vctrl 0.1 to 1.1 V | 7.82 | 7.83 | | 7.49 | 6 or more (project row) | tank |
 
-The six mismatch samples at tt give band margins from 67.2 to 99.5 MHz, all at code 5. One code spans about 660 MHz of Vctrl tuning at a step of 151 to 199 MHz, short of the 550 MHz of span less step that 50 MHz of margin at every corner needs, so the margin is 16.5 and 20.2 MHz at the slow corners and the tuning_span row stands in signoff/pending. The tail sideband rejection is 0.86 dB (sideband -55.0 dBc with the filter, -54.2 dBc without) against 12 dB, down from 20.0 dB on the redrawn core of bbdc2e7, and stands in signoff/pending with its cause open (doc/failures.rst). output_power is met at every corner on the capacitance-only extraction, by its seventh recorded attempt (-5.71 dBm at slow_hot against the -5 dBm aimed at). The buffers hold their 8.7 mA design current within -10.3 % and +14.3 % at the four corners. The phase-noise shares at every corner, the supply current when disabled and the other figures are in the datasheet, doc/datasheet.rst, whose table of electrical characteristics is generated from the run by doc/characteristics.py and whose plots come from doc/plots.py.
+The six mismatch samples at tt give band margins from 24.0 to 50.5 MHz, at code 4 and once at code 5. The four MSB units have three switch fingers and the others two, so at tt the step from code 3 to code 4 is 51 MHz, the steps from code 4 to 6 are 160 and 164 MHz, and codes 0 to 3 step by 171 MHz on average. One code spans about 660 MHz of Vctrl tuning, short of the 550 MHz of span less step that 50 MHz of margin at every corner needs, and the tuning_span row stands in signoff/pending. The tail sideband rejection is 5.63 dB (sideband -55.7 dBc with the filter, -50.1 dBc without) against 12 dB and stands in signoff/pending with its cause open (doc/failures.rst). output_power is met at every corner on the capacitance-only extraction (-5.06 dBm at slow_hot). The buffers hold their 8.7 mA design current within -9.8 % and +14.8 % at the four corners. The tank bench does not run at slow_cold. The phase-noise shares at every corner, the supply current when disabled and the other figures are in the datasheet, doc/datasheet.rst, whose table of electrical characteristics is generated from the run by doc/characteristics.py and whose plots come from doc/plots.py.
 
-The drawn core is 78.9 um by 149.7 um, 11,806 um2, with zero DRC errors and an LVS match (signoff/tidlo_core.toml), and doc/layout.rst gives its floorplan, the resistance, loss and loop inductance of its wiring and each tank side's wiring capacitance. `make wiring` on commit c35b3b0, osc and wiring_loss with the core's resistance extracted, gave the figures below beside the capacitance-only ones of the CI run. The wiring adds 6.17 % of the tank's conductance at tt and 8.38 % at slow_hot once scaled for the metal at 105 C, against 5 %, and takes 25 % and 43 % of the pair's excess gain. The misses stand in signoff/pending as wiring_run. Its plot is doc/plots/tidlo_core_layout.png, made by `make plot`. The IP has no logic that acts during its run (the bank pins are static), so there is no logic bench or OpenROAD flow.
+The crossings run outside CI from benches/crossings.toml. On commit dbe67b0, whose circuit and layout are those of the CI run, ss devices with bcs passives give a band margin of 18.7 MHz at code 7 and -5.60 dBm or more at every code and Vctrl inside 24.00 to 24.25 GHz (band_power), and ff devices with wcs passives give 118.1 MHz at code 1 with a largest terminal voltage of 1.598 V.
+
+The drawn core is 78.9 um by 150.1 um, 11,837 um2, with zero DRC errors and an LVS match (signoff/tidlo_core.toml), and doc/layout.rst gives its floorplan, the resistance, loss and loop inductance of its wiring and each tank side's wiring capacitance. `make wiring` on commit dbe67b0, osc and wiring_loss with the core's resistance extracted, gave the figures below beside the capacitance-only ones of the CI run. The wiring adds 6.01 % of the tank's conductance at tt and 8.21 % at slow_hot once scaled for the metal at 105 C, against 5 %, and takes 24 % and 37 % of the pair's excess gain. The misses stand in signoff/pending as wiring_run. Its plot is doc/plots/tidlo_core_layout.png, made by `make plot`. The IP has no logic that acts during its run (the bank pins are static), so there is no logic bench or OpenROAD flow.
 
 | Figure | tt, capacitance only | tt, with resistance | slow_hot, capacitance only | slow_hot, with resistance | Limit with resistance |
 |---|---|---|---|---|---|
-| frequency (GHz) | 24.177 | 24.066 (-0.46 %) | 23.937 | 23.826 | within 0.3 % at tt |
-| tank amplitude per side (V) | 0.281 | 0.233 (-17 %) | 0.236 | 0.170 | within 5 % at tt, 0.2 V at slow_hot |
-| output power (dBm) | -2.50 | -4.31 | -5.71 | -8.67 | -6 at slow_hot |
-| tail current (mA) | 3.065 | 2.991 (-2.4 %) | 2.915 | 2.853 | within 3 % at tt |
-| buffer current (mA) | 8.91 | 8.51 (-4.5 %) | 7.81 | 7.53 | within 3 % at tt |
+| frequency (GHz) | 24.078 | 23.973 (-0.44 %) | 23.845 | 23.737 | within 0.3 % at tt |
+| tank amplitude per side (V) | 0.294 | 0.247 (-16 %) | 0.255 | 0.194 | within 5 % at tt, 0.2 V at slow_hot |
+| output power (dBm) | -2.15 | -3.84 | -5.06 | -7.59 | -6 at slow_hot |
+| tail current (mA) | 3.156 | 3.079 (-2.4 %) | 3.001 | 2.936 | within 3 % at tt |
+| buffer current (mA) | 8.95 | 8.55 (-4.5 %) | 7.85 | 7.56 | within 3 % at tt |
 
-The clean-clone `.ci/run` of ba688f6 took 50 min 44 s on 8 cores with 310 min of user CPU, against the 30 min aim, which is missed and stands in signoff/pending. The run of 7e0044d, which failed on the sideband window and the stale tank-coil fault, took 45 min 22 s with 302 min. On a 2-core machine 310 min would take about 155 min, over the 120 min limit; this is estimated from the CPU time, not run. The core has the same RF fingers as before (8 pair, 32 varactor, 16 buffer and 14 bank-switch fingers). The CPU time of each bench in the run of 7e0044d, where it was read:
+The clean-clone `.ci/run` of 217e2af took 46 min 46 s on 8 cores with 316 min of user CPU, against the 30 min aim, which is missed and stands in signoff/pending. On a 2-core machine 316 min would take about 158 min, over the 120 min limit; this is estimated from the CPU time, not run. The core has 74 RF fingers (8 pair, 32 varactor, 16 buffer and 18 bank-switch fingers), four more than before, for the MSB units' third switch fingers. The CPU time of each bench in that run, read from the benches' own cpu_s figures:
 
 | Bench | Runs | CPU a run | Total |
 |---|---|---|---|
-| tune | 4 corners, 6 samples | 669 to 1090 s | about 132 min |
-| noise_model | 4 corners, tt in tidlo_core.toml and its fault | 661 to 774 s | about 60 min without the fault's run |
-| tuning_model | 4 corners | 380 to 518 s | about 31 min |
-| sideband, osc, tank | | not read | |
+| tune | 4 corners, 6 samples | 682 to 1091 s | about 143 min |
+| noise_model | 4 corners and tt in tidlo_core.toml | 634 to 821 s | about 61 min, without its fault's run |
+| tuning_model | 4 corners | 409 to 557 s | about 32 min |
+| sideband, osc, tank | | not printed | |
 
 The runs behind the design review, the crossings and the CPU budget are in doc/design_review.rst.
 
