@@ -199,11 +199,11 @@ def width_of(dev):
 
 def draw_bank_unit(d, dev, inst, yb, lanes):
     S = SIZES
-    msb = inst.startswith("Xbit2")
+    bit = "b" + inst[4]
+    msb = bit == "b2"
     sw, cb, rl = S["sw_msb" if msb else "sw"], S["c_bank"][0], S["r_bank"][1]
     xc, x_in = cb / 2 + 1.2, cb + 2.1
     nx0 = -(x_in + rl + 0.56) - 3.0
-    bit = "b" + inst[4]
 
     # switch, even strips da to the left cap, odd strips db to the right one
     sx0, sy0 = snap(-width_of(sw) / 2), yb + 0.8
@@ -485,7 +485,8 @@ def draw(out_path):
     specs = {
         "pair_finger": mos("nmos", "pair"), "tail_dev": mos("nmos", "tail", "fingers"),
         "var_row": mos("pmos", "var", "per_row"), "buf_dev": mos("nmos", "buf", "fingers"),
-        "sw_dev": mos("nmos", "sw", "fingers"), "sw_msb_dev": mos("nmos", "sw_msb", "fingers"), "inv_p": mos("pmos", "inv_p"), "inv_n": mos("nmos", "inv_n"),
+        "sw_dev": mos("nmos", "sw", "fingers"), "sw_msb_dev": mos("nmos", "sw_msb", "fingers"),
+        "inv_p": mos("pmos", "inv_p"), "inv_n": mos("nmos", "inv_n"),
         "ntap_bank": ("ntap1", dict(w="1u", l="1u")), "ptap_bank": ("ptap1", dict(w="0.78u", l="0.78u")),
         "ptap_pair": ("ptap1", dict(w="0.78u", l=f"{S['pair']['w']:g}u")),
         "ptap_tail": ("ptap1", dict(w=f"{tail_w - 0.4:.2f}u", l="0.78u")),
