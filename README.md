@@ -51,7 +51,7 @@ The drawn core is 78.9 um by 150.1 um, 11,837 um2, with zero DRC errors and an L
 | tail current (mA) | 3.156 | 3.079 (-2.4 %) | 3.001 | 2.936 | within 3 % at tt |
 | buffer current (mA) | 8.95 | 8.55 (-4.5 %) | 7.85 | 7.56 | within 3 % at tt |
 
-The clean-clone `.ci/run` of 217e2af took 46 min 46 s on 8 cores with 316 min of user CPU, against the 30 min aim, which is missed and stands in signoff/pending. On a 2-core machine 316 min would take about 158 min, over the 120 min limit; this is estimated from the CPU time, not run. The core has 74 RF fingers (8 pair, 32 varactor, 16 buffer and 18 bank-switch fingers), four more than before, for the MSB units' third switch fingers. The CPU time of each bench in that run, read from the benches' own cpu_s figures:
+The clean-clone `.ci/run` of 217e2af took 46 min 46 s on 8 cores with 316 min of user CPU, against the 30 min aim, which is missed and stands in signoff/pending. A second clean-clone run, of 10bb56a beside the project, gave the same figures in 55 min 7 s with 358 min of user CPU, most of the difference in the faults' runs (1021 s against 696 s). On a 2-core machine 316 to 358 min would take about 160 to 180 min, over the 120 min limit; this is estimated from the CPU time, not run. The core has 74 RF fingers (8 pair, 32 varactor, 16 buffer and 18 bank-switch fingers), four more than before, for the MSB units' third switch fingers. The CPU time of each bench in that run, read from the benches' own cpu_s figures:
 
 | Bench | Runs | CPU a run | Total |
 |---|---|---|---|
