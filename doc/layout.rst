@@ -28,7 +28,10 @@ strap with their coupling capacitors outboard, the two neutralizing
 capacitors (XCnp, XCnn) above the buffers, and the seven bank units, each
 straddling the gap with its switch on the axis. The four MSB units, nearest
 the buffers, have three switch fingers and the three others two, on the same
-row pitch.
+row pitch. Each unit's inverter stands 1 um left of the end of its gate
+resistor, with its substrate tap beside it, which puts the tap 18.9 um (two
+fingers) and 19.1 um (three fingers) from the far edge of the switch's
+N+Activ, inside the 20 um of the kit's latch-up rule LU.b.
 
 The pair's fingers follow a pattern whose left half is the one nearest to
 common centroid and whose right half is its mirror with the two devices
@@ -38,7 +41,9 @@ side leaves the centroids 0.1 finger pitch apart. The gates run on a Metal1
 bus (tank_n's fingers) and a Metal2 bus (tank_p's fingers) into the two
 columns, which also take the drain buses. Each gate pad has two rows of three
 contacts. A substrate tap stands on either side of the pair, which lies beyond
-latch-up reach of the tail's tap.
+latch-up reach of the tail's tap. The two drain risers that face each other
+across the axis stand 0.25 um apart, since M3.e asks 0.24 um beside a Metal3
+line wider than 0.39 um.
 
 Each varactor row and each buffer has its gate bar under three rows of
 contacts, doubled on Metal2 into a via column, and joined to a solid Metal1 to

@@ -203,7 +203,9 @@ def draw_bank_unit(d, dev, inst, yb, lanes):
     msb = bit == "b2"
     sw, cb, rl = S["sw_msb" if msb else "sw"], S["c_bank"][0], S["r_bank"][1]
     xc, x_in = cb / 2 + 1.2, cb + 2.1
-    nx0 = -(x_in + rl + 0.56) - 3.0
+    # inverter 1 um beyond the gate resistor's end, so that its substrate tap lies within the
+    # 20 um of LU.b from every part of the switch's N+Activ (19.1 um to the far edge of an MSB switch)
+    nx0 = -(x_in + rl + 0.56) - 1.0
 
     # switch, even strips da to the left cap, odd strips db to the right one
     sx0, sy0 = snap(-width_of(sw) / 2), yb + 0.8
@@ -425,7 +427,10 @@ def draw_pair(d, dev, yp):
         d.vias("M3", s_st[0] - 0.25, sb[0], s_st[1] + 0.25, sb[1], ex=0.035, ey=0.05)
         bus = dP if kind == "A" else dN
         strap(d, d_st, yp, yt, top="M3", m3=(yp + 0.05, bus[1]))
-        riser = (d_st[0] - 0.25, d_st[1] + 0.25)
+        # The two risers that face across the axis keep 0.25 um apart, for M3.e asks 0.24 um
+        # beside a line wider than 0.39 um.
+        riser = (max(d_st[0] - 0.25, 0.125) if i == n_f // 2 else d_st[0] - 0.25,
+                 min(d_st[1] + 0.25, -0.125) if i == n_f // 2 - 1 else d_st[1] + 0.25)
         d.rect("M3", riser[0], yt + 0.25, riser[1], bus[1])
         d.rect("M4", s_st[0], sb[0], s_st[1], yt - 0.05)
         d.vias("M3", s_st[0], yp + 0.1, s_st[1], yt - 0.1, ex=0.035, ey=0.0)
