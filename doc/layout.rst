@@ -7,7 +7,7 @@ for doc/plots/tidlo_core_layout.png). It measures 78.9 um by 150.1 um, an
 area of 11,837 um2 against the 20,000 um2 of the core_area row. Every size
 comes from the SIZES table at the head of the script, and the pair's
 interdigitation pattern is computed from its finger count. The picture in
-doc/plots/tidlo_core_layout.png was made by ``make plot`` at commit dbe67b0.
+doc/plots/tidlo_core_layout.png was made by ``make plot`` at commit 3409d06.
 
 Floorplan
 ---------
