@@ -52,7 +52,7 @@ def test_no_covering_code_returns_negative_margin():
 
 # the shortened walk
 
-from tidlo.trim import bracket, code_step, nearest_code, neighbourhood, next_code
+from tidlo.trim import bracket, code_step, nearest_code, neighbourhood, next_code, predicted_top
 
 
 def test_code_step_from_codes_0_and_4():
@@ -104,37 +104,55 @@ def bottoms_of(codes, centre_4=24.125e9, step=150e6, span=700e6):
 
 def test_walk_done_once_the_best_is_bracketed():
     tops = {4: 24.125e9 + 350e6}
-    assert next_code(bottoms_of([3, 4, 5]), tops, 150e6) is None
+    assert next_code(bottoms_of([3, 4, 5]), tops) is None
 
 
 @pytest.mark.parametrize("centre_4, first, second", [(24.125e9 + 300e6, 6, 7), (24.125e9 - 300e6, 2, 1)])
 def test_walk_extends_towards_the_growing_margin(centre_4, first, second):
     # the margin grows past code 5 in one case and past code 3 in the other
     tops = {4: centre_4 + 350e6}
-    assert next_code(bottoms_of([3, 4, 5], centre_4), tops, 150e6) == first
+    assert next_code(bottoms_of([3, 4, 5], centre_4), tops) == first
     walked = sorted({3, 4, 5, first})
-    assert next_code(bottoms_of(walked, centre_4), tops, 150e6) == second
+    assert next_code(bottoms_of(walked, centre_4), tops) == second
 
 
 def test_close_contender_gets_its_neighbour():
     # codes 4 and 5 within the guard of each other, so 6 is walked as well
     centre_4 = 24.125e9 + 70e6
     tops = {4: centre_4 + 350e6}
-    assert next_code(bottoms_of([3, 4, 5], centre_4), tops, 150e6) == 6
-    assert next_code(bottoms_of([3, 4, 5], centre_4), tops, 150e6, guard=0.0) is None
+    assert next_code(bottoms_of([3, 4, 5], centre_4), tops) == 6
+    assert next_code(bottoms_of([3, 4, 5], centre_4), tops, guard=0.0) is None
 
 
 def test_measured_top_overrides_prediction():
     tops = {4: 24.125e9 + 350e6, 5: 24.125e9 + 350e6}
-    assert next_code(bottoms_of([3, 4, 5]), tops, 150e6) == 6
+    assert next_code(bottoms_of([3, 4, 5]), tops) == 6
+
+
+# a walk at slow_hot (GHz): the MSB units step code 3 to 4 by 60 MHz and code 2 to 3 by
+# 188 MHz at Vctrl 0.1 V, against a mean step of 160 MHz from code 0
+SLOW_HOT_TOPS = {0: 24.9104e9, 2: 24.5179e9, 3: 24.3300e9, 4: 24.2701e9}
+SLOW_HOT_BOTTOMS = {2: 23.8537e9, 3: 23.6792e9, 4: 23.6239e9}
+
+
+@pytest.mark.parametrize("code", [2, 3])
+def test_top_predicted_from_the_bottom_and_code_4s_range(code):
+    top = predicted_top(SLOW_HOT_BOTTOMS[code], SLOW_HOT_TOPS[4], SLOW_HOT_BOTTOMS[4])
+    assert top == pytest.approx(SLOW_HOT_TOPS[code], abs=2e6)
+
+
+def test_uneven_msb_step_walks_past_the_best_code():
+    # code 3's top lies 100 MHz below the mean step's, so code 2 leads and code 1 is walked
+    tops = {code: SLOW_HOT_TOPS[code] for code in (0, 4)}
+    assert next_code(SLOW_HOT_BOTTOMS, tops) == 1
 
 
 @pytest.mark.parametrize("bottoms, tops", [
-    ({}, {4: 24.4e9}), ({3: 23.8e9}, {}), ({3: math.nan}, {4: 24.4e9}),
+    ({}, {4: 24.4e9}), ({3: 23.8e9}, {4: 24.4e9}), ({3: 23.8e9}, {}), ({3: math.nan}, {4: 24.4e9}),
     ({3: "23.8e9"}, {4: 24.4e9}), ({9: 23.8e9}, {4: 24.4e9})])
 def test_garbled_next_code_fails(bottoms, tops):
     with pytest.raises(TrimError):
-        next_code(bottoms, tops, 150e6)
+        next_code(bottoms, tops)
 
 
 def test_bracket_picks_the_better_neighbour_in_both_orders():

@@ -106,21 +106,27 @@ def neighbourhood(code):
     return [c for c in (code - 1, code, code + 1) if c in CODES]
 
 
-def predicted_top(code, top_4, step):
-    return top_4 - (code - FIRST) * step
+def predicted_top(bottom, top_4, bottom_4):
+    """A code's top frequency (Vctrl 0.1 V) from its own bottom one (Vctrl 1.1 V) and code 4's
+    range over Vctrl.
+
+    The varactors swing the same capacitance at every code, and with C in 1 / f^2 the range
+    df = f dC / 2C grows as f^3. The code steps, which differ between the MSB and LSB units,
+    do not enter."""
+    return bottom + (top_4 - bottom_4) * (bottom / bottom_4) ** 3
 
 
-def next_code(bottoms, tops, step, guard=GUARD_MHZ, f_low=F_LOW, f_high=F_HIGH):
+def next_code(bottoms, tops, guard=GUARD_MHZ, f_low=F_LOW, f_high=F_HIGH):
     """The next code to walk at Vctrl 1.1 V, or None once the walk brackets every contender.
 
-    bottoms holds the measured frequencies at Vctrl 1.1 V, tops those at 0.1 V (code 4's at
-    least); a code's missing top frequency is predicted from code 4's and the step. A
-    contender is a code whose margin is within guard MHz of the best, and each contender's
-    neighbours must be walked, codes 0 and 7 aside."""
+    bottoms holds the measured frequencies at Vctrl 1.1 V (code 4's at least), tops those at
+    0.1 V (code 4's at least); a code's missing top frequency is predicted from its bottom
+    one and code 4's range. A contender is a code whose margin is within guard MHz of the
+    best, and each contender's neighbours must be walked, codes 0 and 7 aside."""
     if not bottoms:
         raise TrimError("no code was walked at Vctrl 1.1 V")
-    step = _frequency("code step", step)
     top_4 = _frequency(f"code {FIRST} at Vctrl 0.1 V", tops.get(FIRST))
+    bottom_4 = _frequency(f"code {FIRST} at Vctrl 1.1 V", bottoms.get(FIRST))
 
     margins = {}
     for code, bottom in bottoms.items():
@@ -129,7 +135,7 @@ def next_code(bottoms, tops, step, guard=GUARD_MHZ, f_low=F_LOW, f_high=F_HIGH):
         if code in tops:
             top = _frequency(f"code {code} at Vctrl 0.1 V", tops[code])
         else:
-            top = predicted_top(code, top_4, step)
+            top = predicted_top(bottom, top_4, bottom_4)
         margins[code] = margin(bottom, top, f_low, f_high)
 
     best = max(margins.values())

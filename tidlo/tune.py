@@ -199,7 +199,7 @@ def plan(walk, frequencies):
         todo = [code for code in trim.neighbourhood(nearest) if code not in bottoms]
         if todo:
             return [(code, VCTRL_HIGH) for code in _by_distance(todo, last.code)]
-        extra = trim.next_code(bottoms, tops, step)
+        extra = trim.next_code(bottoms, tops)
     except trim.TrimError as error:
         raise TuneError(f"trim: {error}") from None
     if extra is not None:
