@@ -206,3 +206,13 @@ With ss devices, bcs passives, 1.14 V and 105 C (slow_fast_passives) no code cov
 - Attempt 3: with it, a third switch finger in each of the four MSB units, which are closed at codes 4 to 7. Their extra off capacitance lowers codes 0 to 3 only, so code 4 at tt and code 7 at this crossing keep their frequencies. Margin 18.7 MHz, weakest in-band output -5.60 dBm at code 7 and 24.00 GHz, stress_v 1.590 V at fast_cold and 1.598 V with ff devices and wcs passives. Met.
 
 Attempts 2 and 3 were made with `signoff sim` on copies of the circuit. The kept circuit was run again on commit dbe67b0 (tune, band_power, osc and tank in benches/crossings.toml, and `make wiring`) and in the clean-clone CI run of 217e2af. The four added fingers raise the core's RF finger count from 70 to 74, and the MSB units' switches are no longer mirrored about the axis in their source and drain strips. In the clean-clone CI run of 217e2af the slow corners now use code 2, where codes 0 to 3 carry the open MSB units' larger off capacitance, and the band margins moved with the new trim, from 93.4 to 40.4 MHz at tt and from 16.5 and 20.2 to 49.2 and 59.0 MHz at slow_hot and slow_cold. The phase-noise estimate at slow_cold went from -95.3 to -93.8 dBc/Hz, with the tail and bias share from -101.5 to -98.6 dBc/Hz, still 3.8 dB inside the -90 dBc/Hz row. The cause of that share's rise was not separated.
+
+Latch-up reach and wide Metal3 space in the drawn core
+------------------------------------------------------
+
+The drawn core of 0fbbbf4 broke two of the kit's rules that the sign-off's KLayout run did not report. LU.b asks every part of N+Activ outside NWell to lie within 20 um of a substrate tie, and each bank unit's tap stood 21.1 um (three-finger switch) or 20.9 um (two-finger switch) from the far edge of its switch's N+Activ, seven places in all. M3.e asks 0.24 um beside a Metal3 line wider than 0.39 um over a run of more than 1 um, and the pair's two drain risers that face across the axis stood 0.23 um apart over 1.85 um. Cause: the bank's inverter and tap were placed 3 um beyond the gate resistor's end, and the risers were widened by 0.25 um on both sides with no look at the space across the axis. Fix (3409d06): the inverter and its tap stand 1 um beyond the resistor's end, which puts the tap 19.1 and 18.9 um from the far edge, and the two facing risers end 0.125 um from the axis. A measurement of the flattened GDS of 3409d06 with KLayout, run outside CI, found no part of N+Activ outside NWell more than 20 um from a tap and no Metal1 to Metal5 space under 0.24 um over a run of more than 1 um.
+
+Tune walk ends short of the best code
+-------------------------------------
+
+In the clean-clone CI run of ff6d957 the tune bench stopped at slow_hot with "the margin grows up to code 2 (46.3 MHz) at an end of the codes walked [2, 3, 4], and code 1 was not walked". The walk predicted each code's top frequency (Vctrl 0.1 V) from code 4's and the mean code step from code 0, 160 MHz. The MSB units step code 3 to 4 by 60 MHz and code 2 to 3 by 188 MHz, so code 3's top was predicted 100 MHz above the measured 24.330 GHz and code 3 led code 2 by more than the 30 MHz guard. Cause: a prediction that assumes even code steps. Fix (6953f88): a code's top is predicted from its own bottom frequency and code 4's range over Vctrl, scaled as f^3, which lands within 1 MHz of the measured tops of codes 2 and 3 of that run. `signoff sim signoff/tidlo_core.toml tune --corner slow_hot` on that commit walked code 1 and gave 46.3 MHz at code 2.
