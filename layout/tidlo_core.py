@@ -429,8 +429,8 @@ def draw_pair(d, dev, yp):
         strap(d, d_st, yp, yt, top="M3", m3=(yp + 0.05, bus[1]))
         # The two risers that face across the axis keep 0.25 um apart, for M3.e asks 0.24 um
         # beside a line wider than 0.39 um.
-        riser = (max(d_st[0] - 0.25, 0.125) if i == n_f // 2 else d_st[0] - 0.25,
-                 min(d_st[1] + 0.25, -0.125) if i == n_f // 2 - 1 else d_st[1] + 0.25)
+        riser = (d_st[0] - 0.25, d_st[1] + 0.25)
+        riser = (max(riser[0], 0.125), riser[1]) if d_st[0] > 0 else (riser[0], min(riser[1], -0.125))
         d.rect("M3", riser[0], yt + 0.25, riser[1], bus[1])
         d.rect("M4", s_st[0], sb[0], s_st[1], yt - 0.05)
         d.vias("M3", s_st[0], yp + 0.1, s_st[1], yt - 0.1, ex=0.035, ey=0.0)
