@@ -260,7 +260,7 @@ N cuts as 1/N of one. The table gives each net's share of the tank's differentia
 wiring_loss bench of benches/wiring.toml (code 4, Vctrl 0.6 V), which shorts the extracted
 resistors of one net at a time, first with the pair's gain removed as in the tank bench and then
 with the pair whole. The last column is the pair's part, the second share less the first. The runs
-are ``make wiring`` at commit dbe67b0 (tt and slow_hot). The slow_hot column is scaled by 1.30 for
+are ``make wiring`` at commit 3002eb1 (tt and slow_hot). The slow_hot column is scaled by 1.30 for
 the aluminium's resistance at 105 C. Shares below 0.001 mS are left out.
 
 .. list-table::
@@ -274,11 +274,11 @@ the aluminium's resistance at 105 C. Shares below 0.001 mS are left out.
      - pair's part, tt (mS)
    * - tank_p
      - 0.0468
-     - 0.0477
-     - 0.0620
+     - 0.0476
+     - 0.0619
      - 0.0267
    * - tank_n
-     - 0.0698
+     - 0.0697
      - 0.0703
      - 0.0914
      - 0.0380
@@ -333,32 +333,32 @@ the aluminium's resistance at 105 C. Shares below 0.001 mS are left out.
      - -0.0004
      - 0.0064
    * - vss
-     - 0.0010
-     - 0.0051
-     - 0.0066
+     - 0.0008
+     - 0.0050
+     - 0.0064
      - -0.0026
    * - Xbit2a to Xbit2d (switched on), together
      - 0.0162
-     - 0.0191
+     - 0.0190
      - 0.0248
      - 0.0000
    * - all wiring
-     - 0.2199
+     - 0.2198
      - 0.2279
-     - 0.2963
+     - 0.2962
      - 0.1763
    * - tank without wiring
      - 3.6596
-     - 3.6094
+     - 3.6093
      -
      -
    * - share of the tank
      - 6.01 %
-     - 6.32 %
-     - 8.21 %
+     - 6.31 %
+     - 8.20 %
      -
 
-The wiring adds 6.01 % of the tank's conductance at tt and 8.21 % at slow_hot once scaled,
+The wiring adds 6.01 % of the tank's conductance at tt and 8.20 % at slow_hot once scaled,
 against the 5 % budget. The drawing of commit c7ec323, with the 6 um buffers and 14 um coupling
 capacitors of that commit, gave 4.66 % at tt and 6.39 % scaled at slow_hot, and the drawing of
 commit 49648c7, before the redraw, 8.56 % at tt. The gain came from the contact rows and 6 um via
@@ -369,7 +369,7 @@ the twelve-finger tail raised tank_n's share from 0.044 to 0.070 mS and tank_p's
 0.047 mS. The cause of that asymmetry was not found.
 
 With the pair whole the wiring takes 24 % of the pair's excess gain at tt (-1.286 mS of net
-conductance with the wiring against -1.683 mS without) and 37 % at slow_hot (-0.615 against
+conductance with the wiring against -1.683 mS without) and 37 % at slow_hot (-0.616 against
 -0.981 mS). Of the 0.396 mS lost at tt, 0.176 mS is the pair's own, in the resistance of s and vsst
 (0.055 and 0.052 mS) and of the pair's fingers on the tank nets (0.065 mS). The wiring's resistive
 shift of the tank's resonance is +0.05 %.
@@ -434,11 +434,11 @@ fell from 8.6 to 4.7 % at tt. Most of the swing that the resistance costs is
 therefore lost outside the capacitive branches that the wiring_loss bench
 measures. The capacitance-only osc at slow_hot was not run on this drawing.
 
-On the final circuit (commit dbe67b0, with the 190 pH coil, 5 um bank bias resistors,
-three-finger MSB switches and twelve 17 um tail fingers) ``make wiring`` gave 23.973 GHz,
-0.247 V, -3.84 dBm, 3.079 mA of tail current and 8.55 mA a buffer at tt, and 23.737 GHz,
+On the final circuit (commit 3002eb1, with the 190 pH coil, 5 um bank bias resistors,
+three-finger MSB switches and twelve 17 um tail fingers) ``make wiring`` gave 23.975 GHz,
+0.247 V, -3.84 dBm, 3.079 mA of tail current and 8.55 mA a buffer at tt, and 23.740 GHz,
 0.194 V, -7.59 dBm, 10.6 ns of start-up and 7.56 mA a buffer at slow_hot. Against the
-capacitance-only figures of the clean-clone CI run of 217e2af (24.078 GHz, 0.294 V, 3.156 mA and 8.95 mA at tt,
+capacitance-only figures of the clean-clone CI run of the same commit (24.081 GHz, 0.294 V, 3.156 mA and 8.95 mA at tt,
 0.255 V and -5.06 dBm at slow_hot) the frequency moves by -0.44 %, the swing by -16 %, the tail
 current by -2.4 % and the buffer current by -4.5 % at tt. Only the tail current is within its
 limit, and slow_hot stays short of 0.2 V and -6 dBm.

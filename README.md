@@ -41,23 +41,23 @@ The six mismatch samples at tt give band margins from 24.0 to 50.5 MHz, at code 
 
 The crossings run outside CI from benches/crossings.toml. On commit dbe67b0, whose circuit and layout are those of the CI run, ss devices with bcs passives give a band margin of 18.7 MHz at code 7 and -5.60 dBm or more at every code and Vctrl inside 24.00 to 24.25 GHz (band_power), and ff devices with wcs passives give 118.1 MHz at code 1 with a largest terminal voltage of 1.598 V.
 
-The drawn core is 78.9 um by 150.1 um, 11,837 um2, with zero DRC errors and an LVS match (signoff/tidlo_core.toml), and doc/layout.rst gives its floorplan, the resistance, loss and loop inductance of its wiring and each tank side's wiring capacitance. `make wiring` on commit dbe67b0, osc and wiring_loss with the core's resistance extracted, gave the figures below beside the capacitance-only ones of the CI run. The wiring adds 6.01 % of the tank's conductance at tt and 8.21 % at slow_hot once scaled for the metal at 105 C, against 5 %, and takes 24 % and 37 % of the pair's excess gain. The misses stand in signoff/pending as wiring_run. Its plot is doc/plots/tidlo_core_layout.png, made by `make plot`. The IP has no logic that acts during its run (the bank pins are static), so there is no logic bench or OpenROAD flow.
+The drawn core is 78.9 um by 150.1 um, 11,837 um2, with zero DRC errors and an LVS match (signoff/tidlo_core.toml), and doc/layout.rst gives its floorplan, the resistance, loss and loop inductance of its wiring and each tank side's wiring capacitance. `make wiring` on commit 3002eb1, osc and wiring_loss with the core's resistance extracted, gave the figures below beside the capacitance-only ones of the clean-clone CI run of the same commit. The wiring adds 6.01 % of the tank's conductance at tt and 8.20 % at slow_hot once scaled for the metal at 105 C, against 5 %, and takes 24 % and 37 % of the pair's excess gain. The misses stand in signoff/pending as wiring_run. Its plot is doc/plots/tidlo_core_layout.png, made by `make plot`. The IP has no logic that acts during its run (the bank pins are static), so there is no logic bench or OpenROAD flow.
 
 | Figure | tt, capacitance only | tt, with resistance | slow_hot, capacitance only | slow_hot, with resistance | Limit with resistance |
 |---|---|---|---|---|---|
-| frequency (GHz) | 24.078 | 23.973 (-0.44 %) | 23.845 | 23.737 | within 0.3 % at tt |
+| frequency (GHz) | 24.081 | 23.975 (-0.44 %) | 23.848 | 23.740 | within 0.3 % at tt |
 | tank amplitude per side (V) | 0.294 | 0.247 (-16 %) | 0.255 | 0.194 | within 5 % at tt, 0.2 V at slow_hot |
 | output power (dBm) | -2.15 | -3.84 | -5.06 | -7.59 | -6 at slow_hot |
 | tail current (mA) | 3.156 | 3.079 (-2.4 %) | 3.001 | 2.936 | within 3 % at tt |
 | buffer current (mA) | 8.95 | 8.55 (-4.5 %) | 7.85 | 7.56 | within 3 % at tt |
 
-The clean-clone `.ci/run` of 217e2af took 46 min 46 s on 8 cores with 316 min of user CPU, against the 30 min aim, which is missed and stands in signoff/pending. A second clean-clone run, of 10bb56a beside the project, gave the same figures in 55 min 7 s with 358 min of user CPU, most of the difference in the faults' runs (1021 s against 696 s). On a 2-core machine 316 to 358 min would take about 160 to 180 min, over the 120 min limit; this is estimated from the CPU time, not run. The core has 74 RF fingers (8 pair, 32 varactor, 16 buffer and 18 bank-switch fingers), four more than before, for the MSB units' third switch fingers. The CPU time of each bench in that run, read from the benches' own cpu_s figures:
+The clean-clone `.ci/run` of 217e2af took 46 min 46 s on 8 cores with 316 min of user CPU, against the 30 min aim, which is missed and stands in signoff/pending. A second clean-clone run, of 10bb56a beside the project, gave the same figures in 55 min 7 s with 358 min of user CPU, most of the difference in the faults' runs (1021 s against 696 s). The clean-clone run of 3002eb1 beside the project took 55 min 22 s with 354 min of user CPU, while `make wiring` (four jobs) ran beside it for its first 20 min. On a 2-core machine 316 to 358 min would take about 160 to 180 min, over the 120 min limit; this is estimated from the CPU time, not run. The core has 74 RF fingers (8 pair, 32 varactor, 16 buffer and 18 bank-switch fingers). The CPU time of each bench in the run of 3002eb1, read from the benches' own cpu_s figures (in the run of 217e2af: tune 682 to 1091 s, about 143 min; noise_model 634 to 821 s; tuning_model 409 to 557 s):
 
 | Bench | Runs | CPU a run | Total |
 |---|---|---|---|
-| tune | 4 corners, 6 samples | 682 to 1091 s | about 143 min |
-| noise_model | 4 corners and tt in tidlo_core.toml | 634 to 821 s | about 61 min, without its fault's run |
-| tuning_model | 4 corners | 409 to 557 s | about 32 min |
+| tune | 4 corners, 6 samples | 846 to 1295 s | about 166 min |
+| noise_model | 4 corners and tt in tidlo_core.toml | 753 to 891 s | about 68 min, without its fault's run (649 s) |
+| tuning_model | 4 corners | 409 to 568 s | about 33 min |
 | sideband, osc, tank | | not printed | |
 
 The runs behind the design review, the crossings and the CPU budget are in doc/design_review.rst.
